@@ -14,7 +14,7 @@ C {devices/iopin.sym} -600 240 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -600 280 0 0 {name=p8 lab=VSS}
 T {tia: fully differential folded-cascode OTA, NMOS lvt input pair, own CMFB to VCM; Rf = 100 k res_high_po, Cf MIM} -600 -400 0 0 0.35 0.35 {}
 T {TP is the inverting output for INN: V(TP)-V(TN) = +200k x Ipd (Ipd pulled out of INN, pushed into INP)} -600 -360 0 0 0.3 0.3 {}
-T {Current (tt): IB 5 uA into MIB (1.25 uA a finger); tail 32 fingers = 40 uA; PMOS sources 20 fingers = 24 uA a side, 4 uA a side in the cascodes; bias 3 x 1.25 uA; CMFB 2 x 1.25 + 1.25 uA: 56 uA from VDD} -600 -320 0 0 0.3 0.3 {}
+T {Current (tt): IB 5 uA into MIB (1.25 uA a finger); tail 32 fingers = 40 uA; PMOS sources 20 fingers = 24 uA a side, 4 uA a side in the cascodes; bias 5 + 2 x 1.25 uA; CMFB 2 x 1.25 + 1.25 uA: 60 uA from VDD} -600 -320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 0 -200 0 0 {name=RF1
 L=215.4
 model=res_high_po_0p69
@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l28 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l29 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l30 sig_type=std_logic lab=VDD}
 T {MP1: W=80 L=1 nf=20} 60 380 0 0 0.2 0.2 {}
-T {source 24 uA = Id1 + 4 uA cascode, 20 fingers of MPB; VDS ~ 0.26 V, VDSsat ~ 0.1 V leaves room at 1.62 V; L=1 for flicker} 60 400 0 0 0.2 0.2 {}
+T {source 24 uA = Id1 + 4 uA cascode, 20 fingers against MPB's 4; VDS ~ 0.26 V, VDSsat ~ 0.1 V leaves room at 1.62 V; L=1 for flicker} 60 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MP2
 L=1
 W=80
@@ -215,8 +215,8 @@ T {MN2: W=8 L=4 nf=4} 460 1280 0 0 0.2 0.2 {}
 T {sink, matched to MN1} 460 1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MB1
 L=2
-W=2
-nf=1
+W=8
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -225,12 +225,12 @@ C {devices/lab_pin.sym} 820 370 0 0 {name=l59 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l60 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 820 430 0 0 {name=l61 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 400 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {MB1: W=2 L=2 nf=1} 860 380 0 0 0.2 0.2 {}
-T {1.25 uA, one unit for the PMOS source diode} 860 400 0 0 0.2 0.2 {}
+T {MB1: W=8 L=2 nf=4} 860 380 0 0 0.2 0.2 {}
+T {5 uA, four units, MIB's own geometry: the cascodes carry MP1 - Id1, a sixth of MP1, so a 1 % error here is 6 % there; one 2 um finger left 60-75 mV of TIA output CM error in 2 of 10 mismatch samples} 860 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MPB
 L=1
-W=4
-nf=1
+W=16
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -239,8 +239,8 @@ C {devices/lab_pin.sym} 1220 430 0 0 {name=l63 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l64 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1220 370 0 0 {name=l65 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l66 sig_type=std_logic lab=VDD}
-T {MPB: W=4 L=1 nf=1} 1260 380 0 0 0.2 0.2 {}
-T {PMOS diode at 1.25 uA, the unit finger of MP1/MP2} 1260 400 0 0 0.2 0.2 {}
+T {MPB: W=16 L=1 nf=4} 1260 380 0 0 0.2 0.2 {}
+T {PMOS diode at 5 uA, four unit fingers of MP1/MP2 (ratio 20:4)} 1260 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=MB2
 L=2
 W=2

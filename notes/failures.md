@@ -108,6 +108,20 @@ Each entry comes from a schematic run of benches/tia_block.sp, loop_tia.sp or lo
    leaves its spectrum as the current plot, so the en readout uses that plot directly, and the per-device
    vectors of the kit's resistors are named `onoise_r.<path>`.
 
+7. **THD over mismatch: the TIA's output common mode 59-75 mV low in 2 of 10 samples.** thd_mismatch (tt,
+   10 samples, extracted core, the release's CI run) gave -38.4 and -34.2 dB at samples 5 and 10 (HD3 above
+   HD2, the output 3-5 % short of 300 mVpp). Hand copies of those two samples (the sign-off's own
+   run.sp and start-up file, an operating point with the TIA's currents printed): TP and TN sat 58.6 and
+   74.7 mV below VCM, while a good sample (7) sat 1.2 mV below. The cascodes carry MP1 - Id1, about 4.5 uA
+   of 26.6 uA, and MP1 mirrored a single 1.25 uA unit (MB1, W/L 2/2, then MPB, one 4 um finger) 20 times:
+   MPB/MIB came out 0.234 and 0.252 against 0.264, the cascode current fell to 1.5-1.9 uA, and the CMFB
+   (one weak-inversion pair, so about n UT per 100 % of its balance current) let the output CM drop. The gin
+   quad's gates lost that much Vov1 and its X pair cut off at the signal's peaks. Fix: MB1 and MPB at four
+   units (W/L 8/2 nf 4, MIB's own geometry; 16/1 nf 4, four fingers of MP1's), 5 uA, ratio 20:4: the same
+   two samples now sit 28.5 and 32.7 mV low, thd -51.6 and -48.9 dB (the same hand copies, full trim and
+   transient). Cost 3.8 uA (tia_block i_ua 55.8 -> 59.6 at tt). Not done: a larger cascode share, which
+   would take the rest of the CM error but costs current and PMOS noise.
+
 ## Blocks: gm_cell, cmfb_shaper, shaper_core
 
 Each entry: what failed, the cause, the fix (or why it stays open). Figures are schematic runs of
