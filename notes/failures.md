@@ -109,7 +109,7 @@ Each entry comes from a schematic run of benches/tia_block.sp, loop_tia.sp or lo
    vectors of the kit's resistors are named `onoise_r.<path>`.
 
 7. **THD over mismatch: the TIA's output common mode 59-75 mV low in 2 of 10 samples.** thd_mismatch (tt,
-   10 samples, extracted core, the release's CI run) gave -38.4 and -34.2 dB at samples 5 and 10 (HD3 above
+   10 samples, extracted core, the lead's `signoff run` of commit 272814d) gave -38.4 and -34.2 dB at samples 5 and 10 (HD3 above
    HD2, the output 3-5 % short of 300 mVpp). Hand copies of those two samples (the sign-off's own
    run.sp and start-up file, an operating point with the TIA's currents printed): TP and TN sat 58.6 and
    74.7 mV below VCM, while a good sample (7) sat 1.2 mV below. The cascodes carry MP1 - Id1, about 4.5 uA
