@@ -108,9 +108,9 @@ Each entry comes from a schematic run of benches/tia_block.sp, loop_tia.sp or lo
    leaves its spectrum as the current plot, so the en readout uses that plot directly, and the per-device
    vectors of the kit's resistors are named `onoise_r.<path>`.
 
-7. **THD over mismatch: the TIA's output common mode 59-75 mV low in 2 of 10 samples.** thd_mismatch (tt,
-   10 samples, extracted core, the lead's `signoff run` of commit 272814d) gave -38.4 and -34.2 dB at samples 5 and 10 (HD3 above
-   HD2, the output 3-5 % short of 300 mVpp). Hand copies of those two samples (the sign-off's own
+7. **THD over mismatch: the TIA's output common mode 59-75 mV low in 2 of 10 samples.** thd_mismatch
+   (tt, 10 samples, extracted core, the lead's `signoff run` of commit 272814d) gave -38.4 and -34.2 dB at
+   samples 5 and 10 (HD3 above HD2, the output 3-5 % short of 300 mVpp). Hand copies of those two samples (the sign-off's own
    run.sp and start-up file, an operating point with the TIA's currents printed): TP and TN sat 58.6 and
    74.7 mV below VCM, while a good sample (7) sat 1.2 mV below. The cascodes carry MP1 - Id1, about 4.5 uA
    of 26.6 uA, and MP1 mirrored a single 1.25 uA unit (MB1, W/L 2/2, then MPB, one 4 um finger) 20 times:
@@ -342,13 +342,16 @@ unless said.
     thd at fast was not run in full: signoff starts it as eight runs at once (the nominal and seven mismatch
     samples, about 1 GB each), above the two-at-a-time rule; stopped after 5 minutes, no figure. Still to run.
 
-16. **Open: THD over mismatch misses at two of ten samples** (thd, tt, 10 fixed-seed samples, extracted
+16. **THD over mismatch missed at two of ten samples** (thd, tt, 10 fixed-seed samples, extracted
     core; lead's `signoff run` before this release's CI): samples 5 and 10 give -38.39 and -34.18 dB (at
     most -40), the other eight -49.5 to -66.1 dB; vc_ripple_pct 0.27-0.51 %. Both failing samples trimmed
     below code 32 (codes 28 and 29), where the narrow Y shunt (MSY, W/L 20) works alone since entry 15;
     the nominal run trims at 31 (-65.55 dB) and before the split and the new reference the samples gave
-    -55.9 to -67.3 dB. Suspect, not confirmed: the narrow shunt near its limit at the top of its codes with
-    a sample's mismatch. Row listed in signoff/pending.
+    -55.9 to -67.3 dB. Suspected then: the narrow shunt near its limit at the top of its codes with a
+    sample's mismatch. **Closed; the suspect was wrong**: the cause was the TIA's output common mode (Blocks:
+    tia, entry 7), not the Y shunt. After the fix, thd at tt over the same 10 samples (`signoff sim
+    signoff/atalaia.toml thd --corner tt --samples 10`, extracted core, commit e876fb6): -48.93 dB worst
+    (sample 10, code 29), -51.56 (sample 5, code 28), the others -55.0 to -66.5 dB: thd_mismatch met.
 
 ## Layout: shaper_core drawn (layout/shaper_core.tcl)
 
