@@ -3,6 +3,7 @@ ac: passband transimpedance, cutoff and Q of the whole channel at the trimmed co
 * the -90 degree frequency over its DC gain, V(OUT) over V(TP)-V(TN)), tia_zt_kohm and tia_bw_mhz
 * (V(TP)-V(TN) over Ipd: its -3 dB frequency, DR5), shaper_gain (DC gain of the shaper, gin/gfb).
 .include benches/inc/channel.inc
+.include benches/inc/clock.inc
 .include benches/inc/idle_pins.inc
 .include benches/inc/logic_in_reset.inc
 .control

@@ -14,6 +14,7 @@ chain: the whole channel in one transient, 10 kHz photocurrent in, transimpedanc
 * and at the outputs, int2 (load_headroom_mv); the Y shunt's VDS (its source is VSS: VDS = VY,
 * vds_ysh_mv) and its gate (vgs_ysh_v) at this code (32); dac_block prints the same at code 63.
 .include benches/inc/channel.inc
+.include benches/inc/clock.inc
 .include benches/inc/idle_pins.inc
 .include spice/test_ctrl_cosim.spice
 .param ipk = 0.5u rstpulse = 1

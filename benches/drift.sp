@@ -5,6 +5,7 @@ drift: cutoff at the bench's temperature after a single trim at 27 C (whole chan
 * that the same code gave at 27 C), and the fixed-code reading, apart from any trim: fc32_shift_pct (the
 * cutoff at code 32 at the bench's temperature against the cutoff at code 32 at 27 C), fc32_khz, fc32_27_khz.
 .include benches/inc/channel.inc
+.include benches/inc/clock.inc
 .include benches/inc/idle_pins.inc
 .include benches/inc/logic_in_reset.inc
 .control

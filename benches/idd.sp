@@ -2,6 +2,7 @@ idd: supply current of the whole channel at the code that trims this corner, fro
 * Normal mode (RSTN low, test buffer off), no photocurrent; the code is found first (AC search), then a
 * 150 us transient from the operating point: the mean supply current over its last 50 us.
 .include benches/inc/channel.inc
+.include benches/inc/clock.inc
 .include benches/inc/idle_pins.inc
 .include benches/inc/logic_in_reset.inc
 .control

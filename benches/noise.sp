@@ -12,6 +12,7 @@ noise: input-referred noise of the whole channel, 1 to 100 kHz, 10 pF photodiode
 * in_cmfb_pa (the rest of both cmfb_shaper), in_ota_pa (the tia's transistors), in_rf_pa (its Rf),
 * in_rest_pa and split_sum_pct (see there).
 .include benches/inc/channel.inc
+.include benches/inc/clock.inc
 .include benches/inc/idle_pins.inc
 .include benches/inc/logic_in_reset.inc
 .control

@@ -6,6 +6,7 @@ range: untrimmed cutoff of the whole channel over all 64 trim codes (AC)
 * Memory: only the two outputs are saved, and each code's AC plot is destroyed once its cutoff is read
 * (64 plots of every node took about 4 GB).
 .include benches/inc/channel.inc
+.include benches/inc/clock.inc
 .include benches/inc/idle_pins.inc
 .include benches/inc/logic_in_reset.inc
 .control

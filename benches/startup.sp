@@ -16,6 +16,7 @@ startup: the whole channel from a supply ramp, and from a latched start, at code
 * settle_us_latch0, settle_us_latch63, settle_us_ref0, ref_i_ua, ovd_i_ua, cm_err_mv (the worst |final
 * output CM - VCM|).
 .include benches/inc/channel.inc
+.include benches/inc/clock_held.inc
 .include benches/inc/idle_pins.inc
 .include benches/inc/logic_in_reset.inc
 .ic v(outp)={v2ic*vdd} v(outn)={v2ic*vdd} v(xdut.v1p)={v1ic} v(xdut.v1n)={v1ic}

@@ -6,6 +6,7 @@ thd: distortion of the whole channel at 300 mVpp differential output, 10 kHz, at
 * to peak). The deck prints vc_ripple_pct (peak-to-peak of VX-VY over those two periods, over its mean,
 * DR2: below 0.3 %).
 .include benches/inc/channel.inc
+.include benches/inc/clock_held.inc
 .include benches/inc/idle_pins.inc
 .include benches/inc/logic_in_reset.inc
 .control

@@ -75,7 +75,7 @@ def inline(path: Path) -> str:
 
 
 def deck_head(title: str, code: int, logic: str = "spice/test_ctrl_cosim.spice") -> str:
-    fixture = inline(ROOT / "benches/inc/channel.inc") + "\n" + inline(ROOT / logic)
+    fixture = "\n".join(inline(ROOT / f) for f in ("benches/inc/channel.inc", "benches/inc/clock.inc", logic))
     fixture, n = re.subn(r"^\.param code=\d+", f".param code={code}", fixture, flags=re.M)
     if n != 1:
         sys.exit("trim: the fixture's code parameter was not found")

@@ -1,6 +1,7 @@
 * Test fixture of the whole channel (included by the channel benches).
 * Photodiode: current source and 10 pF between INP and INN. Bench bias: 5 uA into IBIAS with 1 GOhm.
-* Logic pins through 50 Ohm with 5 ns edges; RSTN low (normal mode) unless a bench drives it.
+* Logic pins through 50 Ohm with 5 ns edges; RSTN low (normal mode) unless a bench drives it. CLK is the
+* deck's choice too: benches/inc/clock.inc (the 1 MHz test clock) or benches/inc/clock_held.inc.
 * Loads: the next stage's 2 pF on each output; the tester's 10 pF || 1 MOhm on TOUT.
 * Trim pins follow the parameter `code` (alterparam code = N, then reset).
 * The test controller inside atalaia_logic is the deck's choice: spice/test_ctrl_cosim.spice (test_ctrl in
@@ -23,8 +24,6 @@ VT2 TRIM2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 VT3 TRIM3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 VT4 TRIM4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 VT5 TRIM5 0 {vdd*(floor(code/32)-2*floor(code/64))}
-VCLK clk_s 0 pulse(0 {vdd} 0.25u 5n 5n 495n 1u)
-RCLK clk_s CLK 50
 CLP OUTP 0 2p
 CLN OUTN 0 2p
 CTO TOUT 0 10p
