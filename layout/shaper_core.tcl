@@ -15,15 +15,17 @@ array set QUAD {
   g2  {nf 6 w 2.15 l 16 inp V1P  inn V1N  outp OUTP outn OUTN x X y Y}
 }
 set QUADS {gin gfb gq g2}
-# Each cmfb_shaper: nl fingers in each PMOS load (MPLP, MPLN), and the node pair it holds.
+# Each cmfb_shaper: nl fingers in each PMOS load (MPLP, MPLN), nb in each booster (MPBP, MPBN), and the
+# node pair it holds.
 array set CMFB {
-  cm1 {nl 21 vp V1P  vn V1N}
-  cm2 {nl 6  vp OUTP vn OUTN}
+  cm1 {nl 21 nb 1  vp V1P  vn V1N}
+  cm2 {nl 6  nb 10 vp OUTP vn OUTN}
 }
 # cmfb_shaper's devices, as in xschem/cmfb_shaper.sch: finger W and L (um) and fingers a device. The
 # drawn patterns need the counts given: tails MNTA/MNTB 5 each (ABBA), sense pairs 2 each (common
-# centroid), the loads' diode MPD (on CMG) and the pair MPK, MPK2 (on DK) 1 each; proc cmfb refuses
-# others. mnb is MNB, mnk MNK, mnpd the pull-downs MNPDP/N, load MPLP/MPLN and the p row's dummies.
+# centroid), the loads' diode MPD (on CMG) and the pair MPK, MPK2 (on DK) 1 each, the booster's MPK4 2
+# and its diode MPJ 1; proc cmfb refuses others. mnb is MNB, mnk MNK, mnpd the pull-downs MNPDP/N, load
+# MPLP/MPLN and the p row's dummies, mnj the booster's threshold MNJ, bst the booster MPBP/MPBN (nb each).
 array set CMDEV {
   mnb  {w 1    l 2 nf 5}
   tail {w 1    l 2 nf 5}
@@ -33,6 +35,10 @@ array set CMDEV {
   load {w 4    l 4}
   mpd  {w 4    l 4 nf 1}
   mpk  {w 4    l 4 nf 1}
+  mpk4 {w 4    l 4 nf 2}
+  mnj  {w 1    l 2 nf 7}
+  mpj  {w 1    l 1 nf 1}
+  bst  {w 1    l 1}
 }
 # Each integrator's capacitors in W x L um MIM units: nfl floating units (top on pos, bottom on neg),
 # ngnd grounded units on each side (top on pos or neg, bottom on gnd).
@@ -269,11 +275,25 @@ proc sz {d} { return [list [dict get $d w] [dict get $d l]] }
 # Sizes from CMDEV (xschem/cmfb_shaper.sch, finger W = W/nf): tails MNTA, MNTB interleaved ABBA in one
 # diffusion; the error pairs MA1, MA2, MB1, MB2 common-centroid in one diffusion (DK TA CMG TB DK TB CMG
 # TA DK); the loads MPLP, MPLN (nl fingers each) interdigitated two fingers at a time around shared VDD
-# sources, a dummy finger at each end; MNB and MNK plain fingers, the pull-downs MNPDP/N one each.
-proc cmfb {cell nl vp vn labels} {
+# sources, a dummy finger at each end; MNB, MNK and MNJ plain fingers, the pull-downs MNPDP/N one each;
+# the booster MPBP, MPBN (nb fingers each) interdigitated like the loads, without dummies.
+# Diffusion nodes of two interdigitated devices a and b, n fingers each, drains shared two fingers at a
+# time around VDD sources (a b b a ...): the loads' pattern, used for the booster too.
+proc abba {n a b} {
+  if {$n % 2} {
+    set nodes [list $a VDD]
+    for {set k 0} {$k < $n - 1} {incr k} { lappend nodes [lindex [list $b $a $a $b] [expr {$k % 4}]] VDD }
+    lappend nodes $b
+  } else {
+    set nodes {VDD}
+    for {set k 0} {$k < $n} {incr k} { lappend nodes [lindex [list $a $b $b $a] [expr {$k % 4}]] VDD }
+  }
+  return $nodes
+}
+proc cmfb {cell nl nb vp vn labels} {
   global CMDEV
   foreach k [array names CMDEV] { set $k $CMDEV($k) }
-  foreach {k n} {tail 5 pair 2 mnpd 1 mpd 1 mpk 1} {
+  foreach {k n} {tail 5 pair 2 mnpd 1 mpd 1 mpk 1 mpk4 2 mpj 1} {
     if {[dict get [set $k] nf] != $n} { error "cmfb: the drawn pattern needs $n fingers for $k" }
   }
   newcell $cell
@@ -284,28 +304,25 @@ proc cmfb {cell nl vp vn labels} {
   set pair [list nfet_01v8_lvt {*}[sz $pair] {VP VCM VCM VN VN VCM VCM VP} {DK TA CMG TB DK TB CMG TA DK}]
   set nisl [list [dev nfet_01v8 {*}[sz $mnb] [dict get $mnb nf] IB IB VSS] $tails $pair \
              [dev nfet_01v8 {*}[sz $mnk] [dict get $mnk nf] K IB VSS] \
+             [dev nfet_01v8 {*}[sz $mnj] [dict get $mnj nf] J IB VSS] \
              [dev nfet_01v8 {*}[sz $mnpd] 1 VP K VSS] [dev nfet_01v8 {*}[sz $mnpd] 1 VN K VSS]]
-  set nr [mosrow $cell $nisl 2 0 {VSS IB TA TB K DK CMG VP VN} {IB VP VCM VN K} n]
+  set nr [mosrow $cell $nisl 2 0 {VSS IB TA TB K DK CMG VP VN J} {IB VP VCM VN K} n]
   # p row: loads interdigitated, VDD between each pair of fingers
   set g {}; set n {}
-  if {$nl % 2} {
-    set n {VP VDD}
-    set inner {}
-    for {set k 0} {$k < $nl - 1} {incr k} { lappend inner [lindex {VN VP VP VN} [expr {$k % 4}]] }
-    foreach d $inner { lappend n $d VDD }
-    lappend n VN
-  } else {
-    set n {VDD}
-    for {set k 0} {$k < $nl} {incr k} { lappend n [lindex {VP VN VN VP} [expr {$k % 4}]] VDD }
-  }
+  set n [abba $nl VP VN]
   for {set k 0} {$k < 2 * $nl} {incr k} { lappend g CMG }
+  set gb {}
+  for {set k 0} {$k < 2 * $nb} {incr k} { lappend gb J }
   set dum [list pfet_01v8_lvt {*}[sz $load] {VDD} {VDD VDD}]
-  set pisl [list [dev pfet_01v8_lvt {*}[sz $mpk] 1 K DK VDD] [dev pfet_01v8_lvt {*}[sz $mpk] 1 DK DK VDD] $dum \
-             [list pfet_01v8_lvt {*}[sz $load] $g $n] $dum [dev pfet_01v8_lvt {*}[sz $mpd] 1 CMG CMG VDD]]
+  # MPK4 beside the pair MPK2, MPK that it copies; MPJ and the booster after MPD
+  set pisl [list [dev pfet_01v8_lvt {*}[sz $mpk4] 2 J DK VDD] \
+             [dev pfet_01v8_lvt {*}[sz $mpk] 1 K DK VDD] [dev pfet_01v8_lvt {*}[sz $mpk] 1 DK DK VDD] $dum \
+             [list pfet_01v8_lvt {*}[sz $load] $g $n] $dum [dev pfet_01v8_lvt {*}[sz $mpd] 1 CMG CMG VDD] \
+             [dev pfet_01v8_lvt {*}[sz $mpj] 1 J J VDD] [list pfet_01v8_lvt {*}[sz $bst] $gb [abba $nb VP VN]]]
   # p row's gate buses start 1.5 um above the n row's top bus (its diffusion half as wide as its widest)
   set wp [expr {max([dict get $load w], [dict get $mpd w], [dict get $mpk w]) / 2.0}]
   set oyp [expr {[dict get $nr ytop] + 1.5 + 2 * $::BUSP + 1.5 + 0.32 + 0.165 + $wp - (0.32 + 0.165 - 0.13) / 2.0}]
-  set pr [mosrow $cell $pisl 3 $oyp {VDD VP VN CMG DK K} {CMG DK VDD} p]
+  set pr [mosrow $cell $pisl 4 $oyp {VDD VP VN CMG DK K J} {CMG DK VDD J} p]
   # every bus to the full width; nets on more than one bus joined on metal2 at the right
   set xl [expr {min([dict get $nr xl], [dict get $pr xl])}]
   set xr [expr {max([dict get $nr xr], [dict get $pr xr])}]
@@ -522,7 +539,7 @@ set INNER {}
 proc core {} {
   global QUAD QUADS CMFB CAPS RES LEFT RIGHT INNER PORTS
   set blocks {}
-  dict with CMFB(cm1) { lappend blocks [list sc_cm1 [cmfb sc_cm1 $nl $vp $vn 0] {}] }
+  dict with CMFB(cm1) { lappend blocks [list sc_cm1 [cmfb sc_cm1 $nl $nb $vp $vn 0] {}] }
   dict with CAPS(C1) { lappend blocks [list sc_c1 [caparray sc_c1 $w $l $nfl $ngnd $pos $neg $gnd 0] {}] }
   foreach r [lsort [array names RES]] {
     dict with RES($r) { if {$at eq "C1"} { lappend blocks [list sc_[string tolower $r] [resblock sc_[string tolower $r] $w $l $a $b] {}] } }
@@ -535,7 +552,7 @@ proc core {} {
   foreach r [lsort [array names RES]] {
     dict with RES($r) { if {$at eq "C2"} { lappend blocks [list sc_[string tolower $r] [resblock sc_[string tolower $r] $w $l $a $b] {}] } }
   }
-  dict with CMFB(cm2) { lappend blocks [list sc_cm2 [cmfb sc_cm2 $nl $vp $vn 0] {}] }
+  dict with CMFB(cm2) { lappend blocks [list sc_cm2 [cmfb sc_cm2 $nl $nb $vp $vn 0] {}] }
   newcell shaper_core
   set y 0
   set half 0
@@ -587,7 +604,7 @@ proc core {} {
 file mkdir $OUT
 quad gm_cell $QUAD(gin) 1
 gds write $OUT/gm_cell.gds
-dict with CMFB(cm2) { cmfb cmfb_shaper $nl VP VN 1 }
+dict with CMFB(cm2) { cmfb cmfb_shaper $nl $nb VP VN 1 }
 gds write $OUT/cmfb_shaper.gds
 core
 gds write $OUT/shaper_core.gds

@@ -3,9 +3,9 @@ v {xschem version=3.4.5 file_version=1.2
 G {}
 K {}
 V {}
-S {.param nl=6}
+S {.param nl=6 nb=1}
 E {}
-T {cmfb_shaper: PMOS loads on VP/VN, CMFB holds (VP+VN)/2 at VCM, pull-down when CM is far above VCM} -300 -500 0 0 0.3 0.3 {}
+T {cmfb_shaper: PMOS loads on VP/VN, CMFB holds (VP+VN)/2 at VCM, pull-down when CM is far above VCM, booster when it is far below} -300 -500 0 0 0.3 0.3 {}
 T {CM up -> MA1/MB1 take more of the tails -> less current in MPD -> CMG rises -> loads give less current: negative CM loop, one high-impedance node (VP/VN)} -300 -400 0 0 0.15 0.15 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VP}
 C {iopin.sym} -300 30 0 0 {name=p2 lab=VN}
@@ -103,3 +103,34 @@ C {lab_pin.sym} -20 400 0 1 {name=l58 sig_type=std_logic lab=K}
 C {lab_pin.sym} 20 430 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 400 0 0 {name=l60 sig_type=std_logic lab=VSS}
 T {MNPDN matches MNPDP} -60 445 0 0 0.15 0.15 {}
+T {Booster (nb fingers a side, an instance parameter): the quads' CM current grows about 2.3x from code 0 to 63 and the pair alone steers 0 to 2x its balance, so at fast, code 63 int2's CM sat 69 mV low. MPK4 copies 2x the sense side into J against MNJ (3.5 uA): while the sense side carries more than about 1.9 uA (every corner's code 0, slow_hot code 63) J sits at VDD and the booster is off, so the CM where the trim range is set does not move; below it MPJ takes the difference and MPBP/MPBN add nb x that current to the loads} -300 520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=MPK4 L=4 W=8 nf=2 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 430 0 0 {name=l61 sig_type=std_logic lab=J}
+C {lab_pin.sym} 180 400 0 1 {name=l62 sig_type=std_logic lab=DK}
+C {lab_pin.sym} 220 370 0 0 {name=l63 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 400 0 0 {name=l64 sig_type=std_logic lab=VDD}
+T {MPK4 2 x 4/4 um fingers of MPK's size: 2x the sense current into J} 140 445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MNJ L=2 W=7 nf=7 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 370 0 0 {name=l65 sig_type=std_logic lab=J}
+C {lab_pin.sym} 380 400 0 1 {name=l66 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 420 430 0 0 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 400 0 0 {name=l68 sig_type=std_logic lab=VSS}
+T {MNJ sinks 3.5 uA (7/5 of MNB): the booster's threshold, sense side at about 1.9 uA of 5 (balance 2.5)} 340 445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 400 0 0 {name=MPJ L=1 W=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 430 0 0 {name=l69 sig_type=std_logic lab=J}
+C {lab_pin.sym} 580 400 0 1 {name=l70 sig_type=std_logic lab=J}
+C {lab_pin.sym} 620 370 0 0 {name=l71 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 400 0 0 {name=l72 sig_type=std_logic lab=VDD}
+T {MPJ diode: MNJ's current less 2x the sense side, 0 in normal operation; 1/1 um so that J (a 1 um2 gate a booster finger) stays a pole above the CM loops' crossover (about 1 MHz with the booster on; 4/4 um fingers put it at about 0.2 MHz and CM loop 2 peaked)} 540 445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 400 0 0 {name=MPBP L=1 W='1*nb' nf=nb model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 430 0 0 {name=l73 sig_type=std_logic lab=VP}
+C {lab_pin.sym} 780 400 0 1 {name=l74 sig_type=std_logic lab=J}
+C {lab_pin.sym} 820 370 0 0 {name=l75 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 400 0 0 {name=l76 sig_type=std_logic lab=VDD}
+T {MPBP booster: nb fingers of MPJ's 1/1 um; int2 nb=10 (above the threshold its CM gain is about 4.3x the loads' alone, 2 x 10 against nl=6: pm2 at least 56 deg at code 63, hand loop copies), int1 nb=1 (the least: a stronger int1 raises g2's current and int2's error)} 740 445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 400 0 0 {name=MPBN L=1 W='1*nb' nf=nb model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 430 0 0 {name=l77 sig_type=std_logic lab=VN}
+C {lab_pin.sym} 980 400 0 1 {name=l78 sig_type=std_logic lab=J}
+C {lab_pin.sym} 1020 370 0 0 {name=l79 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 400 0 0 {name=l80 sig_type=std_logic lab=VDD}
+T {MPBN matches MPBP} 940 445 0 0 0.15 0.15 {}

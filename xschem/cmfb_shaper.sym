@@ -2,8 +2,8 @@ v {xschem version=3.4.5 file_version=1.2
 }
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname nl=@nl"
-template="name=x1 nl=6"
+format="@name @pinlist @symname nl=@nl nb=@nb"
+template="name=x1 nl=6 nb=1"
 }
 V {}
 S {}
@@ -32,4 +32,4 @@ L 4 80 110 60 110 {}
 T {VSS} 55 104 0 1 0.15 0.15 {}
 T {@symname} -40 145 0 0 0.2 0.2 {}
 T {@name} -40 -30 0 0 0.2 0.2 {}
-T {nl=@nl} -40 165 0 0 0.15 0.15 {}
+T {nl=@nl nb=@nb} -40 165 0 0 0.15 0.15 {}
