@@ -319,10 +319,12 @@ proc cmfb {cell nl nb vp vn labels} {
              [dev pfet_01v8_lvt {*}[sz $mpk] 1 K DK VDD] [dev pfet_01v8_lvt {*}[sz $mpk] 1 DK DK VDD] $dum \
              [list pfet_01v8_lvt {*}[sz $load] $g $n] $dum [dev pfet_01v8_lvt {*}[sz $mpd] 1 CMG CMG VDD] \
              [dev pfet_01v8_lvt {*}[sz $mpj] 1 J J VDD] [list pfet_01v8_lvt {*}[sz $bst] $gb [abba $nb VP VN]]]
-  # p row's gate buses start 1.5 um above the n row's top bus (its diffusion half as wide as its widest)
+  # p row's gate buses (pbelow) start 1.5 um above the n row's top bus (its diffusion half as wide as its
+  # widest)
+  set pbelow {CMG DK VDD J}
   set wp [expr {max([dict get $load w], [dict get $mpd w], [dict get $mpk w]) / 2.0}]
-  set oyp [expr {[dict get $nr ytop] + 1.5 + 2 * $::BUSP + 1.5 + 0.32 + 0.165 + $wp - (0.32 + 0.165 - 0.13) / 2.0}]
-  set pr [mosrow $cell $pisl 4 $oyp {VDD VP VN CMG DK K J} {CMG DK VDD J} p]
+  set oyp [expr {[dict get $nr ytop] + 1.5 + ([llength $pbelow] - 1) * $::BUSP + 1.5 + 0.32 + 0.165 + $wp - (0.32 + 0.165 - 0.13) / 2.0}]
+  set pr [mosrow $cell $pisl 4 $oyp {VDD VP VN CMG DK K J} $pbelow p]
   # every bus to the full width; nets on more than one bus joined on metal2 at the right
   set xl [expr {min([dict get $nr xl], [dict get $pr xl])}]
   set xr [expr {max([dict get $nr xr], [dict get $pr xr])}]
