@@ -35,9 +35,12 @@ $(NETDIR)/trim_dac_lbx.spice: $(NETDIR)/trim_dac.spice tools/break_loop.py
 $(NETDIR)/trim_dac_lby.spice: $(NETDIR)/trim_dac.spice tools/break_loop.py
 	python3 tools/break_loop.py $< trim_dac DY XMSY,XSWY trim_dac_lby > $@
 
-# shaper: one CMFB's output (the load gates, CMG) broken; the core copy uses it for int1 or int2 only.
+# shaper: one CMFB's input broken, VP at its sense device MA1 and VN at MB1 (the bench drives the two
+# probes in phase: the common-mode loop), so that every CM path of cmfb_shaper is inside the loop: the
+# loads through CMG, the booster through DK and J, the pull-downs through K. The core copy uses it for
+# int1 or int2 only.
 $(NETDIR)/cmfb_shaper_lb.spice: $(NETDIR)/cmfb_shaper.spice tools/break_loop.py
-	python3 tools/break_loop.py $< cmfb_shaper CMG XMPLP,XMPLN cmfb_shaper_lb > $@
+	python3 tools/break_loop.py $< cmfb_shaper VP XMA1 cmfb_shaper_lb VN XMB1 > $@
 # The core's copies are made from the drawn core's extraction (build/extracted/shaper_core.spice, below),
 # so loop_cm_shaper reads the extracted wiring, as the channel benches do: see the layout targets.
 
@@ -152,7 +155,7 @@ $(NETDIR)/shaper_core_lb1.spice: N := 1
 $(NETDIR)/shaper_core_lb2.spice: N := 2
 $(NETDIR)/shaper_core_lb1.spice $(NETDIR)/shaper_core_lb2.spice: build/layout/shaper_core.pex.spice tools/break_loop.py
 	@mkdir -p $(NETDIR)
-	python3 tools/break_loop.py $< shaper_core__cmfb_shaper CMG XMPLP,XMPLN shaper_core__cmfb_shaper_lb > $@.lb
+	python3 tools/break_loop.py $< shaper_core__cmfb_shaper VP XMA1 shaper_core__cmfb_shaper_lb VN XMB1 > $@.lb
 	cat $< $@.lb | sed -E 's/^(xcm$(N) .*) shaper_core__cmfb_shaper /\1 shaper_core__cmfb_shaper_lb /; s/^\.subckt shaper_core /.subckt shaper_core_lb$(N) /; s/^\.ends shaper_core$$/.ends shaper_core_lb$(N)/; s/shaper_core__/shaper_core_lb$(N)__/g' > $@.tmp
 	test "$$(grep -c '^xcm$(N) .* shaper_core_lb$(N)__cmfb_shaper_lb ' $@.tmp)" -eq 1
 	rm $@.lb

@@ -1,12 +1,14 @@
-* loop_cm_shaper bench: each CM loop of the shaper broken at CMG (where the CMFB drives the load gates),
-* the other CM loop closed. Double injection (tools/break_loop.py). Prints pm1_deg, pm2_deg, ugf1_mhz, ugf2_mhz.
+* loop_cm_shaper bench: each CM loop of the shaper broken at its CMFB's input (VP at the sense device MA1,
+* VN at MB1, the two probes in phase: lb_s = +1, the common-mode loop), the other CM loop closed, so that
+* the loads (through CMG), the booster (through DK and J) and the pull-downs (through K) are all inside the
+* loop. Double injection (tools/break_loop.py). Prints pm1_deg, pm2_deg, ugf1_mhz, ugf2_mhz.
 * Needs build/netlist/{cmfb_shaper_lb,shaper_core_lb1,shaper_core_lb2}.spice (made by the Makefile); the two
 * core copies are the drawn core's (build/layout/shaper_core.pex.spice: the extracted wiring on the
 * schematic's hierarchy), each with one CMFB's loop broken.
 .include build/netlist/cmfb_shaper_lb.spice
 .include build/netlist/shaper_core_lb1.spice
 .include build/netlist/shaper_core_lb2.spice
-.param lb_v=0 lb_i=0 lb_s=-1
+.param lb_v=0 lb_i=0 lb_s=1
 .param vcm_r=0.68 vc_nom=0.2 vov1_set=0.13
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm_r*vdd}
@@ -35,17 +37,17 @@ alterparam lb_i = 0
 reset
 ac dec 20 10 1g
 set lbp1 = $curplot
-let av1 = v(xa.xcm1.cmg__lb)
+let av1 = v(xa.xcm1.vp__lb)
 let ai1 = i(v.xa.xcm1.vlb)
-let bv1 = v(xb.xcm2.cmg__lb)
+let bv1 = v(xb.xcm2.vp__lb)
 let bi1 = i(v.xb.xcm2.vlb)
 alterparam lb_v = 0
 alterparam lb_i = 1
 reset
 ac dec 20 10 1g
-let av2 = v(xa.xcm1.cmg__lb)
+let av2 = v(xa.xcm1.vp__lb)
 let ai2 = i(v.xa.xcm1.vlb)
-let bv2 = v(xb.xcm2.cmg__lb)
+let bv2 = v(xb.xcm2.vp__lb)
 let bi2 = i(v.xb.xcm2.vlb)
 let t1 = -1/(1 - 1/(2*({$lbp1}.ai1*av2 - {$lbp1}.av1*ai2) + {$lbp1}.av1 + ai2))
 let t2 = -1/(1 - 1/(2*({$lbp1}.bi1*bv2 - {$lbp1}.bv1*bi2) + {$lbp1}.bv1 + bi2))

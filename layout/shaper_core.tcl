@@ -19,7 +19,7 @@ set QUADS {gin gfb gq g2}
 # node pair it holds.
 array set CMFB {
   cm1 {nl 21 nb 1  vp V1P  vn V1N}
-  cm2 {nl 6  nb 10 vp OUTP vn OUTN}
+  cm2 {nl 6  nb 8  vp OUTP vn OUTN}
 }
 # cmfb_shaper's devices, as in xschem/cmfb_shaper.sch: finger W and L (um) and fingers a device. The
 # drawn patterns need the counts given: tails MNTA/MNTB 5 each (ABBA), sense pairs 2 each (common
@@ -34,8 +34,8 @@ array set CMDEV {
   mnpd {w 0.42 l 1 nf 1}
   load {w 4    l 4}
   mpd  {w 4    l 4 nf 1}
-  mpk  {w 4    l 4 nf 1}
-  mpk4 {w 4    l 4 nf 2}
+  mpk  {w 1    l 1 nf 1}
+  mpk4 {w 1    l 1 nf 2}
   mnj  {w 1    l 2 nf 7}
   mpj  {w 1    l 1 nf 1}
   bst  {w 1    l 1}

@@ -73,13 +73,13 @@ C {lab_pin.sym} 380 200 0 1 {name=l38 sig_type=std_logic lab=CMG}
 C {lab_pin.sym} 420 170 0 0 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 200 0 0 {name=l40 sig_type=std_logic lab=VDD}
 T {MPLN matches MPLP} 340 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=MPK L=4 W=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=MPK L=1 W=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 230 0 0 {name=l41 sig_type=std_logic lab=DK}
 C {lab_pin.sym} 580 200 0 1 {name=l42 sig_type=std_logic lab=DK}
 C {lab_pin.sym} 620 170 0 0 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 200 0 0 {name=l44 sig_type=std_logic lab=VDD}
-T {MPK diode: carries the sense side (2.5 uA at balance, 5 uA when the CM is far above VCM)} 540 245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 200 0 0 {name=MPK2 L=4 W=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+T {MPK diode: carries the sense side (2.5 uA at balance, 5 uA when the CM is far above VCM); 1/1 um: DK is in the booster's path, and while the booster works the sense side carries little, so DK's pole must come from a small gate area (4/4 um devices on DK left pm2 at 41.5 deg, loop_cm_shaper slow)} 540 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 200 0 0 {name=MPK2 L=1 W=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 230 0 0 {name=l45 sig_type=std_logic lab=K}
 C {lab_pin.sym} 780 200 0 1 {name=l46 sig_type=std_logic lab=DK}
 C {lab_pin.sym} 820 170 0 0 {name=l47 sig_type=std_logic lab=VDD}
@@ -104,12 +104,12 @@ C {lab_pin.sym} 20 430 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 400 0 0 {name=l60 sig_type=std_logic lab=VSS}
 T {MNPDN matches MNPDP} -60 445 0 0 0.15 0.15 {}
 T {Booster (nb fingers a side, an instance parameter): the quads' CM current grows about 2.3x from code 0 to 63 and the pair alone steers 0 to 2x its balance, so at fast, code 63 int2's CM sat 69 mV low. MPK4 copies 2x the sense side into J against MNJ (3.5 uA): while the sense side carries more than about 1.9 uA (every corner's code 0, slow_hot code 63) J sits at VDD and the booster is off, so the CM where the trim range is set does not move; below it MPJ takes the difference and MPBP/MPBN add nb x that current to the loads} -300 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=MPK4 L=4 W=8 nf=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=MPK4 L=1 W=2 nf=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 430 0 0 {name=l61 sig_type=std_logic lab=J}
 C {lab_pin.sym} 180 400 0 1 {name=l62 sig_type=std_logic lab=DK}
 C {lab_pin.sym} 220 370 0 0 {name=l63 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 400 0 0 {name=l64 sig_type=std_logic lab=VDD}
-T {MPK4 2 x 4/4 um fingers of MPK's size: 2x the sense current into J} 140 445 0 0 0.15 0.15 {}
+T {MPK4 2 fingers of MPK's 1/1 um: 2x the sense current into J} 140 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MNJ L=2 W=7 nf=7 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l65 sig_type=std_logic lab=J}
 C {lab_pin.sym} 380 400 0 1 {name=l66 sig_type=std_logic lab=IB}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 820 430 0 0 {name=l73 sig_type=std_logic lab=VP}
 C {lab_pin.sym} 780 400 0 1 {name=l74 sig_type=std_logic lab=J}
 C {lab_pin.sym} 820 370 0 0 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 400 0 0 {name=l76 sig_type=std_logic lab=VDD}
-T {MPBP booster: nb fingers of MPJ's 1/1 um; int2 nb=10 (above the threshold its CM gain is about 4.3x the loads' alone, 2 x 10 against nl=6: pm2 at least 56 deg at code 63, hand loop copies), int1 nb=1 (the least: a stronger int1 raises g2's current and int2's error)} 740 445 0 0 0.15 0.15 {}
+T {MPBP booster: nb fingers of MPJ's 1/1 um; int2 nb=8 (above the threshold its CM gain is about 3.7x the loads' alone, 2 x 8 against nl=6; nb=10 left pm2 at 53 deg, loop_cm_shaper slow, where Vc 0.2 V lies beyond code 63 and the booster works), int1 nb=1 (the least: a stronger int1 raises g2's current and int2's error)} 740 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 400 0 0 {name=MPBN L=1 W='1*nb' nf=nb model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 430 0 0 {name=l77 sig_type=std_logic lab=VN}
 C {lab_pin.sym} 980 400 0 1 {name=l78 sig_type=std_logic lab=J}

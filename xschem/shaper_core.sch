@@ -63,14 +63,14 @@ C {lab_pin.sym} 880 70 0 0 {name=l32 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 720 90 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 110 0 0 {name=l34 sig_type=std_logic lab=VSS}
 T {cm1: int1 loads carry (gin+gfb+gq)/2 about 53 uA a side: nl=21 fingers of 2.5 uA; nb=1, the least booster (gq's diode-connected quad holds int1; a stronger int1 at code 63 raises g2's current and int2's error)} 740 70 0 0 0.15 0.15 {}
-C {cmfb_shaper.sym} 1000 0 0 0 {name=xcm2 nl=6 nb=10}
+C {cmfb_shaper.sym} 1000 0 0 0 {name=xcm2 nl=6 nb=8}
 C {lab_pin.sym} 920 10 0 1 {name=l35 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1080 30 0 0 {name=l36 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 920 50 0 1 {name=l37 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1080 70 0 0 {name=l38 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 920 90 0 1 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1080 110 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {cm2: int2 loads carry g2/2 about 16 uA a side: nl=6; nb=10 booster fingers for g2's current at high codes (fast, code 63: CM error -69 mV without); IB shared: one 5 uA splits over the two matched diodes} 940 70 0 0 0.15 0.15 {}
+T {cm2: int2 loads carry g2/2 about 16 uA a side: nl=6; nb=8 booster fingers for g2's current at high codes (fast, code 63: CM error -69 mV without); IB shared: one 5 uA splits over the two matched diodes} 940 70 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=10 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l41 sig_type=std_logic lab=V1P}
 C {lab_pin.sym} 1200 30 0 0 {name=l42 sig_type=std_logic lab=V1N}
