@@ -84,3 +84,35 @@ changes: -67.33 to -55.85 dB), range, idd, drift, and the other corners of trim,
 startup; trim, chain, noise and startup were not rerun after trim_dac's Y follower fix. The drawn
 wiring moved loop_fvf's margin by at most 1.5 deg against the schematic core (tt, fast, slow_hot, before
 that fix).
+
+## cmfb_shaper's booster (branch h/cm2)
+
+The quads' common-mode current grows about 2.3x from code 0 to 63, while the CMFB pair steers its fixed
+tails between the loads' diode and the sense side: at fast, code 63 the output CM sat 69 mV below VCM
+(row startup_cm, at most 50 mV). cmfb_shaper now adds load current only when its sense side carries less
+than about 1.9 uA of 5 (MPK4, MNJ, MPJ and nb booster fingers a side; reasons in the schematic and in
+notes/failures.md, entry 9): int2 has nb = 8, int1 nb = 1. The CM at every code 0 and at slow_hot, code 63,
+which set the untrimmed range, stays where it was. The drawn core gains MNJ in each CMFB's n row and
+MPK4, MPJ and the booster in its p row; loop_cm_shaper's loop-broken copies now break the CMFB's input
+(VP at MA1, VN at MB1, in phase), so the booster is inside the loop it measures.
+
+![output CM against code](shaper_cm_code.png)
+
+Runs of `signoff sim signoff/atalaia.toml BENCH --corner C` on h/cm2 (extracted core):
+
+| bench | corner | figures (extracted core) | rows |
+|---|---|---|---|
+| startup | fast | cm_err 35.71 mV (68.6 before), settle 5.8 us | startup, startup_cm met |
+| startup | slow_hot | cm_err 42.89 mV (42.5), settle 12.4 us | met |
+| startup | slow | cm_err 29.00 mV, settle 9.55 us | met |
+| startup | tt | not yet run at this commit | - |
+| range | fast | trim_low 77.11 kHz (77.45), step_max 1.912 % | trim_low, trim_step met |
+| range | slow_hot | trim_high 125.46 kHz (125.53), step_max 1.880 % | trim_high, trim_step met |
+| loop_cm_shaper | four | pm1 65.2 / 78.7 / 74.0 / 71.2, pm2 59.2 / 56.3 / 64.8 / 61.4 deg (fast / slow / slow_hot / tt) | met |
+| thd | fast | -65.93 dB at code 14 (`--samples 0`; -62.25 before) | thd met |
+| idd | tt | 239.55 uA at code 31 (231.5) | idd met |
+| shaper_block | fast | fc 106.82 kHz, Q 0.742, cm_err 11.2 mV, latched starts settle | - |
+
+`signoff run signoff/shaper_core.toml` on h/cm2: SIGNOFF PASS (DRC, LVS, extraction, fc_wiring,
+fc_annotated, the planted fault caught). Not rerun on h/cm2: range at tt and slow, thd at other corners,
+noise, loop_fvf, trim, drift, ac, chain.
