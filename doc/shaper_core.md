@@ -105,14 +105,15 @@ Runs of `signoff sim signoff/atalaia.toml BENCH --corner C` on h/cm2 (extracted 
 | startup | fast | cm_err 35.71 mV (68.6 before), settle 5.8 us | startup, startup_cm met |
 | startup | slow_hot | cm_err 42.89 mV (42.5), settle 12.4 us | met |
 | startup | slow | cm_err 29.00 mV, settle 9.55 us | met |
-| startup | tt | not yet run at this commit | - |
+| startup | tt | cm_err 35.26 mV, settle 7.6 us | met |
 | range | fast | trim_low 77.11 kHz (77.45), step_max 1.912 % | trim_low, trim_step met |
 | range | slow_hot | trim_high 125.46 kHz (125.53), step_max 1.880 % | trim_high, trim_step met |
+| range | slow, tt | 44.70 .. 137.89 kHz, 1.940 %; 55.56 .. 179.93 kHz, 1.904 % | met |
 | loop_cm_shaper | four | pm1 65.2 / 78.7 / 74.0 / 71.2, pm2 59.2 / 56.3 / 64.8 / 61.4 deg (fast / slow / slow_hot / tt) | met |
 | thd | fast | -65.93 dB at code 14 (`--samples 0`; -62.25 before) | thd met |
 | idd | tt | 239.55 uA at code 31 (231.5) | idd met |
 | shaper_block | fast | fc 106.82 kHz, Q 0.742, cm_err 11.2 mV, latched starts settle | - |
 
 `signoff run signoff/shaper_core.toml` on h/cm2: SIGNOFF PASS (DRC, LVS, extraction, fc_wiring,
-fc_annotated, the planted fault caught). Not rerun on h/cm2: range at tt and slow, thd at other corners,
+fc_annotated, the planted fault caught). Not rerun on h/cm2: thd at other corners,
 noise, loop_fvf, trim, drift, ac, chain.

@@ -254,12 +254,12 @@ benches/gm_cell.sp, benches/shaper_block.sp, benches/loop_cm_shaper.sp through `
 - Results, `signoff sim signoff/atalaia.toml BENCH --corner C` on this tree (extracted core;
   `signoff run signoff/shaper_core.toml` passes: DRC, LVS, extraction, fc_wiring, fc_annotated, the planted
   fault):
-  - startup: cm_err_mv fast 35.71 (68.6 before), slow_hot 42.89 (42.5), slow 29.00 (tt not yet run at this commit); settle_us
-    fast 5.8, slow_hot 12.4, slow 9.55; ref_i_ua and ovd_i_ua started at each. startup_cm
-    met at the four corners.
+  - startup: cm_err_mv fast 35.71 (68.6 before), slow_hot 42.89 (42.5), slow 29.00, tt 35.26; settle_us
+    fast 5.8, slow_hot 12.4, slow 9.55, tt 7.6; ref_i_ua and ovd_i_ua started at each. startup_cm met at
+    the four corners (worst slow_hot, code 0).
   - range: fast trim_low 77.11 kHz (77.45 before), trim_step 1.912 %; slow_hot trim_high 125.46 kHz
-    (125.53), trim_step 1.880 %. The largest steps sit at codes 24-31 (the string's), the booster's codes
-    step 1.6 %.
+    (125.53), trim_step 1.880 %; slow 44.70 / 137.89 kHz, 1.940 %; tt 55.56 / 179.93 kHz, 1.904 %. The
+    largest steps sit at codes 24-31 (the string's); at fast the booster's codes step 1.6 %.
   - thd fast (`--samples 0`): -65.93 dB at code 14 (-62.25 before). idd tt: 239.55 uA at code 31 (231.5;
     the two booster branches take about 8 uA). shaper_block fast: fc 106.82 kHz (107.53), Q 0.742, cm_err
     11.2 mV, latched starts settle in 1.3-1.7 us.
