@@ -111,9 +111,11 @@ Runs of `signoff sim signoff/atalaia.toml BENCH --corner C` on h/cm2 (extracted 
 | range | slow, tt | 44.70 .. 137.89 kHz, 1.940 %; 55.56 .. 179.93 kHz, 1.904 % | met |
 | loop_cm_shaper | four | pm1 65.2 / 78.7 / 74.0 / 71.2, pm2 59.2 / 56.3 / 64.8 / 61.4 deg (fast / slow / slow_hot / tt) | met |
 | thd | fast | -65.93 dB at code 14 (`--samples 0`; -62.25 before) | thd met |
+| thd | slow_hot, tt | -61.19 dB at code 51; -65.40 dB at code 31 (`--samples 0`) | thd met |
+| loop_fvf | fast, slow_hot | pm_min 75.84 deg, 87.52 deg | pm_fvf met |
 | idd | tt | 239.55 uA at code 31 (231.5) | idd met |
 | shaper_block | fast | fc 106.82 kHz, Q 0.742, cm_err 11.2 mV, latched starts settle | - |
 
 `signoff run signoff/shaper_core.toml` on h/cm2: SIGNOFF PASS (DRC, LVS, extraction, fc_wiring,
-fc_annotated, the planted fault caught). Not rerun on h/cm2: thd at other corners,
-noise, loop_fvf, trim, drift, ac, chain.
+fc_annotated, the planted fault caught). Not rerun on h/cm2: thd at slow and over mismatch, noise, loop_fvf at tt and slow, trim, drift, ac,
+chain, the crossings.

@@ -260,7 +260,8 @@ benches/gm_cell.sp, benches/shaper_block.sp, benches/loop_cm_shaper.sp through `
   - range: fast trim_low 77.11 kHz (77.45 before), trim_step 1.912 %; slow_hot trim_high 125.46 kHz
     (125.53), trim_step 1.880 %; slow 44.70 / 137.89 kHz, 1.940 %; tt 55.56 / 179.93 kHz, 1.904 %. The
     largest steps sit at codes 24-31 (the string's); at fast the booster's codes step 1.6 %.
-  - thd fast (`--samples 0`): -65.93 dB at code 14 (-62.25 before). idd tt: 239.55 uA at code 31 (231.5;
+  - thd (`--samples 0`): fast -65.93 dB at code 14 (-62.25 before), slow_hot -61.19 at code 51, tt -65.40
+    at code 31. loop_fvf: pm_min fast 75.84, slow_hot 87.52 deg. idd tt: 239.55 uA at code 31 (231.5;
     the two booster branches take about 8 uA). shaper_block fast: fc 106.82 kHz (107.53), Q 0.742, cm_err
     11.2 mV, latched starts settle in 1.3-1.7 us.
   - Op copies, output CM at codes 0 / 63: fast +31.9 / -35.7 mV, slow_hot +42.9 / -28.8, tt +21.9 /
