@@ -117,5 +117,5 @@ Runs of `signoff sim signoff/atalaia.toml BENCH --corner C` on h/cm2 (extracted 
 | shaper_block | fast | fc 106.82 kHz, Q 0.742, cm_err 11.2 mV, latched starts settle | - |
 
 `signoff run signoff/shaper_core.toml` on h/cm2: SIGNOFF PASS (DRC, LVS, extraction, fc_wiring,
-fc_annotated, the planted fault caught). Not rerun on h/cm2: thd at slow and over mismatch, noise, loop_fvf at tt and slow, trim, drift, ac,
-chain, the crossings.
+fc_annotated, the planted fault caught). Not rerun on h/cm2: thd at slow and over mismatch, noise,
+loop_fvf at tt and slow, trim, drift, ac, chain, the crossings.
