@@ -289,6 +289,11 @@ benches/gm_cell.sp, benches/shaper_block.sp, benches/loop_cm_shaper.sp through `
   deg), and the same on main's cmfb_shaper, against 65-81 deg on loop_cm_shaper (ideal X, Y; TP, TN from
   VCM through 1 kOhm). int1's CM reaches the trim DAC's followers through X and Y, which the bench holds
   ideal. Not explained; the startup runs settle without ringing in their figures. For the CM loops' owner.
+  The lead read the helper's closed-loop copy (an AC CM current into V1P and V1N, the channel at fast,
+  code 0, with the booster): int1's CM impedance 3.0 kOhm at 1 kHz, 20.2 kOhm at its peak at 0.96 MHz,
+  about 2.4x the nodes' capacitive impedance there: a loop with little damping, consistent with the 22 deg
+  read. Listed in signoff/pending (cm1_loop_in_channel): loop_cm_shaper is to be loaded by the real
+  followers (as loop_fvf is loaded by the real quads), then the loop mended.
 
 ## Blocks: trim_dac, bias, test_path
 
