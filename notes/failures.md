@@ -292,8 +292,13 @@ benches/gm_cell.sp, benches/shaper_block.sp, benches/loop_cm_shaper.sp through `
   The lead read the helper's closed-loop copy (an AC CM current into V1P and V1N, the channel at fast,
   code 0, with the booster): int1's CM impedance 3.0 kOhm at 1 kHz, 20.2 kOhm at its peak at 0.96 MHz,
   about 2.4x the nodes' capacitive impedance there: a loop with little damping, consistent with the 22 deg
-  read. Listed in signoff/pending (cm1_loop_in_channel): loop_cm_shaper is to be loaded by the real
-  followers (as loop_fvf is loaded by the real quads), then the loop mended.
+  read. Copies of that deck (fast, code 0) located the path: X and Y held at AC ground by 1 F each, the
+  peak falls to 1.99x its 1 kHz value (5.96 kOhm, no more than the loop's own rise to its crossover); X
+  alone grounded 3.09x, Y alone 2.74x; 20 pF on each only 5.7x, so the followers' output impedance near
+  their own crossover (about 1 MHz, where int1's CM loop crosses too) is the second path. Listed in
+  signoff/pending (cm1_loop_in_channel): loop_cm_shaper is to be loaded by the real followers (as loop_fvf
+  is loaded by the real quads), then the loop mended: int1's CM crossover well below the followers' (more
+  grounded C on V1 against less floating C1, or less CMFB gain), or faster followers.
 
 ## Blocks: trim_dac, bias, test_path
 
