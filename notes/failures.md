@@ -299,6 +299,8 @@ benches/gm_cell.sp, benches/shaper_block.sp, benches/loop_cm_shaper.sp through `
   signoff/pending (cm1_loop_in_channel): loop_cm_shaper is to be loaded by the real followers (as loop_fvf
   is loaded by the real quads), then the loop mended: int1's CM crossover well below the followers' (more
   grounded C on V1 against less floating C1, or less CMFB gain), or faster followers.
+  One copy tried (schematic core, same deck): C1P and C1N 21 units, C1 5 (the same differential C): peak
+  4.09x (12.3 kOhm): not enough alone.
 
 ## Blocks: trim_dac, bias, test_path
 
