@@ -300,7 +300,10 @@ benches/gm_cell.sp, benches/shaper_block.sp, benches/loop_cm_shaper.sp through `
   is loaded by the real quads), then the loop mended: int1's CM crossover well below the followers' (more
   grounded C on V1 against less floating C1, or less CMFB gain), or faster followers.
   One copy tried (schematic core, same deck): C1P and C1N 21 units, C1 5 (the same differential C): peak
-  4.09x (12.3 kOhm): not enough alone.
+  4.09x (12.3 kOhm): not enough alone; all of C1 grounded (C1P and C1N 31 units, no floating C1; twice
+  the area) 3.02x at 0.60 MHz, about 2x the nodes' capacitive impedance there; a series 20 pF with 1, 3 or
+  10 kOhm from X and from Y to ground 5.1-5.5x. The mend is a design step of its own (the followers'
+  output impedance near 1 MHz, or int1's CM crossover well below it), not taken in this release.
 
 ## Blocks: trim_dac, bias, test_path
 
