@@ -180,7 +180,7 @@ the plan was missed or a row held with little margin; none, the case did not hol
 
 Runs: "CI" is the sign-off run named in the README's results section (`signoff run
 signoff/atalaia.toml`: schematic, or the extracted shaper core for the rows that signoff reads on it);
-"blocks" is `make blocks` (block benches that no row uses, schematic, run outside CI) of the same commit.
+"blocks" is `make blocks` (block benches that no row uses, schematic, run outside CI) of the same circuits.
 """
 
 if __name__ == "__main__":

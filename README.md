@@ -69,7 +69,8 @@ Test register, 12 bits, MSB first: TEST_EN, BUF_EN, STEP_EN, POL, SEL[2:0] (1 OU
 
 ## Results
 
-Unless a line says otherwise, every figure below comes from the lead's `signoff run signoff/atalaia.toml` of 2026-12-25 on commit 272814d (3485 s; the circuits of this release; its pending list was still the previous release's, so it ended SIGNOFF FAIL, and its noise bench could not read the extracted core's device names, fixed after it), whose bench
+Unless a line says otherwise, every figure below comes from the CI run of this release, `.ci/run` on a
+clean clone (2026-12-25, commit cf6be0b, whose circuits this release carries; 893 s on 8 cores), that is `signoff run signoff/atalaia.toml`, whose bench
 of each row is named in the table. The view: the shaper core is the drawn core's C-only extraction in
 every channel bench ("extracted core" below; signoff's own table says "on the schematic" for every row,
 because the tia, bias, trim_dac and test_path are not drawn, and "(shaper_core extracted)" in the netlist
@@ -81,25 +82,25 @@ reason; the status column is signoff's.
 | row | limit | unit | tt | slow | fast | slow_hot | netlist | status (signoff) |
 |---|---|---|---|---|---|---|---|---|
 | function_tt | 160 to 240 | kOhm | 190 |  |  |  | schematic (shaper_core extracted) | met on the schematic |
-| function | 160 to 240 | kOhm | 190 | 204.9 | 168 | 218.7 | schematic (shaper_core extracted) | met on the schematic |
-| gain | 160 to 240 | kOhm | 189.5 | 206.7 | 168.3 | 218.8 | schematic (shaper_core extracted) | met on the schematic |
-| cutoff | 94 to 106 | kHz | 99.58 | 99.43 | 100.6 | 100.6 | schematic (shaper_core extracted) | met on the schematic |
-| trim_low | <= 80 | kHz | 55.56 | 44.73 | 77.45 | 39.37 | schematic (shaper_core extracted) | met on the schematic |
-| trim_high | >= 125 | kHz | 180.3 | 137.9 | 248.5 | 125.5 | schematic (shaper_core extracted) | met on the schematic |
-| trim_step | <= 2 | % | 1.905 | 1.94 | 1.924 | 1.881 | schematic (shaper_core extracted) | met on the schematic |
-| thd | <= -40 | dB | -65.55 | -51.33 | -63.88 | -61.38 | schematic (shaper_core extracted) | met on the schematic |
-| thd_mismatch | <= -40 | dB | -66.08 to -34.18 (10 samples) |  |  |  | schematic (shaper_core extracted) | missed on the schematic |
-| thd_stretch | <= -46 | dB | -65.55 | -51.33 | -63.88 | -61.38 | schematic (shaper_core extracted) | met on the schematic (stretch) |
-| noise | <= 250 | pA rms |  |  |  |  | not run | not measured |
-| noise_stretch | <= 200 | pA rms |  |  |  |  | not run | not measured (stretch) |
-| test_mode | -3 to 3 | % | -0.0845 | -0.1127 | -0.011 | -0.2773 | schematic (shaper_core extracted) | met on the schematic |
-| pm_tia | >= 55 | deg | 75.23 | 79.17 | 70.32 | 77.38 | schematic | met on the schematic |
-| pm_cm_tia | >= 50 | deg | 71.31 | 71.15 | 72.58 | 71.39 | schematic | met on the schematic |
-| pm_cm_shaper1 | >= 50 | deg | 72.14 | 81.47 | 66.47 | 74.76 | configured | met |
-| pm_cm_shaper2 | >= 50 | deg | 60.86 | 55.17 | 59.47 | 64.43 | configured | met |
-| idd | <= 280 | uA | 231.5 |  |  |  | schematic (shaper_core extracted) | met on the schematic |
-| startup | <= 100 | us | 7.7 | 9.5 | 5.8 | 12.45 | schematic (shaper_core extracted) | met on the schematic |
-| drift | -6 to 6 | % | -4.341 to 4.67 (2 samples) |  |  |  | schematic (shaper_core extracted) | met on the schematic (stretch) |
+| function | 160 to 240 | kOhm | 190 | 204.9 | 169.1 | 218 | schematic (shaper_core extracted) | met on the schematic |
+| gain | 160 to 240 | kOhm | 189.5 | 206.3 | 169.2 | 218 | schematic (shaper_core extracted) | met on the schematic |
+| cutoff | 94 to 106 | kHz | 99.58 | 101.1 | 100.2 | 100.4 | schematic (shaper_core extracted) | met on the schematic |
+| trim_low | <= 80 | kHz | 55.56 | 44.68 | 77.27 | 39.29 | schematic (shaper_core extracted) | met on the schematic |
+| trim_high | >= 125 | kHz | 179.9 | 137.6 | 246.2 | 125.3 | schematic (shaper_core extracted) | met on the schematic |
+| trim_step | <= 2 | % | 1.904 | 1.941 | 1.91 | 1.883 | schematic (shaper_core extracted) | met on the schematic |
+| thd | <= -40 | dB | -65.4 | -63.11 | -64.13 | -66.33 | schematic (shaper_core extracted) | met on the schematic |
+| thd_mismatch | <= -40 | dB | -65.99 to -45.65 (10 samples) |  |  |  | schematic (shaper_core extracted) | met on the schematic |
+| thd_stretch | <= -46 | dB | -65.4 | -63.11 | -64.13 | -66.33 | schematic (shaper_core extracted) | met on the schematic (stretch) |
+| noise | <= 250 | pA rms | 377.2 | 307 | 481.2 | 307 | schematic (shaper_core extracted) | missed on the schematic |
+| noise_stretch | <= 200 | pA rms | 377.2 | 307 | 481.2 | 307 | schematic (shaper_core extracted) | missed on the schematic (stretch) |
+| test_mode | -3 to 3 | % | -0.089 | -0.1535 | 0.0185 | -0.2807 | schematic (shaper_core extracted) | met on the schematic |
+| pm_tia | >= 55 | deg | 75.23 | 79.27 | 70.27 | 77.47 | schematic | met on the schematic |
+| pm_cm_tia | >= 50 | deg | 71.47 | 72.78 | 71.98 | 72.2 | schematic | met on the schematic |
+| pm_cm_shaper1 | >= 50 | deg | 71.19 | 78.7 | 65.22 | 74.04 | configured | met |
+| pm_cm_shaper2 | >= 50 | deg | 61.43 | 56.28 | 59.18 | 64.76 | configured | met |
+| idd | <= 280 | uA | 243.4 |  |  |  | schematic (shaper_core extracted) | met on the schematic |
+| startup | <= 100 | us | 7.7 | 9.55 | 5.8 | 12.4 | schematic (shaper_core extracted) | met on the schematic |
+| drift | -6 to 6 | % | -4.472 to 4.659 (2 samples) |  |  |  | schematic (shaper_core extracted) | met on the schematic (stretch) |
 | model_cutoff | -4 to 4 | % |  |  |  |  | not run | not measured |
 | logic_bench | <= 0 |  |  |  |  |  | not run | not measured |
 | logic_reset | <= 0 |  |  |  |  |  | not run | not measured |
@@ -108,11 +109,12 @@ reason; the status column is signoff's.
 | flow_hold_slow | >= 0 | ns |  |  |  |  | not run | not measured |
 | flow_setup_fast | >= 0 | ns |  |  |  |  | not run | not measured |
 | flow_hold_fast | >= 0 | ns |  |  |  |  | not run | not measured |
-| pm_fvf | >= 60 | deg | 85.27 | 87.93 | 75.38 | 87.37 | schematic (shaper_core extracted) | met on the schematic |
-| startup_cm | <= 50 | mV | 44.09 | 29.27 | 68.55 | 42.51 | schematic (shaper_core extracted) | missed on the schematic |
+| pm_fvf | >= 60 | deg | 85.2 | 87.92 | 75.84 | 87.51 | schematic (shaper_core extracted) | met on the schematic |
+| startup_cm | <= 50 | mV | 35.26 | 25.29 | 37.89 | 44.46 | schematic (shaper_core extracted) | met on the schematic |
 | loop_ref | <= -2 | dB | -3.859 | -4.213 | -3.613 | -3.664 | schematic | met on the schematic |
 
-The release's CI run (`.ci/run` on a clean clone) had not finished when this table was written. `signoff run signoff/shaper_core.toml` (the drawn core: DRC with Magic's full rules and the
+`signoff run signoff/atalaia.toml` ends **SIGNOFF OPEN** on this release: every failing item is on the
+pending list. `signoff run signoff/shaper_core.toml` (the drawn core: DRC with Magic's full rules and the
 kit's KLayout deck, LVS, C-only extraction, the planted layout fault, and the rows fc_wiring and
 fc_annotated on the extracted core) ends **SIGNOFF PASS**; its figures are in `doc/shaper_core.md`.
 
@@ -123,11 +125,11 @@ What is open, in short (each with its figures in `signoff/pending` and its cause
   idd at most 280 uA at every corner is about 331 pA at fast: out of reach with the plan's levers. The
   release carries attempt 1's shaper: attempt 3 broke the trim rows at fast and slow_hot with the wider
   string.
-- **THD over mismatch** misses at two of ten samples (tt), both trimmed below code 32, where trim_dac's
-  narrow Y shunt works alone; the cause is not confirmed.
-- **startup_cm** (the project's own row, final output CM within 50 mV of VCM) misses at fast: the shaper's
-  CMFB reference is fixed while the quads' CM current grows with Vc; a replica reference met it but moved
-  the trim range out at fast and slow_hot, and is not carried.
+- **int1's common-mode loop in the whole channel** (`signoff/pending`, cm1_loop_in_channel; no row of the
+  lock reads this view): hand copies of the channel read a phase margin of 22-42 deg and a 6.7x peak of
+  int1's closed-loop CM impedance near 1 MHz at fast, code 0, against 65-79 deg on loop_cm_shaper, whose X
+  and Y are ideal. Copies with X and Y held at AC ground bring the peak to 2.0x: the trim DAC's followers
+  are the second path. Not mended in this release.
 - The model, the logic's self-checking bench and reset test, the logic's flow, the datasheet and three
   planted faults are not built.
 
@@ -140,19 +142,19 @@ extracted core, 85 C:
 | pA rms (85 C) | tt | slow | fast | slow_hot |
 |---|---|---|---|---|
 | trimmed code | 31 | 48 | 12 | 48 |
-| total | 376.6 | 305.3 | 481 | 305.3 |
-| g2 | 0 | 0 | 0 | 0 |
-| gq | 0 | 0 | 0 | 0 |
-| gin | 0 | 0 | 0 | 0 |
-| gfb | 0 | 0 | 0 | 0 |
-| int1 loads | 0 | 0 | 0 | 0 |
-| int2 loads | 0 | 0 | 0 | 0 |
-| CMFBs' other devices | 0 | 0 | 0 | 0 |
-| tia OTA | 38.31 | 35.76 | 42.26 | 35.76 |
-| tia Rf | 99.5 | 93.87 | 107.1 | 93.87 |
-| rest | 361.2 | 288.3 | 467 | 288.3 |
-| tia alone (its own run) | 105.8 | 99.72 | 114.4 | 99.72 |
-| split summed in power, % of total | 8.014 | 10.83 | 5.733 | 10.83 |
+| total | 377.2 | 307 | 481.2 | 307 |
+| g2 | 199 | 158.5 | 256.9 | 158.5 |
+| gq | 143.2 | 113.8 | 184.9 | 113.8 |
+| gin | 116 | 92.93 | 149.7 | 92.93 |
+| gfb | 118.8 | 93.8 | 156.4 | 93.8 |
+| int1 loads | 153.5 | 125.4 | 193.8 | 125.4 |
+| int2 loads | 137.6 | 113 | 170.6 | 113 |
+| CMFBs' other devices | 0.983 | 0.8669 | 1.146 | 0.8669 |
+| tia OTA | 38.3 | 36.19 | 41.75 | 36.19 |
+| tia Rf | 99.5 | 93.86 | 107.1 | 93.86 |
+| rest | 27.28 | 10.92 | 68.15 | 10.92 |
+| tia alone (its own run) | 105.8 | 99.86 | 114.2 | 99.86 |
+| split summed in power, % of total | 99.48 | 99.87 | 97.99 | 99.87 |
 
 The three attempts' splits (schematic core) are in `notes/failures.md`, "Noise: three attempts".
 
@@ -164,13 +166,13 @@ sign-off, prints the spread of fc per code over the four corners and plots `buil
 
 | code | 0 | 7 | 14 | 21 | 28 | 35 | 42 | 49 | 56 | 63 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt (kHz) | 55.56 | 63.35 | 72.27 | 82.47 | 94.11 | 107.25 | 122.26 | 139.31 | 158.60 | 180.28 |
-| slow (kHz) | 44.73 | 50.37 | 56.89 | 64.39 | 73.00 | 82.93 | 94.15 | 106.94 | 121.47 | 137.90 |
-| fast (kHz) | 77.45 | 88.15 | 100.56 | 114.84 | 131.21 | 149.64 | 170.72 | 194.54 | 220.86 | 248.47 |
-| slow_hot (kHz) | 39.37 | 44.61 | 50.67 | 57.63 | 65.63 | 74.66 | 85.05 | 96.90 | 110.36 | 125.53 |
-| spread | 1.967 | 1.976 | 1.985 | 1.993 | 1.999 | 2.004 | 2.007 | 2.008 | 2.001 | 1.979 |
+| tt (kHz) | 55.56 | 63.35 | 72.27 | 82.46 | 94.10 | 107.25 | 122.25 | 139.28 | 158.48 | 179.93 |
+| slow (kHz) | 44.68 | 50.30 | 56.79 | 64.27 | 72.86 | 82.77 | 93.97 | 106.73 | 121.23 | 137.65 |
+| fast (kHz) | 77.27 | 87.89 | 100.20 | 114.34 | 130.52 | 148.69 | 169.42 | 192.80 | 218.70 | 246.19 |
+| slow_hot (kHz) | 39.29 | 44.52 | 50.56 | 57.52 | 65.49 | 74.51 | 84.89 | 96.73 | 110.17 | 125.33 |
+| spread | 1.967 | 1.974 | 1.982 | 1.988 | 1.993 | 1.996 | 1.996 | 1.993 | 1.985 | 1.964 |
 
-fc_spread_max = 2.0080 (over tt, slow, fast, slow_hot); spread within 2.173 but above the design's 1.6.
+fc_spread_max = 1.9959 (over tt, slow, fast, slow_hot); spread within 2.173 but above the design's 1.6.
 
 The spread misses the plan's 1.6x (`signoff/pending`, plan_fc_spread: the R and C corners alone are about
 1.8x with the string in n+ diffusion against the reference resistor in res_high_po), and the trim rows
@@ -179,42 +181,42 @@ margins are thin: the top code at slow_hot and the lowest code at fast.
 
 ![fc against code](doc/fc_code.png)
 
-Temperature (drift bench, tt, extracted core, same CI run): after the 27 C trim -40 C: fc 104.67 kHz, +4.67 % (at fixed code 32 +5.22 %); 85 C: fc 95.66 kHz, -4.34 % (at fixed code 32 -4.00 %).
+Temperature (drift bench, tt, extracted core, same CI run): after the 27 C trim -40 C: fc 104.66 kHz, +4.66 % (at fixed code 32 +5.22 %); 85 C: fc 95.53 kHz, -4.47 % (at fixed code 32 -4.13 %).
 
 ### Crossings
 
 `make crossings` (outside CI) runs each block's shortest bench and the range bench at the four corners
 that `crossings/crossings.toml` adds to the lock's; the table is `tools/crossings_table.py` on its logs
-(main at commit 272814d, 2026-12-25; block benches schematic, range with the extracted core). Failures stand in `signoff/pending`
+(`make crossings` on commit f50fa89, the circuits of the CI run; block benches schematic, range with the extracted core). Failures stand in `signoff/pending`
 (crossing_*):
 
 | bench | figure | ff_cold | ff_lowv_hot | ss_cold_lowrc | ff_hot_highrc |
 |---|---|---|---|---|---|
-| tia_block | tia Zt, kOhm | 167.8 | 177.3 | 162.2 | 238.7 |
-| tia_block | tia bandwidth, MHz | 1.003 | 0.8972 | 1.022 | 0.5585 |
-| tia_block | tia input noise, pA | 94.03 | 115 | 95.3 | 98.18 |
+| tia_block | tia Zt, kOhm | 167.8 | 177.2 | 162.2 | 238.7 |
+| tia_block | tia bandwidth, MHz | 1.002 | 0.8963 | 1.023 | 0.5584 |
+| tia_block | tia input noise, pA | 93.84 | 114.9 | 95.49 | 98.04 |
 | gm_cell | one quad's Vov1, V | 0.1321 | 0.1903 | 0.1822 | 0.149 |
 | gm_cell | gm from linear in Vc, % | 3.259 | 3.639 | 2.52 | 5.539 |
 | gm_cell | one quad's HD3, dB | -67.1 | -61.66 | -83.28 | -76 |
-| shaper_block | shaper fc at the nominal Vc, kHz | 220 | 103.5 | 201.6 | 86.71 |
-| shaper_block | shaper Q | 0.764 | 0.7075 | 0.7463 | 0.7469 |
-| shaper_block | int1 gain | 13.22 | 5.056 | 9.941 | 8.748 |
-| shaper_block | int2 gain | 48.84 | 17.33 | 40.14 | 27.74 |
+| shaper_block | shaper fc at the nominal Vc, kHz | 219.7 | 102.8 | 201.5 | 86.14 |
+| shaper_block | shaper Q | 0.7619 | 0.7022 | 0.7446 | 0.7415 |
+| shaper_block | int1 gain | 13.18 | 5.029 | 9.935 | 8.677 |
+| shaper_block | int2 gain | 49.36 | 17.92 | 39.91 | 28.68 |
 | dac_block | followers' Vov1 at code 63, mV | 148.9 | 143 | 128 | 148.1 |
 | dac_block | Y shunt VDS (VY) at code 63, mV | 356.2 | 34.21 | 154.6 | 355 |
 | bias_block | VCM, V | 1.346 | 1.102 | 1.102 | 1.346 |
 | bias_block | string current, uA | 1.788 | 2.795 | 1.776 | 1.675 |
 | test_path_block | test buffer bandwidth, MHz | 5.381 | 4.23 | 5.278 | 4.317 |
-| range | lowest fc (code 0), kHz (row trim_low: at most 80) | 83.55 | 72.44 | 72.46 | 46.44 |
-| range | highest fc (code 63), kHz (row trim_high: at least 125) | 269.6 | 236.8 | 230.1 | 144.3 |
-| range | largest step, % (row trim_step: at most 2) | 1.971 | 1.938 | 1.871 | 3.981 |
+| range | lowest fc (code 0), kHz (row trim_low: at most 80) | 83.75 | 72.35 | 72.33 | 46.42 |
+| range | highest fc (code 63), kHz (row trim_high: at least 125) | 269.2 | 235.2 | 229.4 | 143.1 |
+| range | largest step, % (row trim_step: at most 2) | 1.968 | 1.927 | 1.873 | 3.958 |
 
-Rows at the crossings (signoff's verdicts, `build/crossings/range.log`): trim_low, missed on the schematic: 83.5479 kHz (at most 80) at ff_cold; 4 values from 46.44 to 83.548, 1 outside; trim_high, met on the schematic: 144.301 kHz (at least 125) at ff_hot_highrc; 4 values from 144.3 to 269.64; trim_step, missed on the schematic: 3.98094 % (at most 2) at ff_hot_highrc; 4 values from 1.8714 to 3.9809, 1 outside.
+Rows at the crossings (signoff's verdicts, `build/crossings/range.log`): trim_low, missed on the schematic: 83.7496 kHz (at most 80) at ff_cold; 4 values from 46.417 to 83.75, 1 outside; trim_high, met on the schematic: 143.125 kHz (at least 125) at ff_hot_highrc; 4 values from 143.12 to 269.25; trim_step, missed on the schematic: 3.95837 % (at most 2) at ff_hot_highrc; 4 values from 1.8726 to 3.9584, 1 outside.
 
 ### Trim over mismatch
 
 `make trim-mismatch` (outside CI): the trim bench at tt over 10 fixed-seed mismatch samples
-(crossings/crossings.toml, rows cutoff_mismatch and test_mode_mismatch; extracted core): stopped after the nominal run and 2 of the 10 samples, to leave the machine to the release's CI run: nominal code 31, cutoff 99.58 kHz, test-mode error -0.085 %; sample 1 code 40, 100.77 kHz, -0.190 %; sample 2 code 32, 99.41 kHz, -0.123 % (all met; samples 3-10 not run, listed in signoff/pending).
+(crossings/crossings.toml, rows cutoff_mismatch and test_mode_mismatch; extracted core): run on commit 8fe54d4, with the TIA fix and before cmfb_shaper's booster (which moves the shaper's common mode at high codes; the trim at the four corners in the CI run above has it, the ten samples were not rerun after it). All ten samples and the nominal run completed: cutoff after the trim 99.27 to 100.95 kHz (worst sample 9, code 34), test-mode error -0.190 to +0.027 % (worst sample 7, code 30); rows cutoff_mismatch (94-106 kHz) and test_mode_mismatch (+-3 %) met. Per run (code, cutoff kHz, test-mode error %): nominal 31, 99.58, -0.081; sample 1 39, 99.27, -0.146; 2 32, 99.66, -0.083; 3 30, 100.46, -0.085; 4 32, 100.10, -0.101; 5 28, 99.92, -0.036; 6 35, 99.45, +0.027; 7 30, 100.47, -0.190; 8 34, 99.78, -0.049; 9 34, 100.95, -0.151; 10 30, 100.89, -0.029.
 
 ### The drawn core
 
