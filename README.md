@@ -216,7 +216,7 @@ Rows at the crossings (signoff's verdicts, `build/crossings/range.log`): trim_lo
 ### Trim over mismatch
 
 `make trim-mismatch` (outside CI): the trim bench at tt over 10 fixed-seed mismatch samples
-(crossings/crossings.toml, rows cutoff_mismatch and test_mode_mismatch; extracted core): run on commit 8fe54d4, with the TIA fix and before cmfb_shaper's booster (which moves the shaper's common mode at high codes; the trim at the four corners in the CI run above has it, the ten samples were not rerun after it). All ten samples and the nominal run completed: cutoff after the trim 99.27 to 100.95 kHz (worst sample 9, code 34), test-mode error -0.190 to +0.027 % (worst sample 7, code 30); rows cutoff_mismatch (94-106 kHz) and test_mode_mismatch (+-3 %) met. Per run (code, cutoff kHz, test-mode error %): nominal 31, 99.58, -0.081; sample 1 39, 99.27, -0.146; 2 32, 99.66, -0.083; 3 30, 100.46, -0.085; 4 32, 100.10, -0.101; 5 28, 99.92, -0.036; 6 35, 99.45, +0.027; 7 30, 100.47, -0.190; 8 34, 99.78, -0.049; 9 34, 100.95, -0.151; 10 30, 100.89, -0.029.
+(crossings/crossings.toml, rows cutoff_mismatch and test_mode_mismatch; extracted core): run on commit 521dc05 (the circuits of the CI run above). All ten samples and the nominal run completed: cutoff after the trim 99.28 to 100.93 kHz (worst sample 9, code 36), test-mode error -0.239 to -0.060 % (worst sample 2, code 30); rows cutoff_mismatch (94-106 kHz) and test_mode_mismatch (+-3 %) met. Per run (code, cutoff kHz, test-mode error %): nominal 31, 99.58, -0.089; sample 1 36, 99.40, -0.086; 2 30, 100.45, -0.239; 3 31, 100.11, -0.111; 4 29, 100.84, -0.076; 5 30, 100.76, -0.141; 6 37, 100.03, -0.183; 7 30, 99.28, -0.060; 8 34, 100.02, -0.179; 9 36, 100.93, -0.186; 10 31, 99.53, -0.098. The samples' draws differ from the earlier run on 8fe54d4 (before cmfb_shaper's booster added devices): 99.27 to 100.95 kHz and -0.190 to +0.027 % there.
 
 ### The drawn core
 
