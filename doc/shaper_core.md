@@ -96,7 +96,9 @@ which set the untrimmed range, stays where it was. The drawn core gains MNJ in e
 MPK4, MPJ and the booster in its p row; loop_cm_shaper's loop-broken copies now break the CMFB's input
 (VP at MA1, VN at MB1, in phase), so the booster is inside the loop it measures.
 
-![output CM against code](shaper_cm_code.png)
+The output CM at codes 0 and 63 over the four corners, before and with the booster, comes from hand
+operating-point copies of the channel (extracted core) that are not committed; its figures are in
+notes/failures.md, entry 9.
 
 Runs of `signoff sim signoff/atalaia.toml BENCH --corner C` on h/cm2 (extracted core):
 

@@ -279,8 +279,9 @@ benches/gm_cell.sp, benches/shaper_block.sp, benches/loop_cm_shaper.sp through `
     the two booster branches take about 8 uA). shaper_block fast: fc 106.82 kHz (107.53), Q 0.742, cm_err
     11.2 mV, latched starts settle in 1.3-1.7 us.
   - Op copies, output CM at codes 0 / 63: fast +31.9 / -35.7 mV, slow_hot +42.9 / -28.8, tt +21.9 /
-    -35.3, slow +8.0 / -29.0 (doc/shaper_cm_code.png). At fast, code 0 the booster's off-state leakage
-    (1/1 um lvt at 85 C) lifts the output CM 9 mV, which lowers trim_low.
+    -35.3, slow +8.0 / -29.0 (a plot of them was dropped: its scratch generator was not committed). At
+    fast, code 0 the booster's off-state leakage (1/1 um lvt at 85 C) lifts the output CM 9 mV, which
+    lowers trim_low.
 - Open: slow_hot, code 0 (+43 mV) is now the worst case of startup_cm: the low-current end, where the
   loads must give little. A mirror of the booster (a pull-down on the sense side's excess) would lower it
   but also fast, code 0 (+32 mV, whose cutoff has 2.9 kHz of trim_low margin); not tried.
