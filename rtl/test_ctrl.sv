@@ -7,6 +7,10 @@
 //   SEL: 0 none, 1 OUTP, 2 OUTN, 3 TP, 4 TN, 5 V1P, 6 V1N, 7 Y node.
 //   The step's half period is (DIV + 1) x 16 CLK cycles; POL chooses which input gets the rising edge.
 // RSTN low (asynchronous) or TEST_EN = 0: normal mode, step drivers, mux and buffer off.
+// Reset: RSTN clears every register at once and its release passes two CLK flip-flops, so a tester waits
+// two CLK cycles after RSTN rises before the first SCLK edge. The CLK flip-flops of that synchroniser also
+// clear on each CLK edge while RSTN is low, and every output is gated by RSTN: a reset held low from
+// power-up (a level with no falling edge, which an event simulator never sees) still clears the chip.
 // DIV and POL are meant to change only while the step is off: they are read in the CLK domain
 // without a synchroniser, while the run enable passes two flip-flops.
 `timescale 1ns / 1ps
@@ -23,18 +27,26 @@ module test_ctrl (
     output logic       ben,     // mux and buffer enabled
     output logic [6:0] sel      // one-hot mux select: bit 0 OUTP ... bit 6 Y
 );
+    // Reset synchroniser: asserted with RSTN, released on the second CLK rising edge after it.
+    logic [1:0] rst_sync;
+    wire        rst_n = rst_sync[1];
+
+    always_ff @(posedge clk or negedge rstn)
+        if (!rstn) rst_sync <= '0;
+        else       rst_sync <= {rst_sync[0], 1'b1};
+
     logic [11:0] shift_q;
     logic [11:0] word_q;
 
-    always_ff @(posedge sclk or negedge rstn)
-        if (!rstn)      shift_q <= '0;
+    always_ff @(posedge sclk or negedge rst_n)
+        if (!rst_n)     shift_q <= '0;
         else if (!scsn) shift_q <= {shift_q[10:0], sdi};
 
-    always_ff @(posedge scsn or negedge rstn)
-        if (!rstn) word_q <= '0;
-        else       word_q <= shift_q;
+    always_ff @(posedge scsn or negedge rst_n)
+        if (!rst_n) word_q <= '0;
+        else        word_q <= shift_q;
 
-    assign sdo = shift_q[11];
+    assign sdo = rstn & shift_q[11];
 
     wire       test_en = word_q[11];
     wire       buf_en  = word_q[10];
@@ -49,12 +61,12 @@ module test_ctrl (
     logic       step_q;
     wire        run = run_sync[1];
 
-    always_ff @(posedge clk or negedge rstn)
-        if (!rstn) run_sync <= '0;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) run_sync <= '0;
         else       run_sync <= {run_sync[0], test_en & step_en};
 
-    always_ff @(posedge clk or negedge rstn)
-        if (!rstn) begin
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
             count  <= '0;
             step_q <= 1'b0;
         end else if (!run) begin
@@ -67,15 +79,15 @@ module test_ctrl (
             count <= count + 9'd1;
         end
 
-    assign den = test_en & step_en;
-    assign ben = test_en & buf_en;
     // Every output is 0 in normal mode: d_cosim starts its outputs at 0 and the drivers stay off.
+    assign den = rstn & test_en & step_en;
+    assign ben = rstn & test_en & buf_en;
     wire level = step_q ^ pol;
     assign dp  = den & level;
     assign dn  = den & ~level;
 
     always_comb begin
         sel = '0;
-        if (test_en && sel_code != 3'd0) sel[sel_code - 3'd1] = 1'b1;
+        if (rstn && test_en && sel_code != 3'd0) sel[sel_code - 3'd1] = 1'b1;
     end
 endmodule
