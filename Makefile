@@ -12,7 +12,7 @@ HIER    := shaper_core
 
 NETLISTS := $(LEAVES:%=$(NETDIR)/%.spice) $(HIER:%=$(NETDIR)/%.spice)
 
-.PHONY: all netlists rtl loops run test blocks crossings trim-mismatch clean
+.PHONY: all netlists rtl loops run test blocks crossings trim-mismatch clean logic flow
 all: netlists rtl loops
 
 # The test controller for d_cosim (Icarus).
@@ -20,6 +20,14 @@ rtl: build/rtl/test_ctrl.vvp
 build/rtl/test_ctrl.vvp: rtl/test_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# The test logic by hand: its Icarus bench and reset test (build/logic/), and the stock OpenROAD flow
+# (sky130hd) with slack at the slow and fast Liberty (build/flow/). signoff runs the same as benches
+# logic and flow.
+logic:
+	python3 benches/logic.py
+flow:
+	bash flow/run_flow.sh
 
 netlists: $(NETLISTS)
 
