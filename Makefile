@@ -27,7 +27,7 @@ build/rtl/test_ctrl.vvp: rtl/test_ctrl.sv
 logic:
 	python3 benches/logic.py
 flow:
-	bash flow/run_flow.sh
+	python3 flow/run_flow.py
 
 netlists: $(NETLISTS)
 
