@@ -42,6 +42,8 @@ tia, bias, trim_dac, test_path and the logic are not drawn yet; the model and th
 | `spice/atalaia_logic.spice` | `atalaia_logic`: kit-inverter buffers between the pins, the controller and the test path |
 | `spice/test_ctrl_cosim.spice` | `test_ctrl_cosim`: test_ctrl through d_cosim (Icarus), with its bridges |
 | `rtl/test_ctrl.sv` | the serial test register, step timer, mux select, buffer enable, SDO read-back |
+| `verif/` | test_ctrl's reference model, its self-checking bench and the reset test (Icarus); `benches/logic.py` runs them |
+| `flow/` | test_ctrl through OpenROAD-flow-scripts on sky130hd: `config.mk`, `test_ctrl.sdc`, `sta.tcl`, `run_flow.py` |
 | `python/atalaia_ppg/` | measurement code: rise time and overshoot, THD, the trim procedure; tests in `tests/` |
 | `benches/` | ngspice decks (one per bench) and `trim.py`, the test-mode trim as a tester runs it |
 | `signoff/atalaia.toml` | the sign-off configuration; `signoff/atalaia.limits.toml` is the locked specification |
@@ -61,7 +63,7 @@ tia, bias, trim_dac, test_path and the logic are not drawn yet; the model and th
 | CLK | in | 1 MHz clock for the test step timer |
 | TRIM5..TRIM0 | in | trim code, static logic levels; higher code, higher cutoff |
 | SCLK, SDI, SCSN, SDO | in/out | serial test register: shift on SCLK rise while SCSN is low, latch on SCSN rise; SDO reads back |
-| RSTN | in | asynchronous reset, low: normal mode, every test path off |
+| RSTN | in | asynchronous reset, low: normal mode, every test path off; a frame may start two CLK cycles after it rises |
 | TOUT | out | buffered test node in test mode (tester load 10 pF and 1 MOhm); not driven otherwise |
 
 Test register, 12 bits, MSB first: TEST_EN, BUF_EN, STEP_EN, POL, SEL[2:0] (1 OUTP, 2 OUTN, 3 TP, 4 TN,
@@ -228,6 +230,61 @@ axis, C1 and C2 as arrays of unit MIM capacitors with P and N units interleaved 
 the PMOS load pairs interdigitated, guard rings, every port labelled on metal in the top cell. Its build,
 checks and the channel runs on it are in `doc/shaper_core.md`.
 
+## Test logic
+
+`rtl/test_ctrl.sv` is checked in Icarus (`iverilog -g2012`) by the command bench `logic`
+(`benches/logic.py`, `make logic`) and taken through the kit's stock OpenROAD flow by the command bench
+`flow` (`flow/run_flow.py`, `make flow`). Both have no corners: the RTL runs are corner-free and the flow
+times its own slow and fast corners.
+
+- **Self-checking bench** (`verif/tb_test_ctrl.sv` around `verif/test_ctrl_ref.sv`, a model written
+  from the register's description: a queue of the 12 newest bits, the run on the second CLK edge that
+  sees it, the level counted in CLK cycles from the run's start). Every output is compared with the
+  model's at each CLK falling edge and after each serial edge; directed parts check each field against the
+  word written (normal mode, BUF_EN, STEP_EN, SEL for all 8 codes one-hot), the step at DIV 0 and 31 with
+  POL 0 and 1 (each high and low half counted in CLK cycles, the first edge two CLK edges and one half
+  period after the latch, the rising edge on DP for POL 0 and DN for POL 1), SDO read-back in every
+  frame, garbled frames (5 and 17 SCLK edges, SCSN rising after 6 bits, SCLK with SCSN high), RSTN low
+  mid-run, then 300 random frames (seed 20261225). Prints `failures` and `checks`.
+- **Reset test** (`verif/tb_reset.sv`): three copies of the controller, reset by RSTN low from time 0
+  (its declaration: Icarus sees no falling edge, as with a chip's power-on reset), by a falling edge, and
+  low mid-run; every output bit sampled with `$isunknown` while RSTN is held and after its release.
+  Prints `unknown_outputs`. The RTL before commit 6caae35 gave 165 (notes/failures.md); the reset now
+  passes a two-flop synchroniser on CLK (asserted at once, released on the second CLK edge) and every
+  output is gated by RSTN.
+- **Flow** (`flow/run_flow.py`): `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk` with WORK_HOME in
+  the run's folder under build/, up to the final report (CORNERS = slow fast, the flow repairing at both,
+  HOLD_SLACK_MARGIN 0.1 ns), then `flow/sta.tcl` on the routed design with OpenRCX's parasitics, once at
+  sky130_fd_sc_hd ss 100C 1v60 and once at ff n40C 1v95 (one Liberty loaded at a time), propagated
+  clocks, `set_timing_derate -early 0.95 -late 1.05` (in the SDC). `route_violations` counts the
+  detailed router's DRC markers and the antenna nets after routing.
+- **SDC** (`flow/test_ctrl.sdc`): CLK 1 MHz; SCLK 10 MHz, a tester's rate (the transistor benches run
+  it at 1 MHz), SDI launched at SCLK falling (0-5 ns) and SDO budgeted 20 ns for the tester's setup at
+  the next SCLK rising edge; SCSN a clock (it latches the word), drawn in phase with SCLK, so the word
+  gets a whole bit of setup from the last SCLK edge and its hold is checked against that same edge
+  (pessimistic: a whole bit in fact), and SCSN falling, as the shift enable, half a bit before an SCLK
+  edge. Crossings as the RTL's header says: no path from SCSN to CLK is timed (the run enable passes
+  run_sync's two flip-flops, DIV and POL change only while the step is off), nor from CLK to the serial
+  clocks (only the synchronised reset, released before the first frame); RSTN is asynchronous (false
+  path). Outputs to the analog drivers: DP and DN within half a CLK cycle, the enables and SEL within half
+  a bit of the latch; loads 20 fF, inputs driven by buf_2.
+
+| figure | value | limit | run |
+|---|---|---|---|
+| logic.failures | 0 (54712 checks) | 0 | `signoff sim signoff/atalaia.toml logic --corner tt` on commit e22d7f3 |
+| logic.unknown_outputs | 0 (83 samples) | 0 | same run |
+| flow.route_violations | 0 (0 DRC markers, 0 antenna nets) | 0 | `signoff sim signoff/atalaia.toml flow --corner tt` on commit 6dd5eec (about 80 s) |
+| flow.setup_slow_ns | 44.306 (sdi into the shift register) | >= 0 | same run |
+| flow.hold_slow_ns | 0.398 (shift register into the word) | >= 0 | same run |
+| flow.setup_fast_ns | 44.853 | >= 0 | same run |
+| flow.hold_fast_ns | 0.099 (shift register into the word, against the in-phase SCSN edge) | >= 0 | same run |
+
+No slew, load or fanout violation at either corner (same run). The planted logic fault
+(`tests/faults/step_count_off_by_one.patch`: the step counter's terminal count one short) makes the
+logic bench print failures = 246 (`signoff sim ... logic --corner tt` on a patched scratch copy after
+`make rtl`); the `[[fault]]` entry asks the sign-off to see row logic_bench fail. The transistor trim with
+the mended RTL: see below.
+
 ## Design review
 
 `doc/design_review.rst` is the project's review table (generated by `tools/review_table.py` from this
@@ -238,7 +295,8 @@ run that covers it with its figure at each corner. R2 did not hold, and says so.
 ## Commands
 
 The project needs the machine's tools: ngspice 45 with its d_cosim Icarus bridge, xschem, Icarus Verilog,
-Magic, Netgen and KLayout (the drawn core's layout, LVS and DRC), the SKY130 kit under `PDK_ROOT` (default
+Magic, Netgen and KLayout (the drawn core's layout, LVS and DRC), Yosys, OpenROAD and
+OpenROAD-flow-scripts under `FLOW_HOME` (the test logic's flow), the SKY130 kit under `PDK_ROOT` (default
 `/opt/pdk`) and `signoff`, the project's sign-off command. Python packages are pinned in
 `requirements.txt`.
 
@@ -256,7 +314,8 @@ fc(code) at the four corners and their spread (`tools/fc_spread.py`). `.ci/run` 
 calls `make test` and prints its time. Outside CI: `make blocks` (the block benches that no row uses,
 tia_block, gm_cell, shaper_block, dac_block, bias_block, test_path_block, at the four corners),
 `make crossings` (the crossing corners) and `make trim-mismatch` (the trim over 10 mismatch samples);
-`make layout` draws the core alone, `make layout-png` its picture.
+`make layout` draws the core alone, `make layout-png` its picture; `make logic` and `make flow` run the
+test logic's two benches by hand (build/logic, build/flow).
 
 `signoff run` ends with one line. Only **SIGNOFF PASS** is signed off. This release ends **SIGNOFF OPEN**:
 everything that fails stands in `signoff/pending`, which the run prints.

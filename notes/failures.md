@@ -67,6 +67,18 @@ follow the channel's own.
   Fix: the seven drain switches are regular-VT pfet_01v8 (off: about 1 pA there; on: VSG = VDD); the hand
   deck then read TOUT's rise within 0.06 % of OUTP's, and the trim bench at fast, code 32, read TOUT
   within 0.03 % of OUTP - OUTN.
+- **test_ctrl's outputs unknown after a reset held from power-up** (the reset test, verif/tb_reset.sv,
+  Icarus, on the RTL before commit 6caae35: unknown_outputs = 165 over 83 samples). RSTN low from time 0
+  by its declaration, as a chip's power-on reset holds it, gives Icarus no falling edge, so no
+  `negedge rstn` process ran: the word, the register and the run enable stayed X, and SDO, DP, DN, DEN and
+  BEN with them, before and after RSTN rose (SEL read 0 only because an `if` on X takes the else branch).
+  The benches had worked around it with a falling edge at 0.1 us (above, "The test step came 15 us
+  early"). Fix in the RTL, with no simulator-only code: the reset passes a two-flop synchroniser in the
+  CLK domain (asserted at once by RSTN, released on the second CLK rising edge), whose flip-flops also
+  clear on each CLK edge while RSTN is low, so their output's first edge clears every other register;
+  and every output is gated by RSTN, so it is 0 from the first instant of reset, clock or not. After the
+  fix unknown_outputs = 0 (logic bench, tt). A frame may start two CLK cycles after RSTN rises (the trim
+  bench's first SCLK edge comes 2 us after its release).
 
 ## Blocks: tia
 
