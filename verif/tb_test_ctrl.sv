@@ -23,12 +23,12 @@ module tb_test_ctrl;
     logic clk = 1'b0, rstn = 1'b1, sclk = 1'b0, sdi = 1'b0, scsn = 1'b1;
     wire        sdo, dp, dn, den, ben;
     wire  [6:0] sel;
-    wire        m_sdo, m_dp, m_dn, m_den, m_ben, m_def, m_run;
+    wire        m_sdo, m_dp, m_dn, m_den, m_ben, m_def;
     wire  [6:0] m_sel;
 
     test_ctrl dut (.clk, .rstn, .sclk, .sdi, .scsn, .sdo, .dp, .dn, .den, .ben, .sel);
     test_ctrl_ref ref_model (.clk, .rstn, .sclk, .sdi, .scsn, .sdo(m_sdo), .dp(m_dp), .dn(m_dn), .den(m_den),
-                             .ben(m_ben), .sel(m_sel), .step_defined(m_def), .running(m_run));
+                             .ben(m_ben), .sel(m_sel), .step_defined(m_def));
 
     always #(TCLK / 2) clk = ~clk;
 
@@ -122,7 +122,7 @@ module tb_test_ctrl;
         // The frame has just latched: count CLK cycles from the next rising edge until the level moves.
         lv0 = pol ? dn : dp;                    // the rising input's level: low before the first edge
         check(lv0 === 1'b0, $sformatf("DIV %0d POL %0d: the rising input starts high", div, pol));
-        check((pol ? dp : dn) === 1'b1 || !den, $sformatf("DIV %0d POL %0d: the other input starts low", div, pol));
+        check((pol ? dp : dn) === 1'b1 || !den, $sformatf("DIV %0d POL %0d: the other input does not start high", div, pol));
         @(posedge clk);                         // the first CLK rising edge after the latch
         k = 0;
         do begin @(negedge clk); k++; end while ((pol ? dn : dp) === lv0 && k < n + 10);

@@ -6,9 +6,9 @@
 //   Word (MSB first): TEST_EN, BUF_EN, STEP_EN, POL, SEL[2:0], DIV[4:0].
 //   TEST_EN = 0 or RSTN low: every output 0. DEN = TEST_EN & STEP_EN, BEN = TEST_EN & BUF_EN,
 //   SEL one-hot: code k (1..7) drives bit k-1, code 0 none.
-//   The run starts on the second CLK rising edge that sees TEST_EN & STEP_EN (two flip-flops), and ends
-//   likewise. From the run's first edge the step level holds (DIV + 1) x 16 CLK cycles, then toggles
-//   every (DIV + 1) x 16 cycles. DP = DEN & (level ^ POL), DN = DEN & ~(level ^ POL): with POL = 0 the
+//   The run enable TEST_EN & STEP_EN passes two CLK flip-flops: the run is on from the second CLK rising
+//   edge after the word asks for it, and off likewise. From that edge the step level holds
+//   N = (DIV + 1) x 16 CLK cycles, then toggles every N cycles; while the run is off it is 0. DP = DEN & (level ^ POL), DN = DEN & ~(level ^ POL): with POL = 0 the
 //   first rising edge is DP's.
 //   Reset: RSTN low clears everything at once; after RSTN rises the block stays cleared until the second
 //   CLK rising edge with RSTN high.
@@ -27,8 +27,7 @@ module test_ctrl_ref (
     output logic       den,
     output logic       ben,
     output logic [6:0] sel,
-    output logic       step_defined,
-    output logic       running
+    output logic       step_defined
 );
     bit reg_bits[$];        // the register, oldest bit first
     bit [11:0] word;        // the word last latched
@@ -120,6 +119,5 @@ module test_ctrl_ref (
         dn  = den && !lv;
         sdo = rstn && reg_bits[0];
         step_defined = defined;
-        running = run;
     endtask
 endmodule
