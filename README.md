@@ -282,8 +282,9 @@ times its own slow and fast corners.
 No slew, load or fanout violation at either corner (same run). The planted logic fault
 (`tests/faults/step_count_off_by_one.patch`: the step counter's terminal count one short) makes the
 logic bench print failures = 246 (`signoff sim ... logic --corner tt` on a patched scratch copy after
-`make rtl`); the `[[fault]]` entry asks the sign-off to see row logic_bench fail. The transistor trim with
-the mended RTL: see below.
+`make rtl`); the `[[fault]]` entry asks the sign-off to see row logic_bench fail. The transistor trim with the
+mended RTL in d_cosim (`signoff sim signoff/atalaia.toml trim --corner tt` on commit 6caae35, shaper core
+extracted): trim_code 31, fc_khz 99.578, test_err_pct -0.089, as before the change.
 
 ## Design review
 
