@@ -104,13 +104,13 @@ reason; the status column is signoff's.
 | startup | <= 100 | us | 7.7 | 9.55 | 5.8 | 12.4 | schematic (shaper_core extracted) | met on the schematic |
 | drift | -6 to 6 | % | -4.472 to 4.659 (2 samples) |  |  |  | schematic (shaper_core extracted) | met on the schematic (stretch) |
 | model_cutoff | -4 to 4 | % |  |  |  |  | not run | not measured |
-| logic_bench | <= 0 |  |  |  |  |  | not run | not measured |
-| logic_reset | <= 0 |  |  |  |  |  | not run | not measured |
-| flow_route | <= 0 |  |  |  |  |  | not run | not measured |
-| flow_setup_slow | >= 0 | ns |  |  |  |  | not run | not measured |
-| flow_hold_slow | >= 0 | ns |  |  |  |  | not run | not measured |
-| flow_setup_fast | >= 0 | ns |  |  |  |  | not run | not measured |
-| flow_hold_fast | >= 0 | ns |  |  |  |  | not run | not measured |
+| logic_bench | <= 0 |  | 0 |  |  |  | `signoff sim ... logic --corner tt` on e22d7f3 (RTL in Icarus), not the CI run | met |
+| logic_reset | <= 0 |  | 0 |  |  |  | same run | met |
+| flow_route | <= 0 |  | 0 |  |  |  | `signoff sim ... flow --corner tt` on 6dd5eec (routed, sky130hd), not the CI run | met |
+| flow_setup_slow | >= 0 | ns | 44.31 |  |  |  | same run (ss 100C 1v60 Liberty) | met |
+| flow_hold_slow | >= 0 | ns | 0.3975 |  |  |  | same run (ss 100C 1v60 Liberty) | met |
+| flow_setup_fast | >= 0 | ns | 44.85 |  |  |  | same run (ff n40C 1v95 Liberty) | met |
+| flow_hold_fast | >= 0 | ns | 0.0989 |  |  |  | same run (ff n40C 1v95 Liberty) | met |
 | pm_fvf | >= 60 | deg | 85.2 | 87.92 | 75.84 | 87.51 | schematic (shaper_core extracted) | met on the schematic |
 | startup_cm | <= 50 | mV | 35.26 | 25.29 | 37.89 | 44.46 | schematic (shaper_core extracted) | met on the schematic |
 | loop_ref | <= -2 | dB | -3.859 | -4.213 | -3.613 | -3.664 | schematic | met on the schematic |
@@ -132,8 +132,9 @@ What is open, in short (each with its figures in `signoff/pending` and its cause
   int1's closed-loop CM impedance near 1 MHz at fast, code 0, against 65-79 deg on loop_cm_shaper, whose X
   and Y are ideal. Copies with X and Y held at AC ground bring the peak to 2.0x: the trim DAC's followers
   are the second path. Not mended in this release.
-- The model, the logic's self-checking bench and reset test, the logic's flow, the datasheet and three
-  planted faults are not built.
+- The model, the datasheet and the two planted circuit faults are not built. The logic's self-checking
+  bench, reset test, flow and planted fault are (Test logic, below; their rows from `signoff sim`, not
+  from the CI run).
 
 ### Noise split
 
