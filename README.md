@@ -104,7 +104,7 @@ reason; the status column is signoff's.
 | startup | <= 100 | us | 7.7 | 9.55 | 5.8 | 12.4 | schematic (shaper_core extracted) | met on the schematic |
 | drift | -6 to 6 | % | -4.472 to 4.659 (2 samples) |  |  |  | schematic (shaper_core extracted) | met on the schematic (stretch) |
 | model_cutoff | -4 to 4 | % |  |  |  |  | not run | not measured |
-| logic_bench | <= 0 |  | 0 |  |  |  | `signoff sim ... logic --corner tt` on e22d7f3 (RTL in Icarus), not the CI run | met |
+| logic_bench | <= 0 |  | 0 |  |  |  | `signoff sim ... logic --corner tt` on 30c155e (RTL in Icarus), not the CI run | met |
 | logic_reset | <= 0 |  | 0 |  |  |  | same run | met |
 | flow_route | <= 0 |  | 0 |  |  |  | `signoff sim ... flow --corner tt` on 6dd5eec (routed, sky130hd), not the CI run | met |
 | flow_setup_slow | >= 0 | ns | 44.31 |  |  |  | same run (ss 100C 1v60 Liberty) | met |
@@ -272,7 +272,7 @@ times its own slow and fast corners.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| logic.failures | 0 (54712 checks) | 0 | `signoff sim signoff/atalaia.toml logic --corner tt` on commit e22d7f3 |
+| logic.failures | 0 (54712 checks) | 0 | `signoff sim signoff/atalaia.toml logic --corner tt` on commit 30c155e |
 | logic.unknown_outputs | 0 (83 samples) | 0 | same run |
 | flow.route_violations | 0 (0 DRC markers, 0 antenna nets) | 0 | `signoff sim signoff/atalaia.toml flow --corner tt` on commit 6dd5eec (about 80 s) |
 | flow.setup_slow_ns | 44.306 (sdi into the shift register) | >= 0 | same run |
