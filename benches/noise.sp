@@ -10,7 +10,8 @@ noise: input-referred noise of the whole channel, 1 to 100 kHz, 10 pF photodiode
 * instance group is printed from it, each referred to the input like in_pa: in_g2_pa, in_gq_pa,
 * in_gin_pa, in_gfb_pa (the quads), in_int1_loads_pa, in_int2_loads_pa (the PMOS loads of cm1, cm2),
 * in_cmfb_pa (the rest of both cmfb_shaper), in_ota_pa (the tia's transistors), in_rf_pa (its Rf),
-* in_rest_pa and split_sum_pct (see there).
+* in_rest_pa and split_sum_pct (see there). The 10 Hz-100 kHz run also writes its input-referred density
+* to noise_density.txt in the run folder (for the datasheet's curve).
 .include benches/inc/channel.inc
 .include benches/inc/clock.inc
 .include benches/inc/idle_pins.inc
@@ -144,6 +145,10 @@ echo "in_10k_fa = $&in10f"
 noise v(outp, outn) ipd dec 50 10 100k
 let in_w = inoise_total * 1e12
 echo "in_10_100k_pa = $&in_w"
+* the datasheet's curve: this run's input-referred density (A/rtHz), 10 Hz to 100 kHz, in noise_density.txt
+* (frequency, density; tools/curves.py noise plots it); it prints nothing
+setplot previous
+wrdata noise_density.txt inoise_spectrum
 noise v(xdut.tp, xdut.tn) ipd dec 50 1k 100k
 let in_tia = inoise_total * 1e12
 echo "in_tia_pa = $&in_tia"
