@@ -12,7 +12,7 @@ HIER    := shaper_core
 
 NETLISTS := $(LEAVES:%=$(NETDIR)/%.spice) $(HIER:%=$(NETDIR)/%.spice)
 
-.PHONY: all netlists rtl loops run test blocks crossings trim-mismatch clean
+.PHONY: all netlists rtl loops run test blocks crossings trim-mismatch curves clean
 all: netlists rtl loops
 
 # The test controller for d_cosim (Icarus).
@@ -102,6 +102,29 @@ crossings: all
 trim-mismatch: all
 	signoff sim crossings/crossings.toml trim --corner tt --samples 10 -j $(XJOBS) \
 	  --out build/trim_mismatch | tee build/trim_mismatch.log
+
+# The datasheet's curves (outside CI): each bench runs once into $(CURVES)/BENCH (its printed lines in
+# $(CURVES)/BENCH.log, written when the run ends; remove that log to run it again), then tools/curves.py
+# draws the PNGs in doc/: the response bench at tt (|Zt| at codes 0, 16, 32, 48, 63), the noise bench at
+# the four corners (85 C, each corner's trimmed code), the trim bench at tt (its step records, 10-20
+# minutes). At most two simulations at once. doc/fc_code.png comes from `make test` (tools/fc_spread.py).
+# A missed row does not stop the target (the noise rows miss): a record that is missing does.
+CURVES ?= build/curves
+CURVE_PNGS := doc/response_codes.png doc/noise_density.png doc/step_tout.png
+curves: $(CURVE_PNGS)
+$(CURVES)/response.log $(CURVES)/trim.log: CURVE_CORNERS := tt
+$(CURVES)/noise.log: CURVE_CORNERS := tt,slow,fast,slow_hot
+$(CURVES)/%.log: | all
+	@mkdir -p $(CURVES)
+	signoff sim signoff/atalaia.toml $* --corner $(CURVE_CORNERS) -j 2 --out $(CURVES)/$* > $@.tmp 2>&1 \
+	  || tail -3 $@.tmp
+	mv $@.tmp $@
+doc/response_codes.png: $(CURVES)/response.log tools/curves.py
+	python3 tools/curves.py response $(CURVES)/response/spec/response/tt $@
+doc/noise_density.png: $(CURVES)/noise.log tools/curves.py
+	python3 tools/curves.py noise $(CURVES)/noise/spec/noise $@
+doc/step_tout.png: $(CURVES)/trim.log tools/curves.py
+	python3 tools/curves.py step $(CURVES)/trim/spec/trim/tt $@
 
 clean:
 	rm -rf build

@@ -25,7 +25,7 @@ foreach cv 0 16 32 48 63
   let fk = fcm / 1e3
   echo "zt_kohm_c$cv = $&zk"
   echo "fc_khz_c$cv = $&fk"
-  wrdata response_c$cv.txt zt
+  wrdata response_c{$cv}.txt zt
   set acp = $curplot
   setplot const
   destroy $acp

@@ -69,7 +69,7 @@ def response(rundir, png):
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("|Zt| = |V(OUTP) - V(OUTN)| / Ipd (kOhm)")
     ax.set_title("Channel transimpedance at five trim codes (AC, tt)", fontsize=10)
-    ax.set_ylim(bottom=0.1)
+    ax.set_ylim(bottom=0.03)
     ax.grid(alpha=0.3, which="both")
     ax.legend(fontsize=9)
     save(fig, png)
