@@ -1,0 +1,328 @@
+# atalaia-ppg: photodiode receive channel (datasheet, draft)
+
+A fully differential photodiode receive channel for a wrist-worn PPG / pulse-oximetry chip on SKY130, 1.8 V
+devices, 1.62-1.98 V, -40 to 85 C: 200 kOhm differential transimpedance, a second-order gm-C low-pass
+trimmed to 100 kHz by a 6-bit code, and a test mode through which a production tester reads the cutoff.
+
+Draft. Every figure on this page names the run that made it and its view: **schematic** (every block
+simulated from its schematic), **extracted core** (the drawn shaper core's C-only extraction in place of
+its schematic, the other blocks schematic: the tia, bias, trim_dac, test_path and the logic are not drawn
+yet) or **model** (the Python model, not built yet). Two sources are used:
+
+- **CI run**: the release's CI run, `signoff run signoff/atalaia.toml` on a clean clone (2026-12-25,
+  commit cf6be0b, whose circuits this release carries), and the runs made outside CI on the same circuits
+  that the README names (`make crossings` on f50fa89, `make trim-mismatch` on 521dc05).
+- **curve runs**: `signoff sim signoff/atalaia.toml BENCH --corner C` on branch h/curves, commit 0f8b279
+  (the circuits and benches of cf6be0b, with the response bench added and the noise bench writing its
+  density curve; the noise bench's printed figures at tt were checked identical before and after that
+  line: in_pa 377.17 pA, code 31).
+
+## Description
+
+The photodiode (modelled as a current source with 10 pF) sits between INP and INN. A fully differential
+folded-cascode transimpedance stage (tia: NMOS input pair, Rf = 100 kOhm of res_high_po per side, Cf, its
+own CMFB) holds INP and INN at the common-mode reference VCM and turns the photocurrent into a differential
+voltage. A second-order gm-C low-pass follows (shaper_core), whose four transconductors are Oki square-law
+quads: each quad's differential output current is 2 beta Vc Vin, so every gm, and so the cutoff, scales with
+the control voltage Vc = VX - VY, while the DC gain (gin/gfb) and Q are set by device ratios. All four quads
+share the X and Y nodes, each held by a flipped voltage follower in the trim DAC. The trim DAC is a 64-tap
+constant-ratio resistor string (n+ diffusion, about 1.97 % a code) with one-hot taps decoded from
+TRIM5..TRIM0: a higher code gives a higher cutoff. A bias block sinks the 5 uA IBIAS and makes VCM, the
+blocks' mirror currents and the string current (a strong-inversion constant-gm reference of the quads'
+device). A test path (two step drivers through Rt into INP and INN, a follower per observable node, a
+source-follower buffer to TOUT) is driven by a serial test register in synthesisable SystemVerilog.
+
+```
+                 test_path: two step drivers (DP/DN from test_ctrl) --Rt--+  (into INP/INN, test mode only)
+                                                                          v
+ photodiode    +---------+  TP/TN  +-------------------------------+  OUTP/OUTN
+ (I, 10 pF) -->|  tia    |-------->| shaper_core                   |-----------> next stage (2 pF a side)
+ INP, INN      | FD OTA, |         |  int1: gin, gfb, gq quads, C1 |
+               | Rf, Cf, |         |  int2: g2 quad, C2            |
+               | CMFB    |         |  cmfb_shaper x 2              |
+               +---------+         +-------------------------------+
+                    ^ VCM                ^ X, Y (Vc = VX - VY)    | OUTP/N TP/N V1P/N Y
+ IBIAS --> bias ----+--------------------+                         v
+           (VCM, 5 uA mirrors, constant-gm string current)   test_path: follower per node -> buffer -> TOUT
+ TRIM5..0 --> trim_dac (64-tap constant-ratio string, one-hot taps, flipped followers on X, Y)
+ CLK RSTN SCLK SDI SCSN --> test_ctrl (SystemVerilog) --> step drivers, mux select, buffer enable; SDO
+```
+
+Transfer: Zt(s) = 2 Rf x gin/gfb x w0^2 / (s^2 + (w0/Q) s + w0^2), w0 = sqrt(gfb g2 / (C1 C2)),
+Q = sqrt(gfb g2 C1 / C2) / gq (a Butterworth pair by design; the finite integrator gain lowers Q and the DC
+gain a little: Q about 0.74 measured by the ac bench at tt).
+
+## Pins
+
+The top level is the subcircuit `atalaia` (spice/atalaia.spice), ports in this order:
+
+| # | pin | dir | use |
+|---|---|---|---|
+| 1 | VDD | supply | one 1.62-1.98 V domain for the analog blocks and the logic |
+| 2 | VSS | supply | ground |
+| 3, 4 | INP, INN | in | photodiode terminals (the diode between them), held at VCM by the tia (about 1.10-1.35 V over the corners); no DC light current in this release |
+| 5, 6 | OUTP, OUTN | out | differential output, 300 mVpp differential full scale, common mode at VCM; load 2 pF a side |
+| 7 | IBIAS | in | 5 uA bias current, sunk by the IP into a diode |
+| 8 | CLK | in | 1 MHz clock, rail to rail, for the test step timer only |
+| 9-14 | TRIM0..TRIM5 | in | trim code (TRIM5 the MSB), static logic levels into CMOS gates; a higher code gives a higher cutoff |
+| 15 | SCLK | in | serial clock: SDI shifts in on its rising edge while SCSN is low |
+| 16 | SDI | in | serial data in, MSB first |
+| 17 | SCSN | in | serial select, low active; the word is latched on its rising edge |
+| 18 | SDO | out | serial data out: the shift register's MSB (read-back of the word last written) |
+| 19 | RSTN | in | asynchronous reset, low active: normal mode, every test path off |
+| 20 | TOUT | out | buffered test node in test mode (tester load 10 pF and 1 MOhm); not driven otherwise |
+
+Logic pins reach the controller through two kit inverters each; the benches drive every logic pin through
+50 Ohm with 5 ns edges.
+
+## Operating conditions
+
+| item | value |
+|---|---|
+| supply VDD | 1.62 to 1.98 V (1.8 V typical), one domain |
+| temperature | -40 to 85 C |
+| photodiode model | current source with 10 pF between INP and INN |
+| bias | 5 uA into IBIAS (bench: an ideal source with 1 GOhm) |
+| clock | 1 MHz on CLK (test mode); 5 ns edges |
+| loads | 2 pF from each of OUTP and OUTN to ground; 10 pF parallel 1 MOhm on TOUT |
+| full scale | 300 mVpp differential at OUTP - OUTN |
+
+The corners at which every row of the specification binds (the lock's corners):
+
+| corner | process | VDD | temperature | resistors, capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.8 V | 27 C | typical |
+| slow | ss | 1.62 V | -40 C | high R, high C |
+| fast | ff | 1.98 V | 85 C | low R, low C |
+| slow_hot | ss | 1.62 V | 85 C | high R, high C |
+
+Four more crossing corners are run outside CI (`make crossings`, results below): ff at 1.98 V, -40 C, low
+R and C (ff_cold); ff at 1.62 V, 85 C, low R and C (ff_lowv_hot); ss at -40 C with low R and C
+(ss_cold_lowrc); ff at 85 C with high R and C (ff_hot_highrc).
+
+## Test register
+
+RSTN low, or TEST_EN = 0: normal mode; the step drivers, the mux and the buffer are off and TOUT is not
+driven. One 12-bit word, sent MSB first (rtl/test_ctrl.sv):
+
+| bit | field | meaning |
+|---|---|---|
+| 11 | TEST_EN | test mode; 0 turns every test path off |
+| 10 | BUF_EN | mux and TOUT buffer on (with TEST_EN) |
+| 9 | STEP_EN | step drivers on and the step timer running (with TEST_EN) |
+| 8 | POL | 0: INP's driver (DP) rises on the timer's first toggle; 1: INN's (DN) |
+| 7:5 | SEL | node at TOUT: 0 none, 1 OUTP, 2 OUTN, 3 TP, 4 TN, 5 V1P, 6 V1N, 7 Y |
+| 4:0 | DIV | step half period (DIV + 1) x 16 CLK cycles (16 to 512 us at 1 MHz) |
+
+Serial frame (as the benches send it, python/atalaia_ppg/spi.py): SCSN falls; for each of the 12 bits, SDI
+is set half a bit before SCLK rises and held half a bit after; SCLK is high for half a bit; SCSN rises one
+bit after the last SCLK rise and latches the word. The benches run 1 us a bit (a 13 us frame); no other
+rate was simulated. SDO is the shift register's MSB: when SCSN falls it shows bit 11 of the word last
+written, and after each SCLK rise the next bit, so the next frame reads the last word back while it shifts
+in the new one (the read-back is not exercised by any bench yet).
+
+Timing after the latch: BUF_EN, STEP_EN (driver enable) and SEL act at once; the step timer's run enable
+passes two CLK flip-flops, so the first toggle of the step comes 2 + (DIV + 1) x 16 CLK cycles after the
+latch (DIV = 1: about 34 us), and one toggle each half period after that. DIV and POL are read in the CLK
+domain without a synchroniser: change them only while the step is off. The two drivers are complementary
+while enabled (one at VDD, one at ground), so only the differential part of the input steps.
+
+Reset: RSTN is asynchronous; after power-up give it a falling edge (the benches hold it high until 0.1 us,
+then low) before the first frame.
+
+## Trim procedure
+
+The tester finds the code at its own temperature and supply (production at 27 C), with the photodiode
+model at the input and no light. As benches/trim.py runs it at each corner (python/atalaia_ppg/trim.py):
+
+1. Set a code on TRIM5..TRIM0. Pulse RSTN low, then release it.
+2. Frame 1: TEST_EN, BUF_EN, STEP_EN = 1, POL = 0, SEL = OUTP, DIV = 1 (32 us half period). Record TOUT
+   around the step's first rising edge (8 us before it to 30 us after).
+3. Frame 2, inside the following low half: the same word with SEL = OUTN. Record TOUT around the next
+   rising edge.
+4. Subtract the second record from the first, both aligned on their edge (the bench aligns on the step
+   driver's edge; a tester would align on its CLK count, which no bench has simulated). The common-mode movement that each single output
+   carries cancels, and the differential step remains.
+5. Read the 10-90 % rise time t_r and the overshoot of the difference (start level: the 6 us before the
+   edge; final level: the record's last 5 us). The overshoot gives Q (below 0.2 % the step is taken as
+   critically damped, Q = 0.5); fc = (t_r x f3dB at that Q) / t_r, about 0.342 / t_r at Q = 0.71.
+6. Search: codes 32, then 40; each next code is the secant's estimate in log fc through the two readings
+   nearest the best one; stop when the best reading lies within half a step of 100 kHz, or its unread
+   neighbour on the target's side has been read, or after 5 readings. Keep the code whose reading is
+   closest to 100 kHz (in log). Write it on TRIM5..TRIM0 and return to normal mode (RSTN low, or a frame
+   with TEST_EN = 0). The bench then reads the AC cutoff at that code (row cutoff) and compares the step's
+   reading with it (row test_mode).
+
+The trimmed code holds only at the trim temperature: the drift after a single 27 C trim is in the results
+(drift row).
+
+## Results against the specification
+
+CI run (commit cf6be0b), `signoff run signoff/atalaia.toml`, each row's bench as named; status is
+signoff's own verdict. The view: "extracted core" for every channel bench (signoff calls them "on the
+schematic" because blocks other than the core are not drawn); the tia's and the references' loop benches
+are schematic; loop_cm_shaper runs loop-broken copies made from the core's extraction. Mismatch rows show
+the least and greatest of their samples.
+
+| row | limit | unit | tt | slow | fast | slow_hot | bench | view | status |
+|---|---|---|---|---|---|---|---|---|---|
+| function_tt | 160 to 240 | kOhm | 190 |  |  |  | chain | extracted core | met |
+| function | 160 to 240 | kOhm | 190 | 204.9 | 169.1 | 218 | chain | extracted core | met |
+| gain | 160 to 240 | kOhm | 189.5 | 206.3 | 169.2 | 218 | ac | extracted core | met |
+| cutoff (after the trim) | 94 to 106 | kHz | 99.58 | 101.1 | 100.2 | 100.4 | trim | extracted core | met |
+| trim_low | <= 80 | kHz | 55.56 | 44.68 | 77.27 | 39.29 | range | extracted core | met |
+| trim_high | >= 125 | kHz | 179.9 | 137.6 | 246.2 | 125.3 | range | extracted core | met |
+| trim_step | <= 2 | % | 1.904 | 1.941 | 1.91 | 1.883 | range | extracted core | met |
+| thd (300 mVpp, 10 kHz) | <= -40 | dB | -65.4 | -63.11 | -64.13 | -66.33 | thd | extracted core | met |
+| thd_mismatch | <= -40 | dB | -65.99 to -45.65 (10 samples) |  |  |  | thd | extracted core | met |
+| thd_stretch | <= -46 | dB | -65.4 | -63.11 | -64.13 | -66.33 | thd | extracted core | met (stretch) |
+| noise (1-100 kHz, 85 C) | <= 250 | pA rms | 377.2 | 307 | 481.2 | 307 | noise | extracted core | **missed** |
+| noise_stretch (85 C) | <= 200 | pA rms | 377.2 | 307 | 481.2 | 307 | noise | extracted core | **missed** (stretch) |
+| test_mode | -3 to 3 | % | -0.089 | -0.1535 | 0.0185 | -0.2807 | trim | extracted core | met |
+| pm_tia | >= 55 | deg | 75.23 | 79.27 | 70.27 | 77.47 | loop_tia | schematic | met |
+| pm_cm_tia | >= 50 | deg | 71.47 | 72.78 | 71.98 | 72.2 | loop_cm_tia | schematic | met |
+| pm_cm_shaper1 | >= 50 | deg | 71.19 | 78.7 | 65.22 | 74.04 | loop_cm_shaper | extracted core (loop-broken copy) | met |
+| pm_cm_shaper2 | >= 50 | deg | 61.43 | 56.28 | 59.18 | 64.76 | loop_cm_shaper | extracted core (loop-broken copy) | met |
+| idd (1.8 V, 27 C, buffer off) | <= 280 | uA | 243.4 |  |  |  | idd | extracted core | met |
+| startup | <= 100 | us | 7.7 | 9.55 | 5.8 | 12.4 | startup | extracted core | met |
+| drift (after a 27 C trim, -40 / 85 C) | -6 to 6 | % | -4.472 to 4.659 |  |  |  | drift | extracted core | met (stretch) |
+| pm_fvf | >= 60 | deg | 85.2 | 87.92 | 75.84 | 87.51 | loop_fvf | extracted core | met |
+| startup_cm | <= 50 | mV | 35.26 | 25.29 | 37.89 | 44.46 | startup | extracted core | met |
+| loop_ref | <= -2 | dB | -3.859 | -4.213 | -3.613 | -3.664 | loop_ref | schematic | met |
+| model_cutoff | -4 to 4 | % |  |  |  |  | model | model | not built |
+| logic_bench | <= 0 |  |  |  |  |  | logic | RTL | not built |
+| logic_reset | <= 0 |  |  |  |  |  | logic | RTL | not built |
+| flow_route | <= 0 |  |  |  |  |  | flow | flow | not built |
+| flow_setup_slow, flow_hold_slow | >= 0 | ns |  |  |  |  | flow | flow | not built |
+| flow_setup_fast, flow_hold_fast | >= 0 | ns |  |  |  |  | flow | flow | not built |
+
+`signoff run signoff/atalaia.toml` ends SIGNOFF OPEN on this release: the noise rows miss at every corner
+(out of reach at fast with the plan's levers after three recorded attempts; the best, attempt 3 on the
+schematic core, reached 338.3 pA at fast and is not carried because it broke the trim rows), and the model,
+the logic's bench and reset test and the logic's flow are not built. Each stands in the project's pending
+list with its figures. `signoff run signoff/shaper_core.toml` (the drawn core: DRC, LVS, C-only extraction,
+the planted layout fault, rows fc_wiring and fc_annotated) ends SIGNOFF PASS.
+
+Trimmed codes (AC search at 27 C, noise bench, CI run): 31 at tt, 48 at slow, 12 at fast, 48 at slow_hot.
+After the trim over 10 fixed-seed mismatch samples at tt (`make trim-mismatch` on 521dc05, extracted
+core): cutoff 99.28 to 100.93 kHz, test-mode error -0.239 to -0.060 % (rows cutoff_mismatch and
+test_mode_mismatch of the crossings configuration, met). Drift (drift bench, tt, CI run, extracted core):
+after the 27 C trim, -40 C: fc 104.66 kHz (+4.66 %); 85 C: fc 95.53 kHz (-4.47 %).
+
+<!-- model: the model's figures go here: its cutoff against the transistors' at the same corner and code
+(row model_cutoff, -4 to +4 %), THD against output level, fc of the model against code; each with its run
+and the view "model". -->
+
+<!-- logic: the test logic's figures go here: the self-checking bench against its reference model (row
+logic_bench), the reset test in Icarus (row logic_reset), the stock OpenROAD flow's route violations and
+setup and hold slack at the slow and fast corners (rows flow_*); each with its run. -->
+
+### Noise split
+
+The noise bench's input-referred noise of each instance group at its corner's own trimmed code (ngspice's
+per-device integrated noise, 1-100 kHz, summed in power per group and referred like in_pa). CI run,
+extracted core, 85 C:
+
+| pA rms (85 C) | tt | slow | fast | slow_hot |
+|---|---|---|---|---|
+| trimmed code | 31 | 48 | 12 | 48 |
+| total | 377.2 | 307 | 481.2 | 307 |
+| g2 | 199 | 158.5 | 256.9 | 158.5 |
+| gq | 143.2 | 113.8 | 184.9 | 113.8 |
+| gin | 116 | 92.93 | 149.7 | 92.93 |
+| gfb | 118.8 | 93.8 | 156.4 | 93.8 |
+| int1 loads | 153.5 | 125.4 | 193.8 | 125.4 |
+| int2 loads | 137.6 | 113 | 170.6 | 113 |
+| CMFBs' other devices | 0.983 | 0.8669 | 1.146 | 0.8669 |
+| tia OTA | 38.3 | 36.19 | 41.75 | 36.19 |
+| tia Rf | 99.5 | 93.86 | 107.1 | 93.86 |
+| rest | 27.28 | 10.92 | 68.15 | 10.92 |
+| tia alone (its own run) | 105.8 | 99.86 | 114.2 | 99.86 |
+| split summed in power, % of total | 99.48 | 99.87 | 97.99 | 99.87 |
+
+The shaper's quads and loads carry nearly all of it; the tia alone is about 100-115 pA.
+
+### Crossing corners
+
+`make crossings` on commit f50fa89 (the circuits of the CI run), outside CI: each block's shortest bench
+(schematic) and the range bench (extracted core) at the four crossing corners.
+
+| bench | figure | ff_cold | ff_lowv_hot | ss_cold_lowrc | ff_hot_highrc |
+|---|---|---|---|---|---|
+| tia_block | tia Zt, kOhm | 167.8 | 177.2 | 162.2 | 238.7 |
+| tia_block | tia bandwidth, MHz | 1.002 | 0.8963 | 1.023 | 0.5584 |
+| tia_block | tia input noise, pA | 93.84 | 114.9 | 95.49 | 98.04 |
+| gm_cell | one quad's Vov1, V | 0.1321 | 0.1903 | 0.1822 | 0.149 |
+| gm_cell | gm from linear in Vc, % | 3.259 | 3.639 | 2.52 | 5.539 |
+| gm_cell | one quad's HD3, dB | -67.1 | -61.66 | -83.28 | -76 |
+| shaper_block | shaper fc at the nominal Vc, kHz | 219.7 | 102.8 | 201.5 | 86.14 |
+| shaper_block | shaper Q | 0.7619 | 0.7022 | 0.7446 | 0.7415 |
+| shaper_block | int1 gain | 13.18 | 5.029 | 9.935 | 8.677 |
+| shaper_block | int2 gain | 49.36 | 17.92 | 39.91 | 28.68 |
+| dac_block | followers' Vov1 at code 63, mV | 148.9 | 143 | 128 | 148.1 |
+| dac_block | Y shunt VDS (VY) at code 63, mV | 356.2 | 34.21 | 154.6 | 355 |
+| bias_block | VCM, V | 1.346 | 1.102 | 1.102 | 1.346 |
+| bias_block | string current, uA | 1.788 | 2.795 | 1.776 | 1.675 |
+| test_path_block | test buffer bandwidth, MHz | 5.381 | 4.23 | 5.278 | 4.317 |
+| range | lowest fc (code 0), kHz (row trim_low: at most 80) | 83.75 | 72.35 | 72.33 | 46.42 |
+| range | highest fc (code 63), kHz (row trim_high: at least 125) | 269.2 | 235.2 | 229.4 | 143.1 |
+| range | largest step, % (row trim_step: at most 2) | 1.968 | 1.927 | 1.873 | 3.958 |
+
+Two range rows miss there: trim_low at ff_cold (83.75 kHz at code 0, at most 80) and trim_step at
+ff_hot_highrc (3.96 % into code 32, at most 2). Both stand in the pending list; the crossings are not
+yet closed.
+
+## Curves
+
+### Cutoff against trim code
+
+![fc against code at the four corners](fc_code.png)
+
+fc against code at the four corners, with the 80-125 kHz band. Range bench, CI run (commit cf6be0b),
+extracted core; drawn by `tools/fc_spread.py` (which `make test` runs). Spread of fc per code over the four
+corners: at most 1.996 (codes 35 and 42), within the 2.17x that the string's span closes.
+
+### Response at five codes
+
+![|Zt| against frequency at codes 0, 16, 32, 48, 63](response_codes.png)
+
+|Zt| = |V(OUTP) - V(OUTN)| / Ipd against frequency at codes 0, 16, 32, 48 and 63, tt. Response bench
+(benches/response.sp), curve run `signoff sim signoff/atalaia.toml response --corner tt` on 0f8b279,
+extracted core; drawn by `tools/curves.py response` (`make curves`). It prints, at codes 0 / 16 / 32 / 48 /
+63: |Zt| at 1 kHz 185.46 / 188.15 / 189.52 / 190.00 / 189.98 kOhm; fc 55.56 / 75.11 / 101.47 / 136.79 /
+179.98 kHz (read on 50 points a decade; the range bench's 1000 points a decade give 55.56 and 179.93 kHz at
+codes 0 and 63). Largest peaking over the 1 kHz level: 0.56 % (codes 48 and 63).
+
+### Input-referred noise density
+
+![input-referred noise density at the four corners, 85 C](noise_density.png)
+
+NOISE_CAPTION
+
+### Test-mode step
+
+![test-mode step at TOUT and OUTP - OUTN](step_tout.png)
+
+STEP_CAPTION
+
+## Layout
+
+![the drawn shaper core](shaper_core.png)
+
+The drawn shaper core (four quads, C1, C2, two cmfb_shaper), drawn by `layout/shaper_core.tcl` (Magic Tcl,
+the kit's device generators): each quad's four devices common-centroid with dummies at the ends, the quads
+symmetric about the differential axis, C1 and C2 as arrays of unit MIM capacitors with P and N units
+interleaved inside a ring of dummy units, the PMOS load pairs interdigitated, guard rings. Area 0.386 mm2;
+extracted wiring 5.26 pF in 129 capacitors. DRC (Magic's full rules and the kit's KLayout deck), LVS and
+C-only extraction: `signoff run signoff/shaper_core.toml`, SIGNOFF PASS (doc/shaper_core.md has its
+figures). Picture made by `make layout-png`. The tia, bias, trim_dac, test_path and the logic are not
+drawn yet.
+
+## Not yet in this draft
+
+- The noise rows miss at every corner (above).
+- int1's common-mode loop read in the whole channel (not a row of the specification): hand copies of the
+  channel read a phase margin of 22-42 deg and a 6.7x peak of int1's closed-loop CM impedance near 1 MHz at
+  fast, code 0, against 65-79 deg on loop_cm_shaper with ideal X and Y; not mended.
+- The model's and the test logic's figures (marked above), the remaining blocks' layout, and the planted
+  circuit and logic faults.
