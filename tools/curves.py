@@ -88,7 +88,10 @@ def noise(rundir, png):
         code, tot = int(figs["trim_code"]), figs["in_pa"]
         at10k = min(zip(f, dens), key=lambda p: abs(p[0] - 1e4))[1] * 1e12
         print(f"{c}: code {code}, in_pa {tot:.1f} pA rms (1-100 kHz), density at 10 kHz {at10k:.3f} pA/rtHz")
-        ax.loglog(f, [d * 1e12 for d in dens], label=f"{c}, code {code}: {tot:.0f} pA rms (1-100 kHz)")
+        # slow read at 85 C is slow_hot's process, supply, R and C and temperature: its curve lies under
+        # slow_hot's, so it is dashed to stay visible
+        ax.loglog(f, [d * 1e12 for d in dens], ls="--" if c == "slow" else "-", lw=2.2 if c == "slow" else 1.4,
+                  zorder=3 if c == "slow" else 2, label=f"{c}, code {code}: {tot:.0f} pA rms (1-100 kHz)")
     ax.axvspan(1e3, 1e5, color="0.93", label="the noise row's band, 1-100 kHz")
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("input-referred noise density (pA/rtHz)")

@@ -297,7 +297,15 @@ codes 0 and 63). Largest peaking over the 1 kHz level: 0.56 % (codes 48 and 63).
 
 ![input-referred noise density at the four corners, 85 C](noise_density.png)
 
-NOISE_CAPTION
+Input-referred current noise density (pA/rtHz), 10 Hz to 100 kHz, 10 pF at the input, 85 C, at each
+corner's trimmed code (found by the bench's AC search at 27 C: 31 at tt, 48 at slow, 12 at fast, 48 at
+slow_hot). Noise bench (benches/noise.sp, its 10 Hz-100 kHz .noise run, written to noise_density.txt),
+curve runs `signoff sim signoff/atalaia.toml noise --corner C` for C = tt, slow, fast, slow_hot on 0f8b279,
+extracted core; drawn by `tools/curves.py noise` (`make curves`). Each run printed the CI run's figures
+again: in_pa 377.2 / 307.0 / 481.2 / 307.0 pA rms (1-100 kHz) at tt / slow / fast / slow_hot. Density at
+10 kHz 1.25 / 1.02 / 1.59 / 1.02 pA/rtHz; lowest near 42 kHz, 1.12 / 0.91 / 1.43 / 0.91 pA/rtHz; at 10 Hz
+34.2 / 28.5 / 42.9 / 28.5 pA/rtHz. The slow corner read at 85 C is slow_hot's process, supply, R, C and
+temperature, so its curve (dashed) lies on slow_hot's.
 
 ### Test-mode step
 
