@@ -49,8 +49,10 @@ source-follower buffer to TOUT) is driven by a serial test register in synthesis
 ```
 
 Transfer: Zt(s) = 2 Rf x gin/gfb x w0^2 / (s^2 + (w0/Q) s + w0^2), w0 = sqrt(gfb g2 / (C1 C2)),
-Q = sqrt(gfb g2 C1 / C2) / gq (a Butterworth pair by design; the finite integrator gain lowers Q and the DC
-gain a little: Q about 0.74 measured by the ac bench at tt).
+Q = sqrt(gfb g2 C1 / C2) / gq (a Butterworth pair by design; the finite integrator gain moves Q and lowers
+the DC gain). The ac bench at tt (curve run `signoff sim signoff/atalaia.toml ac --corner tt` on 0f8b279,
+extracted core, code 31) prints: Zt 189.47 kOhm at 1 kHz, fc 99.66 kHz, the shaper's Q 0.743 and DC gain
+0.950, the tia's Zt 199.47 kOhm and bandwidth 0.730 MHz (the CI run's gain row reads the same 189.5 kOhm).
 
 ## Pins
 
