@@ -8,7 +8,7 @@
 RUNDIR is the bench's folder under the run (`--out DIR` gives DIR/spec/BENCH): for response, the folder
 of the tt run (response_cN.txt and run.log); for noise, the folder holding CORNER_temp_85/ for the four
 corners (noise_density.txt and run.log, whose trim_code is that corner's trimmed code); for step, the trim
-bench's tt folder (run.log's trim_code, and codeNN/step.txt of that code). Each figure prints what it read,
+bench's tt folder (command.log's trim_code, and codeNN/step.txt of that code). Each figure prints what it read,
 and the script exits non-zero when a record or a figure is missing. PNGs about 800 x 500 px.
 """
 import re
@@ -107,9 +107,9 @@ def step_curve(rundir, png):
     first rising edge of the step driver, OUTN on the second) subtracted, as the trim reads them, and
     OUTP - OUTN of the first edge, both against the time from the edge."""
     run = Path(rundir)
-    figs = figures(run / "run.log")
+    figs = figures(run / "command.log")          # a command bench: its printed lines are command.log
     if "trim_code" not in figs:
-        sys.exit(f"curves: {run}/run.log lacks trim_code")
+        sys.exit(f"curves: {run}/command.log lacks trim_code")
     code = int(figs["trim_code"])
     t, (tout, dp, outp, outn) = record(run / f"code{code:02d}" / "step.txt", 4)
     vdd = max(dp)
@@ -137,15 +137,23 @@ def step_curve(rundir, png):
           f"step {fit.step * 1e3:.1f} mV, fc {fc / 1e3:.2f} kHz; OUTP - OUTN rise {fito.rise_s * 1e6:.4f} us, "
           f"overshoot {fito.overshoot * 100:.2f} %, step {fito.step * 1e3:.1f} mV, fc {fco / 1e3:.2f} kHz")
     fig, (ax1, ax2) = plt.subplots(2, 1, figsize=SIZE, gridspec_kw={"height_ratios": [1, 1.6]})
-    ax1.plot([s * 1e6 for s in t], tout, lw=1, label="V(TOUT)")
-    ax1.plot([s * 1e6 for s in t], [v / vdd * 0.2 + min(tout) - 0.25 for v in dp], lw=0.8, color="0.5",
-             label="step driver DP (scaled)")
+    # the whole record from the first frame's latch on (TOUT is undriven before it), the driver on a
+    # second axis
+    keep = [i for i, s in enumerate(t) if s >= 17e-6]
+    ax1.plot([t[i] * 1e6 for i in keep], [tout[i] for i in keep], lw=1.2, label="V(TOUT)")
+    ax1b = ax1.twinx()
+    ax1b.plot([t[i] * 1e6 for i in keep], [dp[i] for i in keep], lw=0.8, color="0.6", label="step driver DP")
+    ax1b.set_ylabel("DP (V)", color="0.5")
+    ax1b.set_ylim(-0.1 * vdd, 3 * vdd)
+    top = max(tout[i] for i in keep)
     for e, sel in ((e1, "OUTP"), (e2, "OUTN")):
-        ax1.axvline(e * 1e6, color="0.7", lw=0.8)
-        ax1.annotate(f"edge read, {sel} selected", (e * 1e6, max(tout)), fontsize=8, ha="right", va="top")
+        ax1.axvspan((e - pre) * 1e6, (e + win) * 1e6, color="0.92", zorder=0)
+        ax1.annotate(f"window read, {sel} selected", ((e - pre) * 1e6 + 1, top), fontsize=8, va="top")
     ax1.set_xlabel("time (us)")
-    ax1.set_ylabel("V")
-    ax1.legend(fontsize=8, loc="lower right")
+    ax1.set_ylabel("TOUT (V)")
+    h1, l1 = ax1.get_legend_handles_labels()
+    h2, l2 = ax1b.get_legend_handles_labels()
+    ax1.legend(h1 + h2, l1 + l2, fontsize=8, loc="center left")
     ax1.grid(alpha=0.3)
     ax2.plot([s * 1e6 for s in grid], [v * 1e3 for v in diff], lw=1.2,
              label=f"TOUT, OUTP record - OUTN record: rise {fit.rise_s * 1e6:.3f} us, "

@@ -313,7 +313,18 @@ temperature, so its curve (dashed) lies on slow_hot's.
 
 ![test-mode step at TOUT and OUTP - OUTN](step_tout.png)
 
-STEP_CAPTION
+The test-mode step at the trimmed code, tt. Top: V(TOUT) through the run, from the first frame's latch
+(test mode, buffer on, OUTP selected, step on, DIV = 1), with the step driver DP (an inner node) and the two
+windows read: the first rising edge with OUTP selected, the second with OUTN selected (frame 2 latched in
+the low half between them). Bottom: the two TOUT windows subtracted on the time from the driver's edge, as
+the trim reads them, and OUTP - OUTN of the first edge. Trim bench (benches/trim.py), curve run `signoff
+sim signoff/atalaia.toml trim --corner tt` on 0f8b279, extracted core, its records at code 31
+(code31/step.txt); drawn by `tools/curves.py step` (`make curves`), which reads the records again with the
+bench's own measurement code. The run: codes read 32, 40, 31 (101.29, 117.59, 99.49 kHz at TOUT); at code
+31 the TOUT difference rises 154.5 mV in 3.432 us (10-90 %) with 5.63 % overshoot, Q 0.740, fc 99.49 kHz;
+OUTP - OUTN rises 189.0 mV in 3.430 us, fc 99.53 kHz; the AC cutoff at code 31 is 99.58 kHz, so the
+test-mode error is -0.089 % (TOUT) and -0.052 % (OUTP - OUTN), the CI run's figures for rows cutoff and
+test_mode at tt.
 
 ## Layout
 
