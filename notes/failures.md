@@ -67,6 +67,10 @@ follow the channel's own.
   Fix: the seven drain switches are regular-VT pfet_01v8 (off: about 1 pA there; on: VSG = VDD); the hand
   deck then read TOUT's rise within 0.06 % of OUTP's, and the trim bench at fast, code 32, read TOUT
   within 0.03 % of OUTP - OUTN.
+- **The response bench wrote every code's curve into one file** (response, tt, first run: "cv.txt: no
+  such variable", one file named `response_c`). Cause: in `wrdata response_c$cv.txt` ngspice reads the
+  variable's name up to the blank, so it looked for a variable `cv.txt`. Fix: the name in braces,
+  `response_c{$cv}.txt`, as the noise bench writes `{$ds}.{$d}`; the rerun wrote the five files.
 
 ## Blocks: tia
 
