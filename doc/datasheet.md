@@ -143,8 +143,8 @@ model at the input and no light. As benches/trim.py runs it at each corner (pyth
 3. Frame 2, inside the following low half: the same word with SEL = OUTN. Record TOUT around the next
    rising edge.
 4. Subtract the second record from the first, both aligned on their edge (the bench aligns on the step
-   driver's edge; a tester would align on its CLK count, which no bench has simulated). The common-mode movement that each single output
-   carries cancels, and the differential step remains.
+   driver's edge; a tester would align on its CLK count, which no bench has simulated). The common-mode
+   movement that each single output carries cancels, and the differential step remains.
 5. Read the 10-90 % rise time t_r and the overshoot of the difference (start level: the 6 us before the
    edge; final level: the record's last 5 us). The overshoot gives Q (below 0.2 % the step is taken as
    critically damped, Q = 0.5); fc = (t_r x f3dB at that Q) / t_r, about 0.342 / t_r at Q = 0.71.
@@ -160,8 +160,10 @@ The trimmed code holds only at the trim temperature: the drift after a single 27
 
 ## Results against the specification
 
-CI run (commit cf6be0b), `signoff run signoff/atalaia.toml`, each row's bench as named; status is
-signoff's own verdict. The view: "extracted core" for every channel bench (signoff calls them "on the
+CI run (commit cf6be0b), `signoff run signoff/atalaia.toml`, each row's bench as named. Status is
+signoff's own verdict, shortened: signoff adds "on the schematic" to every row whose bench holds an undrawn
+block (all rows here but pm_cm_shaper1 and 2, which it calls "configured"), and says "not measured" where
+the part is not built. The view: "extracted core" for every channel bench (signoff calls them "on the
 schematic" because blocks other than the core are not drawn); the tia's and the references' loop benches
 are schematic; loop_cm_shaper runs loop-broken copies made from the core's extraction. Mismatch rows show
 the least and greatest of their samples.
@@ -191,12 +193,12 @@ the least and greatest of their samples.
 | pm_fvf | >= 60 | deg | 85.2 | 87.92 | 75.84 | 87.51 | loop_fvf | extracted core | met |
 | startup_cm | <= 50 | mV | 35.26 | 25.29 | 37.89 | 44.46 | startup | extracted core | met |
 | loop_ref | <= -2 | dB | -3.859 | -4.213 | -3.613 | -3.664 | loop_ref | schematic | met |
-| model_cutoff | -4 to 4 | % |  |  |  |  | model | model | not built |
-| logic_bench | <= 0 |  |  |  |  |  | logic | RTL | not built |
-| logic_reset | <= 0 |  |  |  |  |  | logic | RTL | not built |
-| flow_route | <= 0 |  |  |  |  |  | flow | flow | not built |
-| flow_setup_slow, flow_hold_slow | >= 0 | ns |  |  |  |  | flow | flow | not built |
-| flow_setup_fast, flow_hold_fast | >= 0 | ns |  |  |  |  | flow | flow | not built |
+| model_cutoff | -4 to 4 | % |  |  |  |  | model | model | not measured (not built) |
+| logic_bench | <= 0 |  |  |  |  |  | logic | RTL | not measured (not built) |
+| logic_reset | <= 0 |  |  |  |  |  | logic | RTL | not measured (not built) |
+| flow_route | <= 0 |  |  |  |  |  | flow | flow | not measured (not built) |
+| flow_setup_slow, flow_hold_slow | >= 0 | ns |  |  |  |  | flow | flow | not measured (not built) |
+| flow_setup_fast, flow_hold_fast | >= 0 | ns |  |  |  |  | flow | flow | not measured (not built) |
 
 `signoff run signoff/atalaia.toml` ends SIGNOFF OPEN on this release: the noise rows miss at every corner
 (out of reach at fast with the plan's levers after three recorded attempts; the best, attempt 3 on the
