@@ -98,9 +98,9 @@ The corners at which every row of the specification binds (the lock's corners):
 | fast | ff | 1.98 V | 85 C | low R, low C |
 | slow_hot | ss | 1.62 V | 85 C | high R, high C |
 
-Four more crossing corners are run outside CI (`make crossings`, results below): ff at 1.98 V, -40 C, low
-R and C (ff_cold); ff at 1.62 V, 85 C, low R and C (ff_lowv_hot); ss at -40 C with low R and C
-(ss_cold_lowrc); ff at 85 C with high R and C (ff_hot_highrc).
+Four more crossing corners are run outside CI (`make crossings`, results below): ff, 1.98 V, -40 C, low
+R and C (ff_cold); ff, 1.62 V, 85 C, low R and C (ff_lowv_hot); ss, 1.62 V, -40 C, low R and C
+(ss_cold_lowrc); ff, 1.98 V, 85 C, high R and C (ff_hot_highrc).
 
 ## Test register
 
@@ -244,7 +244,8 @@ extracted core, 85 C:
 | tia alone (its own run) | 105.8 | 99.86 | 114.2 | 99.86 |
 | split summed in power, % of total | 99.48 | 99.87 | 97.99 | 99.87 |
 
-The shaper's quads and loads carry nearly all of it; the tia alone is about 100-115 pA.
+The shaper's quads and loads carry nearly all of it; the tia alone is about 100-114 pA. The slow corner
+read at 85 C is slow_hot's process, supply, R, C and temperature, hence the equal columns.
 
 ### Crossing corners
 
