@@ -12,10 +12,12 @@ yet) or **model** (the Python model, not built yet). Two sources are used:
 - **CI run**: the release's CI run, `signoff run signoff/atalaia.toml` on a clean clone (2026-12-25,
   commit cf6be0b, whose circuits this release carries), and the runs made outside CI on the same circuits
   that the README names (`make crossings` on f50fa89, `make trim-mismatch` on 521dc05).
-- **curve runs**: `signoff sim signoff/atalaia.toml BENCH --corner C` on branch h/curves, commit 0f8b279
-  (the circuits and benches of cf6be0b, with the response bench added and the noise bench writing its
-  density curve; the noise bench's printed figures at tt were checked identical before and after that
-  line: in_pa 377.17 pA, code 31).
+- **curve runs**: `signoff sim signoff/atalaia.toml BENCH --corner C`, one bench at one corner at a time,
+  on commit 0f8b279 (the circuits and benches of cf6be0b, with the response bench added and the noise bench
+  writing its density curve; the trim run at tt was started on the tree before those two changes, whose
+  trim bench and circuits are the same; the noise bench's printed figures at tt were checked identical
+  before and after the new line: in_pa 377.17 pA, code 31). `make curves` on commit 50a9abf, from an empty
+  build/curves, ran the same benches again and redrew the three curves byte for byte.
 
 ## Description
 
