@@ -79,6 +79,10 @@ follow the channel's own.
   and every output is gated by RSTN, so it is 0 from the first instant of reset, clock or not. After the
   fix unknown_outputs = 0 (logic bench, tt). A frame may start two CLK cycles after RSTN rises (the trim
   bench's first SCLK edge comes 2 us after its release).
+- **The response bench wrote every code's curve into one file** (response, tt, first run: "cv.txt: no
+  such variable", one file named `response_c`). Cause: in `wrdata response_c$cv.txt` ngspice reads the
+  variable's name up to the blank, so it looked for a variable `cv.txt`. Fix: the name in braces,
+  `response_c{$cv}.txt`, as the noise bench writes `{$ds}.{$d}`; the rerun wrote the five files.
 
 ## Blocks: tia
 
