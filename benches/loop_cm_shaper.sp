@@ -1,7 +1,14 @@
 * loop_cm_shaper bench: each CM loop of the shaper broken at its CMFB's input (VP at the sense device MA1,
-* VN at MB1, the two probes in phase: lb_s = +1, the common-mode loop), the other CM loop closed, so that
+* VN at MB1, the two probes in phase: lb_s = +1, the common-mode loop), every other loop closed, so that
 * the loads (through CMG), the booster (through DK and J) and the pull-downs (through K) are all inside the
-* loop. Double injection (tools/break_loop.py). Prints pm1_deg, pm2_deg, ugf1_mhz, ugf2_mhz.
+* loop. Double injection (tools/break_loop.py). Prints pm1_deg, pm2_deg (the lesser of codes 0 and 63),
+* each code's margin and crossover, and the loop gain at 10 Hz.
+* Each copy is the channel in normal mode around one loop-broken core: its own bias (VCM, IB_SH, ISTR),
+* the tia with the photodiode's 10 pF (its CM loop closed, driving the shaper's inputs), the trim DAC at
+* code 0 or 63 (X and Y held by the real flipped followers, whose output impedance is inside the CM loop:
+* a CM move of V1 or OUT moves the quads' current into X and Y), the test path off (its controls at 0, as
+* test_ctrl's reset state gives; mux followers on the nodes), the next stage's 2 pF and the tester's
+* 10 pF || 1 MOhm on TOUT, and the top level's estimated wire loads.
 * Needs build/netlist/{cmfb_shaper_lb,shaper_core_lb1,shaper_core_lb2}.spice (made by the Makefile); the two
 * core copies are the drawn core's (build/layout/shaper_core.pex.spice: the extracted wiring on the
 * schematic's hierarchy), each with one CMFB's loop broken.
@@ -9,27 +16,53 @@
 .include build/netlist/shaper_core_lb1.spice
 .include build/netlist/shaper_core_lb2.spice
 .param lb_v=0 lb_i=0 lb_s=1
-.param vcm_r=0.68 vc_nom=0.2 vov1_set=0.13
 Vdd vdd 0 {vdd}
-Vcm vcm 0 {vcm_r*vdd}
-Irep vdd rep 0.1u
-Xrep rep rep xr 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=2.15 nf=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
-Vxr xr 0 0.45
-Ex x 0 vol='v(vcm) - (v(rep) - v(xr)) - vov1_set'
-Ey y 0 vol='v(x) - vc_nom'
-* inputs at VCM through the tia's output impedance; outputs loaded by the next stage
-Rap vcm tap 1k
-Ran vcm tan 1k
-Iiba vdd iba 5u
-Xa tap tan oap oan vap van x y vcm iba vdd 0 shaper_core_lb1
-Cap oap 0 2p
-Can oan 0 2p
-Rbp vcm tbp 1k
-Rbn vcm tbn 1k
-Iibb vdd ibb 5u
-Xb tbp tbn obp obn vbp vbn x y vcm ibb vdd 0 shaper_core_lb2
-Cbp obp 0 2p
-Cbn obn 0 2p
+Vhi hi 0 {vdd}
+
+* One copy of the channel around core copy N at code C (trim pins all 0 or all 1).
+.subckt lcm_ch1 T VDD
+Ib 0 ibias dc 5u
+Rb ibias 0 1G
+Xbias ibias vcm ibt ibs ibp istr VDD 0 bias
+Cpd inn inp 10p
+Xtia inp inn tp tn vcm ibt VDD 0 tia
+Xsh tp tn outp outn v1p v1n x y vcm ibs VDD 0 shaper_core_lb1
+Xdac T T T T T T x y vcm istr VDD 0 trim_dac
+Xtp 0 0 0 0 0 0 0 0 0 0 0 inp inn outp outn tp tn v1p v1n y tout ibp VDD 0 test_path
+Clp outp 0 2p
+Cln outn 0 2p
+Cto tout 0 10p
+Rto tout 0 1Meg
+Cwv vcm 0 0.2p
+Cwtp tp 0 0.1p
+Cwtn tn 0 0.1p
+Cwx x 0 0.1p
+Cwy y 0 0.1p
+.ends lcm_ch1
+.subckt lcm_ch2 T VDD
+Ib 0 ibias dc 5u
+Rb ibias 0 1G
+Xbias ibias vcm ibt ibs ibp istr VDD 0 bias
+Cpd inn inp 10p
+Xtia inp inn tp tn vcm ibt VDD 0 tia
+Xsh tp tn outp outn v1p v1n x y vcm ibs VDD 0 shaper_core_lb2
+Xdac T T T T T T x y vcm istr VDD 0 trim_dac
+Xtp 0 0 0 0 0 0 0 0 0 0 0 inp inn outp outn tp tn v1p v1n y tout ibp VDD 0 test_path
+Clp outp 0 2p
+Cln outn 0 2p
+Cto tout 0 10p
+Rto tout 0 1Meg
+Cwv vcm 0 0.2p
+Cwtp tp 0 0.1p
+Cwtn tn 0 0.1p
+Cwx x 0 0.1p
+Cwy y 0 0.1p
+.ends lcm_ch2
+Xa0 0 vdd lcm_ch1
+Xa63 hi vdd lcm_ch1
+Xb0 0 vdd lcm_ch2
+Xb63 hi vdd lcm_ch2
+
 .control
 set num_threads=1
 alterparam lb_v = 1
@@ -37,47 +70,81 @@ alterparam lb_i = 0
 reset
 ac dec 20 10 1g
 set lbp1 = $curplot
-let av1 = v(xa.xcm1.vp__lb)
-let ai1 = i(v.xa.xcm1.vlb)
-let bv1 = v(xb.xcm2.vp__lb)
-let bi1 = i(v.xb.xcm2.vlb)
+let a0v1 = v(xa0.xsh.xcm1.vp__lb)
+let a0i1 = i(v.xa0.xsh.xcm1.vlb)
+let a63v1 = v(xa63.xsh.xcm1.vp__lb)
+let a63i1 = i(v.xa63.xsh.xcm1.vlb)
+let b0v1 = v(xb0.xsh.xcm2.vp__lb)
+let b0i1 = i(v.xb0.xsh.xcm2.vlb)
+let b63v1 = v(xb63.xsh.xcm2.vp__lb)
+let b63i1 = i(v.xb63.xsh.xcm2.vlb)
 alterparam lb_v = 0
 alterparam lb_i = 1
 reset
 ac dec 20 10 1g
-let av2 = v(xa.xcm1.vp__lb)
-let ai2 = i(v.xa.xcm1.vlb)
-let bv2 = v(xb.xcm2.vp__lb)
-let bi2 = i(v.xb.xcm2.vlb)
-let t1 = -1/(1 - 1/(2*({$lbp1}.ai1*av2 - {$lbp1}.av1*ai2) + {$lbp1}.av1 + ai2))
-let t2 = -1/(1 - 1/(2*({$lbp1}.bi1*bv2 - {$lbp1}.bv1*bi2) + {$lbp1}.bv1 + bi2))
-let m1 = db(t1)
-let m2 = db(t2)
-let p1 = 180/pi*cph(t1)
-let p2 = 180/pi*cph(t2)
-let dc1 = m1[0]
-let dc2 = m2[0]
-echo "t0_1_db = $&dc1"
-echo "t0_2_db = $&dc2"
-meas ac ugf1 when m1=0 fall=1
-meas ac ugf2 when m2=0 fall=1
-meas ac ph1 find p1 at=ugf1
-meas ac ph2 find p2 at=ugf2
+let a0v2 = v(xa0.xsh.xcm1.vp__lb)
+let a0i2 = i(v.xa0.xsh.xcm1.vlb)
+let a63v2 = v(xa63.xsh.xcm1.vp__lb)
+let a63i2 = i(v.xa63.xsh.xcm1.vlb)
+let b0v2 = v(xb0.xsh.xcm2.vp__lb)
+let b0i2 = i(v.xb0.xsh.xcm2.vlb)
+let b63v2 = v(xb63.xsh.xcm2.vp__lb)
+let b63i2 = i(v.xb63.xsh.xcm2.vlb)
+let ta0 = -1/(1 - 1/(2*({$lbp1}.a0i1*a0v2 - {$lbp1}.a0v1*a0i2) + {$lbp1}.a0v1 + a0i2))
+let ta63 = -1/(1 - 1/(2*({$lbp1}.a63i1*a63v2 - {$lbp1}.a63v1*a63i2) + {$lbp1}.a63v1 + a63i2))
+let tb0 = -1/(1 - 1/(2*({$lbp1}.b0i1*b0v2 - {$lbp1}.b0v1*b0i2) + {$lbp1}.b0v1 + b0i2))
+let tb63 = -1/(1 - 1/(2*({$lbp1}.b63i1*b63v2 - {$lbp1}.b63v1*b63i2) + {$lbp1}.b63v1 + b63i2))
+let ma0 = db(ta0)
+let ma63 = db(ta63)
+let mb0 = db(tb0)
+let mb63 = db(tb63)
+let pa0 = 180/pi*cph(ta0)
+let pa63 = 180/pi*cph(ta63)
+let pb0 = 180/pi*cph(tb0)
+let pb63 = 180/pi*cph(tb63)
+let dca0 = ma0[0]
+let dca63 = ma63[0]
+let dcb0 = mb0[0]
+let dcb63 = mb63[0]
+echo "t0_1_c0_db = $&dca0"
+echo "t0_1_c63_db = $&dca63"
+echo "t0_2_c0_db = $&dcb0"
+echo "t0_2_c63_db = $&dcb63"
+meas ac ua0 when ma0=0 fall=1
+meas ac ua63 when ma63=0 fall=1
+meas ac ub0 when mb0=0 fall=1
+meas ac ub63 when mb63=0 fall=1
+meas ac pha0 find pa0 at=ua0
+meas ac pha63 find pa63 at=ua63
+meas ac phb0 find pb0 at=ub0
+meas ac phb63 find pb63 at=ub63
 * phase margin = 180 + phase(T) at the crossover, phase taken in (-360, 0]. Loop 2 starts at -180 deg:
 * with loop 1 closed, the CM path int2 -> gfb -> int1 -> g2 -> int2 is positive (DR9), so its open loop
 * has a right-half-plane pole that CMFB2 must overpower (|T2(0)| > 1 is its low-frequency margin).
-let ph1w = ph1 - 360*(ph1 gt 0)
-let ph2w = ph2 - 360*(ph2 gt 0)
-let pm1 = 180 + ph1w
-let pm2 = 180 + ph2w
-let p10 = p1[0]
-let p20 = p2[0]
-echo "t0_1_deg = $&p10"
-echo "t0_2_deg = $&p20"
-let u1 = ugf1/1e6
-let u2 = ugf2/1e6
-echo "ugf1_mhz = $&u1"
-echo "ugf2_mhz = $&u2"
+let pm1_c0 = 180 + pha0 - 360*(pha0 gt 0)
+let pm1_c63 = 180 + pha63 - 360*(pha63 gt 0)
+let pm2_c0 = 180 + phb0 - 360*(phb0 gt 0)
+let pm2_c63 = 180 + phb63 - 360*(phb63 gt 0)
+let pm1 = pm1_c0
+if pm1_c63 < pm1_c0
+  let pm1 = pm1_c63
+end
+let pm2 = pm2_c0
+if pm2_c63 < pm2_c0
+  let pm2 = pm2_c63
+end
+let u1c0 = ua0/1e6
+let u1c63 = ua63/1e6
+let u2c0 = ub0/1e6
+let u2c63 = ub63/1e6
+echo "ugf1_c0_mhz = $&u1c0"
+echo "ugf1_c63_mhz = $&u1c63"
+echo "ugf2_c0_mhz = $&u2c0"
+echo "ugf2_c63_mhz = $&u2c63"
+echo "pm1_c0_deg = $&pm1_c0"
+echo "pm1_c63_deg = $&pm1_c63"
+echo "pm2_c0_deg = $&pm2_c0"
+echo "pm2_c63_deg = $&pm2_c63"
 echo "pm1_deg = $&pm1"
 echo "pm2_deg = $&pm2"
 .endc

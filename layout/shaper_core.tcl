@@ -43,12 +43,15 @@ array set CMDEV {
 # Each integrator's capacitors in W x L um MIM units: nfl floating units (top on pos, bottom on neg),
 # ngnd grounded units on each side (top on pos or neg, bottom on gnd).
 array set CAPS {
-  C1 {w 30 l 30 nfl 10 ngnd 11 pos V1P  neg V1N  gnd VSS}
+  C1 {w 30 l 30 nfl 10 ngnd 11 pos V1P  neg V1N  gnd M1}
   C2 {w 30 l 30 nfl 6  ngnd 15 pos OUTP neg OUTN gnd VSS}
 }
 # Resistors (res_high_po, finger width w and length l in um, one straight finger, from net a to net b),
-# drawn beside the integrator that names them in `at`; none in this topology.
-array set RES {}
+# drawn beside the integrator that names them in `at`: int1's CM-only zero, from the joined bottom plates
+# of its grounded units (M1) to VSS (the schematic's RZ1).
+array set RES {
+  RZ1 {w 1.41 l 24 a M1 b VSS at C1}
+}
 # Share of each MIM unit's top plate that its contact and metal4 cover (the generator's ccov, %): a
 # strip down the middle. Magic counts metal4 over the bottom plate as wiring (84 aF/um2); 5 instead of
 # 100 took the drawn core's cutoff shift from its schematic from 6.3 % to 2.4 % (shaper_core_block, tt,
@@ -533,11 +536,11 @@ proc resblock {cell w l a b} {
 # ---- shaper_core: the blocks stacked on the differential axis x = 0, joined by metal4 trunks ---------
 # Each block's metal3 buses run on to the trunk of their net: the positive side's nets on the left,
 # the negative side's on the right, mirrored, each pair at the same distance from the axis.
-# Inner nets that join blocks (no port, no label) take trunks outside these, left then right, and run
-# only over the blocks they join.
+# Inner nets that join blocks (no port, no label) take trunks outside these on the left, and run only
+# over the blocks they join.
 set LEFT  {V1P OUTP X TP VCM VSS}
 set RIGHT {V1N OUTN Y TN IB VDD}
-set INNER {}
+set INNER {M1}
 proc core {} {
   global QUAD QUADS CMFB CAPS RES LEFT RIGHT INNER PORTS
   set blocks {}
@@ -577,10 +580,10 @@ proc core {} {
   foreach net $LEFT { set tx($net) [expr {-$half - 3.0 - 4.0 * $i}]; incr i }
   set j 0
   foreach net $RIGHT { set tx($net) [expr {$half + 3.0 + 4.0 * $j}]; incr j }
+  # inner nets on the left: the capacitor arrays bring their gnd net out on their left edge
   set k 0
   foreach net $INNER {
-    if {$k % 2 == 0} { set tx($net) [expr {-$half - 3.0 - 4.0 * ($i + $k / 2)}] } \
-    else             { set tx($net) [expr {$half + 3.0 + 4.0 * ($j + $k / 2)}] }
+    set tx($net) [expr {-$half - 3.0 - 4.0 * ($i + $k)}]
     incr k
   }
   foreach net [concat $LEFT $RIGHT $INNER] { set tlo($net) $ytop; set thi($net) 0 }

@@ -59,9 +59,9 @@ CASES = [
                        ("vov1_gq_mv", "Vov1 gq mV"), ("vov1_g2_mv", "Vov1 g2 mV")])]),
     ("DR9", "CM loops could latch at start-up (positive CM loop across the integrators).", "high",
      "CMFBs with +-50 % range and a booster that adds load current at high codes (startup_cm); each CM "
-     "loop's margin with the others closed, X and Y ideal (in hand copies of the whole channel int1's loop "
-     "reads 22-42 deg through the trim DAC's followers: open, signoff/pending cm1_loop_in_channel); start-up "
-     "at codes 0 and 63.",
+     "loop's margin read inside a copy of the channel (every other loop closed, X and Y held by the trim "
+     "DAC's followers, codes 0 and 63), where int1's loop needed RZ1, a CM-only zero on its grounded "
+     "capacitors; start-up at codes 0 and 63.",
      [("ci", "startup", [("settle_us", "worst settle us"), ("cm_err_mv", "final CM error mV")]),
       ("ci", "loop_cm_shaper", [("pm1_deg", "int1 CM margin deg"), ("pm2_deg", "int2 CM margin deg")])]),
     ("S1", "Second stable state of the shaper, outputs at VDD, passed by a check of settled outputs only.",

@@ -77,11 +77,11 @@ C {lab_pin.sym} 1200 30 0 0 {name=l42 sig_type=std_logic lab=V1N}
 T {C1 floating 18.2 pF (10 cells): counts twice: 36 + 20 pF grounded + device parasitics, about 60 pF a side grounded-equivalent per side} 1140 70 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C1P model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l43 sig_type=std_logic lab=V1P}
-C {lab_pin.sym} 0 230 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {C1P grounded 20.0 pF: the CM loop's dominant pole (CMG's pole sits near 3 MHz)} -60 270 0 0 0.15 0.15 {}
+C {lab_pin.sym} 0 230 0 0 {name=l44 sig_type=std_logic lab=M1}
+T {C1P 20.0 pF to M1 (grounded for the differential mode): the CM loop's dominant pole (CMG's pole sits near 3 MHz)} -60 270 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=C1N model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
 C {lab_pin.sym} 200 170 0 0 {name=l45 sig_type=std_logic lab=V1N}
-C {lab_pin.sym} 200 230 0 0 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 200 230 0 0 {name=l46 sig_type=std_logic lab=M1}
 T {C1N matches C1P} 140 270 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {lab_pin.sym} 400 170 0 0 {name=l47 sig_type=std_logic lab=OUTP}
@@ -119,3 +119,14 @@ C {capa.sym} 600 400 0 0 {name=Cw_OUTN value=0.1p m=1}
 C {lab_pin.sym} 600 370 0 0 {name=l63 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 600 430 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {estimated wire load: OUTN spans g2, gfb gates and cm2} 540 470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1400 200 0 0 {name=RZ1 L=24 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 170 0 0 {name=l90 sig_type=std_logic lab=M1}
+C {lab_pin.sym} 1400 230 0 0 {name=l91 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1380 200 0 0 {name=l92 sig_type=std_logic lab=VSS}
+T {RZ1 about 5.5 kOhm from M1 (the joined bottom plates of C1P, C1N) to VSS. The differential currents of C1P and C1N cancel in it:
+the differential mode sees them as grounded and RZ1 adds no differential noise. The common mode sees 2 C1P in series with RZ1,
+a zero near 0.7 MHz that gives int1's CM loop its phase back where the trim DAC's followers, whose output impedance rises
+there, close a second CM path through X and Y (loop_cm_shaper, channel around the drawn core, code 0: pm1 26.5 / 21.9 deg at
+tt / fast without; with L = 24 um 61.0 / 55.2 deg; 30.8 um 58.6 / 55.2; 36 um 55.8 / 53.5). The same zero on int2 (3.5 kOhm
+from C2P, C2N) raised pm2 by 20 deg but took 4 deg from pm1, the lesser: not drawn. 24 um of the 1.41 um finger}
+1340 270 0 0 0.15 0.15 {}

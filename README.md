@@ -125,11 +125,10 @@ What is open, in short (each with its figures in `signoff/pending` and its cause
   idd at most 280 uA at every corner is about 331 pA at fast: out of reach with the plan's levers. The
   release carries attempt 1's shaper: attempt 3 broke the trim rows at fast and slow_hot with the wider
   string.
-- **int1's common-mode loop in the whole channel** (`signoff/pending`, cm1_loop_in_channel; no row of the
-  lock reads this view): hand copies of the channel read a phase margin of 22-42 deg and a 6.7x peak of
-  int1's closed-loop CM impedance near 1 MHz at fast, code 0, against 65-79 deg on loop_cm_shaper, whose X
-  and Y are ideal. Copies with X and Y held at AC ground bring the peak to 2.0x: the trim DAC's followers
-  are the second path. Not mended in this release.
+- **int1's common-mode loop in the whole channel** was found poorly damped through the trim DAC's
+  followers (pm1 21.9 deg at fast, code 0, once loop_cm_shaper was built around the real channel) and is
+  mended by RZ1, a CM-only zero on int1's grounded capacitors (notes/failures.md); the results table above
+  predates it.
 - The model, the logic's self-checking bench and reset test, the logic's flow, the datasheet and three
   planted faults are not built.
 

@@ -29,16 +29,22 @@ the block bench `shaper_core_block` (Vc = 0.2 V, 2 pF a side):
 - fc_annotated: the annotated netlist that the channel benches simulate against signoff's flat
   extraction, at most 0.5 %.
 
-Figures of `signoff run signoff/shaper_core.toml` on main's final sizes (quads nf 6/6/8/6, cm1 nl 21, cm2
-nl 6, C1 10 floating + 2 x 11 grounded units, C2 6 + 2 x 15, 30 x 30 um units): SIGNOFF PASS (DRC, LVS,
-extraction, fault caught); area 0.386 mm2 (386158 um2); extracted wiring 5.26 pF in 129 capacitors.
+Figures of `signoff run signoff/shaper_core.toml` on the release's sizes (quads nf 6/6/8/6, cm1 nl 21, cm2
+nl 6, C1 10 floating + 2 x 11 units to M1 with RZ1 (res_high_po 1.41 x 24 um) from M1 to VSS, C2 6 + 2 x 15
+grounded units, 30 x 30 um units), run on the tree of the commit that added RZ1: SIGNOFF PASS (DRC, LVS,
+extraction, fault caught); area 0.417 mm2 (417210 um2); extracted wiring 6.38 pF in 154 capacitors.
 
 | row | limit | tt | slow | fast | slow_hot |
 |---|---|---|---|---|---|
-| fc_wiring (%) | <= 2 | 1.59 | 1.38 | 1.88 | 1.34 |
-| fc_annotated (%) | <= 0.5 | 0.10 | 0.14 | 0.03 | 0.18 |
-| extracted fc at Vc 0.2 V (kHz) | | 124.44 | 162.88 | 107.55 | 78.29 |
-| schematic fc with wire estimates (kHz) | | 126.45 | 165.16 | 109.61 | 79.35 |
+| fc_wiring (%) | <= 2 | 1.60 | 1.43 | 1.88 | 1.36 |
+| fc_annotated (%) | <= 0.5 | 0.10 | 0.11 | 0.02 | 0.18 |
+| extracted fc at Vc 0.2 V (kHz) | | 124.38 | 162.70 | 106.84 | 78.25 |
+| schematic fc with wire estimates (kHz) | | 126.41 | 165.05 | 108.90 | 79.33 |
+
+RZ1 and M1: int1's grounded units (C1P, C1N) have their bottom plates joined on the inner net M1, which
+the script brings out on the arrays' left edge to a trunk of its own, with the resistor block drawn
+beside C1 (the `RES` table); the differential mode sees the units as grounded, the common mode sees RZ1 in
+series (notes/failures.md, int1's CM loop in the channel).
 
 ## The channel on the drawn core
 

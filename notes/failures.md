@@ -303,8 +303,26 @@ benches/gm_cell.sp, benches/shaper_block.sp, benches/loop_cm_shaper.sp through `
   One copy tried (schematic core, same deck): C1P and C1N 21 units, C1 5 (the same differential C): peak
   4.09x (12.3 kOhm): not enough alone; all of C1 grounded (C1P and C1N 31 units, no floating C1; twice
   the area) 3.02x at 0.60 MHz, about 2x the nodes' capacitive impedance there; a series 20 pF with 1, 3 or
-  10 kOhm from X and from Y to ground 5.1-5.5x. The mend is a design step of its own (the followers'
-  output impedance near 1 MHz, or int1's CM crossover well below it), not taken in this release.
+  10 kOhm from X and from Y to ground 5.1-5.5x.
+- **Mended (int1's CM loop in the channel).** First the bench: loop_cm_shaper held X and Y with ideal
+  sources and fed the cores from VCM through 1 kOhm, ideal stand-ins between the IP's blocks. It now
+  breaks each CM loop inside a copy of the channel in normal mode (its own bias, the tia with the
+  photodiode's 10 pF, the trim DAC at code 0 and at code 63, the test path off, the next stage's loads),
+  and prints the lesser margin of the two codes. On the release before the mend it read pm1 26.5 / 21.9
+  deg at tt / fast (code 0; code 63 42.1 / 55.0) and pm2 59.1 / 57.0 deg: row pm_cm_shaper1 missed at
+  both (loop_cm_shaper, tt and fast, extracted core). Tried in copies of that bench at fast: the
+  followers' compensation halved (XCCX 42 um, XCCY 70 um) 25.1 deg, doubled 21.6; their input current
+  doubled: the run failed (no crossover at code 63); X or Y alone at AC ground 48.0 / 50.1 deg. The fix:
+  a CM-only zero on int1. The grounded units C1P and C1N now have their bottom plates joined (M1) and
+  RZ1, res_high_po 1.41 x 24 um (about 5.5 kOhm), from M1 to VSS: the differential currents cancel in
+  RZ1, so the differential mode, Q, fc and the noise split do not see it; the common mode sees 2 C1P in
+  series with RZ1, a zero near 0.7 MHz. Ideal R on the extracted copy at fast: 2k 39.9, 4k 52.6, 6k 56.9,
+  9k 53.0 deg. Drawn (the layout's RES table; M1 an inner trunk on the left): pm1 61.6 / 68.1 / 55.6 / 64.3
+  and pm2 59.7 / 61.8 / 57.6 / 63.2 deg at tt / slow / fast / slow_hot (loop_cm_shaper, extracted core).
+  The same zero on int2 (3.5 kOhm from C2P, C2N joined) raised pm2 to 79 deg at fast but took 4 deg from
+  pm1, the lesser; with RZ1 at 30.8 um pm1 was 55.2 deg at fast either way: neither kept. startup on the
+  mended core: settle 5.75 / 12.35 us, cm_err 37.9 / 44.5 mV at fast / slow_hot (as before).
+  signoff/shaper_core.toml: SIGNOFF PASS (DRC, LVS, extraction, fc_wiring, fc_annotated, fault).
 
 ## Blocks: trim_dac, bias, test_path
 
