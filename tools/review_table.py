@@ -2,10 +2,11 @@
 
     python3 tools/review_table.py build/signoff/atalaia build/blocks > doc/design_review.rst
 
-Each case of the reviews (DR1-DR9, the second review's S1-S5, R1-R5) is written below with its failing case,
-severity, fix and the figures that answer it; the figures are read from the run logs that signoff left: the
-CI run's spec/BENCH/CORNER/run.log (first argument) and `make blocks`' BENCH/spec/BENCH/CORNER/run.log
-(second argument), with atalaia_ppg.records.printed_figures. A figure that a run does not print is shown as
+Each case of the reviews (DR1-DR9, the second review's S1-S5, R1-R5) and each part built last (P1-P3) is
+written below with its failing case, severity, fix and the figures that answer it; the figures are read from
+the run logs that signoff left: the CI run's spec/BENCH/CORNER/run.log, or command.log for a command bench
+(first argument), and `make blocks`' BENCH/spec/BENCH/CORNER/run.log (second argument), with
+atalaia_ppg.records.printed_figures. A figure that a run does not print is shown as
 "not printed"; a corner that the run did not reach, as "not run". Nothing here judges a figure.
 """
 import sys
@@ -108,17 +109,38 @@ CASES = [
      "switches now.",
      [("ci", "trim", [("test_err_pct", "step at TOUT against AC %"), ("out_err_pct", "step at OUTP-OUTN %"),
                       ("tout_ac_err_pct", "AC at TOUT against OUTP %")])]),
+    ("P1", "Part: the Python model (converter with lambda, theta, gamma and mismatch; biquad; THD; noise), "
+     "its parameters from block runs at the same corner, its cutoff within 4 % of the transistors'.", "part",
+     "atalaia_ppg.model and the command bench model (gm_cell sweeps, gate capacitance, loads, C1 and C2 as "
+     "extracted, Vc from the DAC, the tia) against the channel's AC cutoff at the trimmed code; the planted "
+     "fault quad_device_finger moves its fitted beta mismatch (row model_quad_match).",
+     [("ci", "model", [("fc_err_pct", "model against transistors %"), ("fc_khz", "model fc kHz"),
+                       ("fc_tr_khz", "transistors' fc kHz"), ("thd_db", "model THD dB"),
+                       ("noise_in_pa", "model input noise pA"), ("beta_mismatch_pct", "fitted beta mismatch %")])]),
+    ("P2", "Part: the test logic's self-checking bench around a reference model, and the reset test in "
+     "Icarus.", "part",
+     "verif/ bench and reset test (one run, no corner bears on them); the reset test found outputs unknown "
+     "under a reset held from power-up, mended in the RTL; the planted fault step_count_off_by_one.",
+     [("one", "logic", [("failures", "failures"), ("unknown_outputs", "unknown outputs after reset")])]),
+    ("P3", "Part: test_ctrl through the kit's stock OpenROAD flow (sky130hd), routed, timed at the slow and "
+     "fast corners with a 5 % derate.", "part",
+     "flow/: config, SDC (CLK 1 MHz, SCLK 10 MHz, SCSN) and the timing after routing, one Liberty at a time "
+     "(one run: the script times both corners).",
+     [("one", "flow", [("route_violations", "violations after routing"), ("setup_slow_ns", "setup slack slow ns"),
+                       ("hold_slow_ns", "hold slack slow ns"), ("setup_fast_ns", "setup slack fast ns"),
+                       ("hold_fast_ns", "hold slack fast ns")])]),
 ]
 
 
 def figures(root, source, bench, corner):
     """The figures of one bench at one corner; a bench run at set temperatures (noise at 85 C, drift at
     -40 and 85 C) has a folder a temperature, CORNER_temp_T: each figure then lists its values by T."""
-    base = Path(root["ci"]) / "spec" / bench if source == "ci" else \
-        Path(root["blocks"]) / bench / "spec" / bench
-    log = base / corner / "run.log"
-    if log.exists():
-        return printed_figures(log.read_text())
+    base = Path(root["blocks"]) / bench / "spec" / bench if source == "blocks" else \
+        Path(root["ci"]) / "spec" / bench
+    for name in ("run.log", "command.log"):     # a deck's log, or a command bench's (trim, model, logic)
+        log = base / corner / name
+        if log.exists():
+            return printed_figures(log.read_text())
     temps = sorted(base.glob(f"{corner}_temp_*/run.log"), key=lambda p: float(p.parent.name.split("_temp_")[1]))
     if not temps:
         return None
@@ -145,6 +167,9 @@ def main(ci_dir, blocks_dir):
             for name, label in figs:
                 vals = []
                 for c in CORNERS:
+                    if source == "one" and c != "tt":
+                        vals.append("one run (tt)")
+                        continue
                     f = figures(root, source, bench, c)
                     if f is None:
                         vals.append("not run")
@@ -152,7 +177,7 @@ def main(ci_dir, blocks_dir):
                         vals.append("not printed")
                     else:
                         vals.append(f[name] if isinstance(f[name], str) else f"{f[name]:.4g}")
-                where = "CI" if source == "ci" else "blocks"
+                where = "blocks" if source == "blocks" else "CI"
                 out += [f"   * - {cid if first else ''}", f"     - {cell(case) if first else ''}",
                         f"     - {sev if first else ''}", f"     - {cell(fix) if first else ''}",
                         f"     - {bench} ({where}): {label}"] + [f"     - {v}" for v in vals]
@@ -168,15 +193,17 @@ Design review table
 
 .. This file is generated by tools/review_table.py from the run logs; edit that script, not this file.
 
-The project's review table: the plan's first review (DR1-DR9), the second review's five cases (S1-S5) and
-the review of the revision after the first cut (R1-R5). Each case gives the failing case as it stood, its
+The project's review table: the plan's first review (DR1-DR9), the second review's five cases (S1-S5),
+the review of the revision after the first cut (R1-R5), and the parts built last (P1-P3). Each case gives the failing case as it stood, its
 severity, the fix (or the reason for none) and the runs that cover it, with their figures at the lock's four
 corners (tt: tt, 1.8 V, 27 C; slow: ss, 1.62 V, -40 C, high R and C; fast: ff, 1.98 V, 85 C, low R and C;
 slow_hot: ss, 1.62 V, 85 C, high R and C). Limits and whether a row is met are in the README's results
 table, which is signoff's; this table only carries the figures.
 
 Severity: high, a row of the specification failed at a lock corner as the plan stood; medium, a figure of
-the plan was missed or a row held with little margin; none, the case did not hold.
+the plan was missed or a row held with little margin; none, the case did not hold; part, no finding: a part
+of the specification built last (P1-P3), with the runs that answer it. Benches that no corner bears on
+(the logic's, the flow's) run once, in the tt column.
 
 Runs: "CI" is the sign-off run named in the README's results section (`signoff run
 signoff/atalaia.toml`: schematic, or the extracted shaper core for the rows that signoff reads on it);
