@@ -304,9 +304,13 @@ class Channel:
         q = w0 * c1 * c2 / -(c1 * a[1, 1] + c2 * a[0, 0])
         g_ref = float(quad_injected(h, 0.0, self.vcm, vx, vy, self.devs, self.proc)
                       - quad_injected(-h, 0.0, self.vcm, vx, vy, self.devs, self.proc)) / (2 * h)
+        # integrator gains: each integrator's transconductance over its node's conductance (int1's without
+        # the damping quad gq); inf for lossless nodes
+        loss1, loss2 = -a[0, 0] - self.scale["gq"] * g_ref, -a[1, 1]
         return {"A": a, "b": b[0], "i0": i0, "c1_f": c1, "c2_f": c2, "f0_hz": w0 / (2 * math.pi), "q": q,
-                "g_ref_s": g_ref, "a1": -a[0, 1] / (-a[0, 0] - self.scale["gq"] * g_ref),
-                "a2": a[1, 0] / -a[1, 1], "dc_gain": -a[1, 0] * b[0] / (a[0, 0] * a[1, 1] - a[0, 1] * a[1, 0])}
+                "g_ref_s": g_ref, "a1": -a[0, 1] / loss1 if loss1 > 0 else math.inf,
+                "a2": a[1, 0] / loss2 if loss2 > 0 else math.inf,
+                "dc_gain": a[1, 0] * b[0] / (a[0, 0] * a[1, 1] - a[0, 1] * a[1, 0])}
 
     def tia_zt(self, f):
         s = 2j * math.pi * np.asarray(f, float)
