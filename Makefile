@@ -12,7 +12,7 @@ HIER    := shaper_core
 
 NETLISTS := $(LEAVES:%=$(NETDIR)/%.spice) $(HIER:%=$(NETDIR)/%.spice)
 
-.PHONY: all netlists rtl loops run test blocks crossings trim-mismatch clean
+.PHONY: all netlists rtl loops run test blocks crossings trim-mismatch model-records clean
 all: netlists rtl loops
 
 # The test controller for d_cosim (Icarus).
@@ -102,6 +102,14 @@ crossings: all
 trim-mismatch: all
 	signoff sim crossings/crossings.toml trim --corner tt --samples 10 -j $(XJOBS) \
 	  --out build/trim_mismatch | tee build/trim_mismatch.log
+
+# The model's long records (outside CI): the model bench at the four corners (its parameter files in
+# build/model/spec/model/CORNER/), then THD against level and frequency, the noise spectra, fc against code
+# and THD over 300 mismatch samples (tools/model_records.py): build/model/records.txt and doc/model_*.png.
+model-records: all
+	signoff sim signoff/atalaia.toml model --corner tt,slow,fast,slow_hot -j 2 --out build/model \
+	  | tee build/model.log
+	python3 tools/model_records.py
 
 clean:
 	rm -rf build

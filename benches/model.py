@@ -44,6 +44,7 @@ QUADS = {"gin": 6, "gfb": 6, "gq": 8, "g2": 6}   # shaper_core's quads (checked 
 LOADS = {"load1": (21, 1), "load2": (6, 8)}      # cmfb_shaper nl, nb of int1 and int2 (checked too)
 IB_LOAD = 2.5e-6    # each cmfb_shaper's share of the 5 uA IB_SH (two diodes in parallel on IB)
 F_AC = 100e3        # frequency of the AC probes (capacitance read as Im(Y) / w)
+DRAIN_STEP = 0.1     # drains moved +-0.1 V around VCM for lambda (the outputs swing +-75 mV a side)
 
 
 def figures(out: str, names: list[str], deck: str) -> dict:
@@ -113,7 +114,7 @@ def run_dac(workdir: Path) -> dict:
 def run_quad_dc(workdir: Path, vcm: float, vx: float, vy: float) -> list[tuple]:
     """Rows (device, vg, vs, vd, id) of the four devices; id is the drain current (A)."""
     lo, hi = vcm - 0.30, vcm + 0.30
-    drains = [vcm - 0.25, vcm, vcm + 0.25]
+    drains = [vcm - DRAIN_STEP, vcm, vcm + DRAIN_STEP]
     lines = [decks.head("model: gm_cell device sweeps"),
              f".param vx0={vx:.6f} vy0={vy:.6f}",
              "Vg1 inp 0 0", "Vg2 inn 0 0", "Vsh sh 0 0",
@@ -329,7 +330,7 @@ def main():
     vx, vy, vcm = dac["vx"][code], dac["vy"][code], dac["vcm"][code]
     rows = run_quad_dc(workdir, vcm, vx, vy)
     ut = model.K_BOLTZ * (temp + 273.15) / 1.602176634e-19
-    fit = model.fit_quad(rows, vcm=vcm, vx=vx, vy=vy, ut=ut)
+    fit = model.fit_quad(rows, vcm=vcm, vx=vx, vy=vy, ut=ut, margin=0.15)
     caps, mim_sizes = core_capacitors(Path(decks.env("SIGNOFF_NETLIST")))
     qac = run_quad_ac(workdir, vcm, vx, vy, mim_sizes)
     mim_unit = {size: qac[f"cmim{k}_f"] for k, size in enumerate(mim_sizes)}

@@ -57,6 +57,7 @@ class Process:
     gamma: float = 0.0
     phi2: float = PHI2
     n: float = 0.0          # slope factor of the moderate-inversion interpolation; 0: the plain square law
+    lam_v: float = 0.0      # lambda falls with the overdrive as lam lam_v / (Vov + lam_v); 0: constant
     ut: float = 0.025852    # kT/q at the corner's temperature (V)
 
 
@@ -79,7 +80,15 @@ def device_current(vg, vs, vd, beta, vt0, proc: Process):
     """Drain current of one device: square law with mobility reduction (2.4.2) and channel-length
     modulation (2.4.1), on the effective overdrive."""
     vov = effective_overdrive(vg - vs - threshold(vs, vt0, proc), proc)
-    return beta * vov * vov / (1.0 + proc.theta * vov) * (1.0 + proc.lam * (vd - vs))
+    return beta * vov * vov / (1.0 + proc.theta * vov) * (1.0 + clm(vov, proc) * (vd - vs))
+
+
+def clm(vov, proc: Process):
+    """lambda (1/V): the thesis's constant (2.4.1), or, with lam_v > 0, falling with the overdrive as the
+    kit's long devices show it (the Early voltage grows with the saturation voltage)."""
+    if proc.lam_v <= 0:
+        return proc.lam
+    return proc.lam * proc.lam_v / (vov + proc.lam_v)
 
 
 def quad_currents(vinp, vinn, voutp, voutn, vx, vy, devs, proc: Process, scale=1.0):
@@ -112,13 +121,13 @@ def quad_rest_current(devs, proc, scale, vcm, vx, vy) -> float:
 
 
 # ---- the fit of the device sweeps --------------------------------------------------------------------
-def fit_quad(rows, vcm: float, vx: float, vy: float, ut: float, vov_min: float = 0.0,
-             vov_max: float = 0.45) -> dict:
+def fit_quad(rows, vcm: float, vx: float, vy: float, ut: float, margin: float = 0.1) -> dict:
     """Fit beta and VT0 of each of the four devices and the shared lambda, theta, gamma to the sweeps.
 
-    rows: (device 0..3 as M1, M3, M2, M4, vg, vs, vd, id). Points with an overdrive (from the fit) between
-    vov_min and vov_max are used, a window around the quads' working range (X pair near 0.13 V, Y pair
-    near 0.3 V, +-75 mV of signal); the residual is relative. Levenberg-Marquardt on 12 parameters
+    rows: (device 0..3 as M1, M3, M2, M4, vg, vs, vd, id). The points used are those whose overdrive
+    (from the fit) lies in the quads' working range at the operating point (gates at vcm, sources at vx
+    and vy): from the X pair's overdrive less margin to the Y pair's plus margin (the signal is +-75 mV a
+    side); the residual is relative. Levenberg-Marquardt on 12 parameters
     (four betas, four VT0, lambda, theta, gamma, n); ut is kT/q at the corner."""
     data = np.array([r for r in rows if r[4] > 0], dtype=float)
     if data.shape[0] < 50:
@@ -134,18 +143,45 @@ def fit_quad(rows, vcm: float, vx: float, vy: float, ut: float, vov_min: float =
         p[k], p[4 + k] = math.log(a * a), -b / a
     p[8:] = [0.02, 0.1, 0.4, 1.3]
 
+    lam_v = 0.0
+
     def unpack(q):
-        return np.exp(q[:4]), q[4:8], Process(lam=q[8], theta=q[9], gamma=q[10], n=q[11], ut=ut)
+        return np.exp(q[:4]), q[4:8], Process(lam=q[8], theta=q[9], gamma=q[10], n=q[11], ut=ut, lam_v=lam_v)
 
     def model_i(q, idx):
         betas, vts, proc = unpack(q)
         return device_current(vg[idx], vs[idx], vd[idx], betas[dev[idx]], vts[dev[idx]], proc)
 
+    # lambda from the drains alone (2.4.1): at each gate and source point swept at three drain voltages,
+    # dI/dVD = lambda I' and I = I' (1 + lambda VDS); the median over the working window, then held
+    groups: dict = {}
+    for k in range(len(ids)):
+        groups.setdefault((dev[k], round(vg[k], 5), round(vs[k], 5)), []).append((vd[k], ids[k]))
+    lams = []
+    for (kdev, g_, s_), pts in groups.items():
+        if len(pts) != 3:
+            continue
+        (d0, i0), (d1, i1), (d2, i2) = sorted(pts)
+        gds = (i2 - i0) / (d2 - d0)
+        lams.append((g_, s_, gds / (i1 - gds * (d1 - s_)), kdev))
+    if len(lams) < 20:
+        raise RecordError("fit_quad: the sweeps hold too few points at three drain voltages")
+    lams = np.array(lams)
     idx = np.ones(len(ids), dtype=bool)
     for _ in range(3):                        # the window follows the fitted VT
         betas, vts, proc = unpack(p)
         vov = vg - vs - threshold(vs, vts[dev], proc)
-        idx = (vov >= vov_min) & (vov <= vov_max)
+        vov_x = vcm - vx - threshold(vx, vts.mean(), proc)
+        vov_y = vcm - vy - threshold(vy, vts.mean(), proc)
+        idx = (vov >= max(vov_x - margin, 0.0)) & (vov <= vov_y + margin)
+        # lambda's law: 1 / lambda = (Vov + lam_v) / (lam lam_v), a line in the effective overdrive
+        lv = effective_overdrive(lams[:, 0] - lams[:, 1]
+                                 - threshold(lams[:, 1], vts[lams[:, 3].astype(int)], proc), proc)
+        in_win = (lv >= max(vov_x - margin, 0.0)) & (lv <= vov_y + margin) & (lams[:, 2] > 0)
+        if in_win.sum() < 10:
+            raise RecordError("fit_quad: too few drain points in the working window")
+        slope, icpt = np.polyfit(lv[in_win], 1 / lams[in_win, 2], 1)
+        p[8], lam_v = 1 / icpt, icpt / slope
         if idx.sum() < 40:
             raise RecordError("fit_quad: fewer than 40 points in the working window")
         lam_ = 1e-3
@@ -153,11 +189,15 @@ def fit_quad(rows, vcm: float, vx: float, vy: float, ut: float, vov_min: float =
             r = model_i(p, idx) / ids[idx] - 1
             jac = np.empty((idx.sum(), npar))
             for j in range(npar):
+                if j == 8:                    # lambda held (from the drains above)
+                    jac[:, j] = 0.0
+                    continue
                 dp = np.zeros(npar)
                 dp[j] = 1e-6
                 jac[:, j] = ((model_i(p + dp, idx) - model_i(p - dp, idx)) / ids[idx]) / 2e-6
             a = jac.T @ jac
             g = jac.T @ r
+            a[8, 8] = 1.0
             step = np.linalg.solve(a + lam_ * np.diag(np.diag(a)), -g)
             r_new = model_i(p + step, idx) / ids[idx] - 1
             if r_new @ r_new < r @ r:
@@ -172,8 +212,9 @@ def fit_quad(rows, vcm: float, vx: float, vy: float, ut: float, vov_min: float =
         raise RecordError("fit_quad: the fit did not converge")
     return {"devices": [{"beta": float(b), "vt0": float(v)} for b, v in zip(betas, vts)],
             "process": {"lam": float(proc.lam), "theta": float(proc.theta), "gamma": float(proc.gamma),
-                        "phi2": proc.phi2, "n": float(proc.n), "ut": ut},
-            "rms_pct": float(np.sqrt(np.mean(r * r)) * 100), "points": int(idx.sum())}
+                        "phi2": proc.phi2, "n": float(proc.n), "ut": ut, "lam_v": float(proc.lam_v)},
+            "rms_pct": float(np.sqrt(np.mean(r * r)) * 100), "points": int(idx.sum()),
+            "window_v": [float(max(vov_x - margin, 0.0)), float(vov_y + margin)]}
 
 
 # ---- the parameter file -------------------------------------------------------------------------------
@@ -210,7 +251,7 @@ def load_params(path) -> dict:
         for k in ("vx", "vy", "vcm"):
             if len(par["dac"][k]) != 64:
                 raise RecordError(f"{p}: dac.{k} must hold 64 codes")
-        for k in ("lam", "theta", "gamma", "phi2", "n", "ut"):
+        for k in ("lam", "theta", "gamma", "phi2", "n", "ut", "lam_v"):
             float(par["process"][k])
         for k in ("cgg_f", "cdd_f", "noise_f", "noise_s"):
             par["quad_ref"][k]

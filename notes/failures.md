@@ -482,6 +482,32 @@ unless said.
    inoise_total.m.xdut.xsh apart: in_pa 373.9 pA, split_sum_pct 99.97 (extracted), 378.9 pA and 99.998
    (`--schematic`).
 
+## The model (python/atalaia_ppg/model.py, benches/model.py)
+
+1. **The square law with theta missed the quad's transconductance by 17-33 %** (benches/model.py's fit on
+   the gm_cell sweeps at tt, first form: I = beta Vov^2 / (1 + theta Vov) (1 + lambda VDS), VT with gamma;
+   compared with the quad's own AC transconductance at the trimmed code, 34.39 uS). The fit gave a
+   negative theta and a G of 40.1-45.9 uS, depending on the overdrive window. Cause: the X pair works at
+   Vov1 about 0.13-0.15 V, in the transition out of moderate inversion (the slope of sqrt(I) is still
+   8 % below its strong-inversion value there), and G = gm(Y pair) - gm(X pair) magnifies an error of
+   either gm by (Vov1 + Vc)/Vc, about 2. Fix: the overdrive of the square law is the moderate-inversion
+   interpolation 2 n UT ln(1 + exp(Vov / 2 n UT)) (n fitted, UT at the corner's temperature), and the fit
+   window is the quads' working range at the operating point (X pair's overdrive - 0.15 V to the Y
+   pair's + 0.15 V). G then within -0.10 % at tt (fit rms 0.72 %), but -2.69 % at slow_hot with a fixed
+   0.45 V window top (the Y pair works at 0.41 V there): model_cutoff -4.29 % at slow_hot, missed, on
+   the first four-corner run (build/model, commit d91ed9f). With the window at the working range: G within
+   -0.10..+0.39 % at tt and slow_hot.
+2. **A constant lambda overstated the quads' output conductance by 50 %** (same runs: lambda 0.066 from the
+   drains moved +-0.25 V gave 0.86 uS at the OUTP pin of the nf 6 quad against 0.574 uS from the AC
+   probe; int1's gain a1 is only about 7, so its loss sets Q: model Q 0.729 and fc -0.96 % at tt, -0.46 to
+   -4.29 % over the corners). Cause: the kit's long devices have gds/I falling with the overdrive (0.25 /V
+   at the X pair's lowest overdrive to 0.034 /V at the Y pair's highest, from the sweeps at three drain
+   voltages), and the joint fit of a constant lambda with ten other parameters moved with the drain step
+   (0.025-0.065 /V). Fix: lambda is taken from the drains alone, per gate and source point, and fitted as
+   lambda(Vov) = lam lam_v / (Vov + lam_v) (1 / lambda a line in the overdrive), then held while the rest
+   is fitted; drains moved +-0.1 V (the outputs swing +-75 mV a side). The OUTP pin's conductance then
+   0.599 uS against 0.574 uS (AC); fc_err_pct +0.40 % (tt) and -0.56 % (slow_hot).
+
 ## Open at the channel level
 
 - **Y follower's phase margin 24-43 deg at code 0 on the extracted core: closed by trim_dac's fix (entry
