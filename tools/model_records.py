@@ -76,7 +76,7 @@ def main():
     levels = np.array([0.1, 0.2, 0.3, 0.4, 0.5, 0.6])
     thd_lv = [tt.thd(code, vout_pp=v, f_sig=10e3) for v in levels]
     freqs = np.array([1e3, 2e3, 5e3, 10e3, 20e3, 30e3, 50e3])
-    thd_f = [tt.thd(code, vout_pp=0.3, f_sig=f, steps_per_period=max(1000, int(2e7 / f / 100))) for f in freqs]
+    thd_f = [tt.thd(code, vout_pp=0.3, f_sig=f, steps_per_period=max(1000, int(1e7 / f))) for f in freqs]
     lines.append(f"THD at tt, code {code}, 10 kHz, against the output level (mVpp differential):")
     for v, h in zip(levels, thd_lv):
         lines.append(f"  {v * 1e3:5.0f} mVpp: THD {h['thd_db']:.2f} dB, HD2 {h['hd2_db']:.1f} dB, HD3 {h['hd3_db']:.2f} dB")

@@ -391,14 +391,18 @@ class Channel:
         output in the linear model: RK4 on the two state equations, DFT over the last period. Works on
         arrays (the quads' devices may carry arrays of samples): returns arrays then."""
         vx, vy = self.xy(code)
-        hs = self.node_transfers(code, f_sig)[0]
+        # the drive and the starting point from the linear model; with arrays of devices (mismatch
+        # samples) from the fitted devices' (the drive is the same for every sample)
+        arrays = any(np.ndim(d.vt0) or np.ndim(d.beta) for q in self.quad_devs.values() for d in q)
+        nominal = Channel(self.par) if arrays else self
+        lin = nominal.linear(code)
+        hs = nominal.node_transfers(code, f_sig, lin)[0]
         amp = vt_amp if vt_amp is not None else vout_pp / 2 / abs(hs)
         dt = 1 / f_sig / steps_per_period
         c1, c2 = self.c1, self.c2
         w = 2 * math.pi * f_sig
         shape = np.shape(self.currents(0.0, 0.0, 0.0, vx, vy)[0])
         # start at the linear steady state (the phasor solution at t = 0), so a few periods settle it
-        lin = self.linear(code)
         a, b = lin["A"], lin["b"]
         det = (1j * w * c1 - a[0, 0]) * (1j * w * c2 - a[1, 1]) - a[0, 1] * a[1, 0]
         v1 = np.zeros(shape) + ((1j * w * c2 - a[1, 1]) * b * amp / det).imag
