@@ -11,7 +11,8 @@ This release closes the lock's four corners on the transistor level, with the sh
 analog block in kit transistors, the test logic in SystemVerilog acting through ngspice's d_cosim, and the
 shaper core (four quads, C1, C2, two cmfb_shaper) drawn by a Magic Tcl script (`layout/shaper_core.tcl`),
 checked (DRC, LVS), extracted (C only) and simulated in place of its schematic in every channel bench. The
-tia, bias, trim_dac, test_path and the logic are not drawn yet; the model and the datasheet are not built.
+tia, bias, trim_dac, test_path and the logic are not drawn yet; the datasheet is not built. The Python model
+of the channel (section "Model") is fitted on block runs at each corner and checked against the transistors.
 
 ## Block diagram
 
@@ -42,7 +43,7 @@ tia, bias, trim_dac, test_path and the logic are not drawn yet; the model and th
 | `spice/atalaia_logic.spice` | `atalaia_logic`: kit-inverter buffers between the pins, the controller and the test path |
 | `spice/test_ctrl_cosim.spice` | `test_ctrl_cosim`: test_ctrl through d_cosim (Icarus), with its bridges |
 | `rtl/test_ctrl.sv` | the serial test register, step timer, mux select, buffer enable, SDO read-back |
-| `python/atalaia_ppg/` | measurement code: rise time and overshoot, THD, the trim procedure; tests in `tests/` |
+| `python/atalaia_ppg/` | measurement code: rise time and overshoot, THD, the trim procedure; the channel's model (`model.py`); tests in `tests/` |
 | `benches/` | ngspice decks (one per bench) and `trim.py`, the test-mode trim as a tester runs it |
 | `signoff/atalaia.toml` | the sign-off configuration; `signoff/atalaia.limits.toml` is the locked specification |
 | `crossings/crossings.toml` | the crossing corners and the trim over mismatch, run outside CI |
@@ -130,8 +131,9 @@ What is open, in short (each with its figures in `signoff/pending` and its cause
   int1's closed-loop CM impedance near 1 MHz at fast, code 0, against 65-79 deg on loop_cm_shaper, whose X
   and Y are ideal. Copies with X and Y held at AC ground bring the peak to 2.0x: the trim DAC's followers
   are the second path. Not mended in this release.
-- The model, the logic's self-checking bench and reset test, the logic's flow, the datasheet and three
-  planted faults are not built.
+- The logic's self-checking bench and reset test, the logic's flow, the datasheet and two planted faults
+  are not built. The model is built (section "Model"): model_cutoff met at the four corners on its own
+  bench's runs; its fc per code away from the trimmed code and its noise (12-14 % low) are open.
 
 ### Noise split
 
@@ -228,6 +230,109 @@ axis, C1 and C2 as arrays of unit MIM capacitors with P and N units interleaved 
 the PMOS load pairs interdigitated, guard rings, every port labelled on metal in the top cell. Its build,
 checks and the channel runs on it are in `doc/shaper_core.md`.
 
+## Model
+
+`python/atalaia_ppg/model.py` is the channel's behavioural model, written as its equations (the converter
+thesis, section 2.4, and the plan's sections "The converter" and "Shaper"):
+
+- **Converter.** Each quad device carries I = beta Veff^2 / (1 + theta Veff) (1 + lambda VDS) with its own
+  beta and VT0 (mismatch, thesis 2.4.3), VT with the body effect, bulk at VSS (2.4.4), mobility reduction
+  theta (2.4.2), channel-length modulation lambda (2.4.1) falling with the overdrive as lambda lam_v /
+  (Veff + lam_v), and Veff the moderate-inversion interpolation 2 n UT ln(1 + exp(Vov / 2 n UT)) of the
+  overdrive (the X pair works near Vov1 = 0.13-0.15 V, where the plain square law missed the quad's G by
+  17-33 %: notes/failures.md, "The model"). A quad M1 (OUTP, INP, X), M3 (OUTP, INN, Y), M2 (OUTN, INP, Y),
+  M4 (OUTN, INN, X) sinks i(OUTP) - i(OUTN) = -2 beta Vc vin for equal square-law devices.
+- **Shaper.** Per differential pair, C1 dv1/dt = gin(vt) - gfb(v2) - gq(v1) - gL1 v1 and C2 dv2/dt = g2(v1)
+  - gL2 v2, each g(.) the quad's full nonlinear current with its drains on the node voltages (so the
+  quads' output conductance comes from lambda), gL the loads' conductance, C1 and C2 the extracted core's
+  MIM and wiring capacitance (per side: grounded + 2 x floating) plus the quads' gate and drain capacitance
+  and the loads' (AC probes), and 2 pF on each output. The linear model is the Jacobian at rest; the
+  channel is Zt(s) H(s), Zt the tia's transimpedance with its two poles; fc is its -3 dB against 1 kHz.
+- **THD**: the two state equations integrated to steady state (RK4, fixed steps, 4 periods) for 300 mVpp
+  differential out, then a DFT of the last period; the converters' harmonics only (the tia is taken as
+  linear). **Noise**: each quad's and each load's differential noise current (a + b/f, from their .noise
+  runs) into its node, the tia's Rf and OTA (its run's split), through the node transfers, integrated 1-100
+  kHz; output uV rms, and input-referred pA rms (over |Zt H| at 1 kHz), split per source.
+
+**Its bench, `model`** (`benches/model.py`, a command bench; signoff/atalaia.toml): at one corner, the whole
+channel with the trim search (code and the transistors' AC cutoff, as the ac bench), bias and trim_dac at
+every code (VX, VY, VCM), the gm_cell swept device by device (with INN at 0 V, OUTP's current is M1's and
+OUTN's M2's; then INP at 0 V for M3 and M4; X and Y shifted together for gamma; drains moved +-0.1 V for
+lambda) and fitted, the same gm_cell at the operating point (gate and drain capacitance, its G as a check,
+its noise), each cmfb_shaper with ideal sinks of the quads' resting current (conductance, capacitance,
+noise), the tia with the photodiode and its gin load (Zt, poles, noise split), and C1, C2 from the extracted
+core in $SIGNOFF_NETLIST. It writes `model_params.json` into its run folder, runs the model on it and prints
+the figures below. About 70 s a corner. Rows: model_cutoff (the lock, +-4 %) and the project's
+model_quad_match (the four fitted betas within 2 % of their mean); the planted fault
+`tests/faults/quad_device_finger.patch` (M3 one finger short) must fail the latter.
+
+Figures: bench model (`signoff sim signoff/atalaia.toml model --corner tt,slow,fast,slow_hot -j 2 --out
+build/model`, run by `make model-records` on commit 513b91b), the model against the whole channel with the
+extracted core at the trimmed code, each at its corner's own temperature:
+
+| figure | tt | slow | fast | slow_hot |
+|---|---|---|---|---|
+| trimmed code | 31 | 45 | 14 | 51 |
+| fc model, kHz | 100.05 | 99.10 | 102.44 | 99.90 |
+| fc transistors, kHz | 99.66 | 99.31 | 100.27 | 100.46 |
+| fc_err_pct (model_cutoff, +-4 %) | +0.40 | -0.20 | +2.17 | -0.56 |
+| Q (biquad) | 0.740 | 0.736 | 0.740 | 0.732 |
+| quad G, fit against its AC probe, % | +0.39 | +0.42 | +0.49 | -0.10 |
+| THD, dB (300 mVpp, 10 kHz) | -61.88 | -60.28 | -62.64 | -60.43 |
+| HD3, dB | -61.90 | -60.31 | -62.65 | -60.43 |
+| HD2, dB (no mismatch: the devices fit equal) | -270.6 | -284.7 | -280.0 | -278.2 |
+| output noise, uV rms (1-100 kHz) | 62.50 | 56.52 | 69.73 | 59.26 |
+| input-referred noise, pA rms | 329.4 | 273.3 | 415.5 | 271.6 |
+| beta_mismatch_pct (model_quad_match, <= 2 %) | 0.30 | 0.42 | 0.18 | 0.31 |
+| beta, uA/V^2 (mean of 4, nf 6) | 104.8 | 145.6 | 90.3 | 82.8 |
+| VT0, mV (mean of 4) | 438.3 | 509.5 | 382.7 | 416.6 |
+| lambda (lam), 1/V / lam_v, V | 0.275 / 0.058 | 0.384 / 0.040 | 0.205 / 0.082 | 0.211 / 0.079 |
+| theta, 1/V | 0.237 | 0.183 | 0.385 | 0.341 |
+| gamma, V^0.5 | 0.363 | 0.355 | 0.372 | 0.376 |
+| n (moderate inversion) | 1.196 | 1.366 | 1.106 | 1.102 |
+| fit rms, % | 0.24 | 0.34 | 0.26 | 0.32 |
+| C1 / C2 per side with devices, pF | 62.9 / 54.3 | 69.9 / 60.3 | 56.3 / 48.6 | 69.7 / 60.3 |
+| integrator gains a1 / a2 | 8.6 / 28.6 | 8.0 / 26.9 | 8.6 / 25.3 | 7.5 / 25.3 |
+
+The noise is at each corner's own temperature and trimmed code (the noise row's bench is at 85 C and the
+27 C code): at fast and slow_hot, both at 85 C, the model gives 415.5 and 271.6 pA against the noise bench's
+481.2 and 307.0 (CI run of cf6be0b), 12-14 % low; the model's split at fast (g2 212.7, gq 157.9, gin
+136.8, gfb 136.8, int1 loads 173.1, int2 loads 152.8, tia Rf 100.7, OTA 39.9 pA) is 9-17 % below the noise
+bench's on each shaper group and 4-6 % on the tia. Part of it is the code (the noise bench holds the 27 C
+code, 12 at fast and 48 at slow_hot; the model its own, 14 and 51); the rest is not explained yet (open).
+
+The planted fault, tried on a copy at tt (commit 513b91b): beta_mismatch_pct 0.30 -> 13.31 % (M3's fitted
+beta 87.06 against 104.47-105.09 uA/V^2), hd2_db -270.6 -> -49.5 dB, thd_db -61.9 -> -49.1 dB.
+
+### The model's long records
+
+`make model-records` (outside CI; the bench at the four corners as above, then `tools/model_records.py` on
+the parameter files; records script run on f5fbf70, whose model differs from 513b91b only for arrays of
+devices): `build/model/records.txt` and the plots below.
+
+- THD at tt, code 31, 10 kHz: -82.6 / -69.9 / -61.9 / -55.7 / -50.6 / -46.3 dB at 100 / 200 / 300 / 400 /
+  500 / 600 mVpp (HD3 all of it); at 300 mVpp: -70.3 / -69.5 / -66.4 / -61.9 / -56.9 / -55.5 / -58.5 dB at
+  1 / 2 / 5 / 10 / 20 / 30 / 50 kHz. The thd bench reads -65.4 dB at tt (CI run of cf6be0b): the model is
+  3.5 dB worse (it holds the converters' distortion alone, and no other cancellation).
+- fc against code, VX and VY of every code from the bench's own DAC run over the 64 codes, the rest as
+  fitted at the trimmed code: tt 56.42-173.47 kHz, slow 42.70-136.46, fast 80.95-219.80, slow_hot
+  39.54-121.33 (codes 0-63); spread over the corners 2.047 at worst. Against the range bench (CI run of
+  cf6be0b) the model is within a few per cent near the trimmed codes but flatter away from them: code 63
+  at fast 219.80 against 246.19 kHz (-10.7 %), at tt 173.47 against 179.93 (-3.6 %); code 0 at fast 80.95
+  against 77.27 (+4.8 %). The fit's window follows the trimmed code's operating point, and the model reads
+  the other codes outside it (open).
+- THD over 300 fixed-seed mismatch samples (seed 20261225), tt, code 31, 300 mVpp, 10 kHz: VT sigma per
+  device A_VT / sqrt(W L), A_VT = 5.456 mV um (the kit's sw_mm_vth0 of nfet_01v8_lvt), 0.380 mV (nf 6) and
+  0.329 mV (nf 8); the kit's model gives this device no beta mismatch, so beta is not drawn. THD -62.04 to
+  -60.69 dB, HD2 -111.5 to -67.1 dB (median -79.7): VT mismatch alone hardly moves the THD, while the thd
+  bench over 10 transistor samples spread -65.99 to -45.65 dB (row thd_mismatch): the model does not hold
+  whatever drives that spread (the loads, the CMFBs and the tia are linear in it).
+
+![model THD](doc/model_thd.png)
+![model noise](doc/model_noise.png)
+![model fc against code](doc/model_fc_code.png)
+![model THD over mismatch](doc/model_thd_mismatch.png)
+
 ## Design review
 
 `doc/design_review.rst` is the project's review table (generated by `tools/review_table.py` from this
@@ -256,6 +361,7 @@ fc(code) at the four corners and their spread (`tools/fc_spread.py`). `.ci/run` 
 calls `make test` and prints its time. Outside CI: `make blocks` (the block benches that no row uses,
 tia_block, gm_cell, shaper_block, dac_block, bias_block, test_path_block, at the four corners),
 `make crossings` (the crossing corners) and `make trim-mismatch` (the trim over 10 mismatch samples);
+`make model-records` (the model bench at the four corners and the model's long records);
 `make layout` draws the core alone, `make layout-png` its picture.
 
 `signoff run` ends with one line. Only **SIGNOFF PASS** is signed off. This release ends **SIGNOFF OPEN**:
