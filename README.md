@@ -302,7 +302,11 @@ bench's on each shaper group and 4-6 % on the tia. Part of it is the code (the n
 code, 12 at fast and 48 at slow_hot; the model its own, 14 and 51); the rest is not explained yet (open).
 
 The planted fault, tried on a copy at tt (commit 513b91b): beta_mismatch_pct 0.30 -> 13.31 % (M3's fitted
-beta 87.06 against 104.47-105.09 uA/V^2), hd2_db -270.6 -> -49.5 dB, thd_db -61.9 -> -49.1 dB.
+beta 87.06 against 104.47-105.09 uA/V^2), hd2_db -270.6 -> -49.5 dB, thd_db -61.9 -> -49.1 dB. In
+`signoff run signoff/atalaia.toml --only faults -j 2` (commit 254705e) the planted copy failed
+model_quad_match at the four corners, 13.20-13.43 %; the check's clean run of every row of the
+specification was stopped by hand (tens of minutes at -j 2), so the faults check was not run to its end;
+the clean row is met at the four corners in the runs above.
 
 ### The model's long records
 
