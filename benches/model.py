@@ -45,6 +45,7 @@ LOADS = {"load1": (21, 1), "load2": (6, 8)}      # cmfb_shaper nl, nb of int1 an
 IB_LOAD = 2.5e-6    # each cmfb_shaper's share of the 5 uA IB_SH (two diodes in parallel on IB)
 F_AC = 100e3        # frequency of the AC probes (capacitance read as Im(Y) / w)
 DRAIN_STEP = 0.1     # drains moved +-0.1 V around VCM for lambda (the outputs swing +-75 mV a side)
+FIT_MARGIN = 0.15    # the fit window: X pair overdrive - 0.15 V to Y pair overdrive + 0.15 V (twice the swing)
 
 
 def figures(out: str, names: list[str], deck: str) -> dict:
@@ -330,7 +331,7 @@ def main():
     vx, vy, vcm = dac["vx"][code], dac["vy"][code], dac["vcm"][code]
     rows = run_quad_dc(workdir, vcm, vx, vy)
     ut = model.K_BOLTZ * (temp + 273.15) / 1.602176634e-19
-    fit = model.fit_quad(rows, vcm=vcm, vx=vx, vy=vy, ut=ut, margin=0.15)
+    fit = model.fit_quad(rows, vcm=vcm, vx=vx, vy=vy, ut=ut, margin=FIT_MARGIN)
     caps, mim_sizes = core_capacitors(Path(decks.env("SIGNOFF_NETLIST")))
     qac = run_quad_ac(workdir, vcm, vx, vy, mim_sizes)
     mim_unit = {size: qac[f"cmim{k}_f"] for k, size in enumerate(mim_sizes)}
@@ -347,7 +348,9 @@ def main():
         "corner": corner, "vdd": vdd, "temp_c": temp, "code": code, "vcm": vcm,
         "dac": dac, "nf_ref": NF_REF, "quads": QUADS,
         "devices": fit["devices"], "process": fit["process"], "fit_rms_pct": fit["rms_pct"],
-        "fit_points": fit["points"],
+        "fit_points": fit["points"], "fit_window_v": fit["window_v"], "fit_margin_v": FIT_MARGIN,
+        # the sweeps themselves (device 0..3 as M1, M3, M2, M4, VG, VS, VD, ID), for a refit at another code
+        "sweeps": [[int(r[0])] + [float(f"{x:.7g}") for x in r[1:]] for r in rows],
         "quad_ref": {"cgg_f": qac["cgg_f"], "cdd_f": qac["cdd_f"], "gdd_s": qac["gdd_s"],
                      "g_ac_s": qac["gq_ac_s"], "noise_f": qac["noise_f"], "noise_s": qac["noise_s"]},
         "c1": node_capacitance(caps, mim_unit, "V1P", "V1N"),
@@ -379,7 +382,8 @@ def main():
         out += [(f"beta{k + 1}_ua_v2", d["beta"] * 1e6), (f"vt{k + 1}_mv", d["vt0"] * 1e3)]
     out += [("beta_ua_v2", mean_b * 1e6), ("vt_mv", sum(d["vt0"] for d in fit["devices"]) / 4 * 1e3),
             ("lambda", fit["process"]["lam"]), ("theta", fit["process"]["theta"]),
-            ("gamma", fit["process"]["gamma"]), ("n_slope", fit["process"]["n"]), ("fit_rms_pct", fit["rms_pct"]),
+            ("gamma", fit["process"]["gamma"]), ("lambda_v", fit["process"]["lam_v"]),
+            ("n_slope", fit["process"]["n"]), ("fit_rms_pct", fit["rms_pct"]),
             ("g_quad_us", lin["g_ref_s"] * 1e6), ("g_quad_ac_us", qac["gq_ac_s"] * 1e6),
             ("g_quad_err_pct", (lin["g_ref_s"] / qac["gq_ac_s"] - 1) * 100),
             ("vc_mv", (vx - vy) * 1e3), ("c1_pf", lin["c1_f"] * 1e12), ("c2_pf", lin["c2_f"] * 1e12),

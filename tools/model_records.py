@@ -7,8 +7,9 @@ wrote at the four corners (signoff sim signoff/atalaia.toml model --corner tt,sl
     300 mVpp), at tt, at its trimmed code;
   - the output noise density (1-100 kHz) at the four corners, each at its trimmed code;
   - fc against the code (0..63) at the four corners: VX and VY of every code from the bench's own DAC run
-    over the 64 codes (bias and trim_dac, one operating point a code), the rest of the parameters as fitted
-    at the trimmed code;
+    over the 64 codes (bias and trim_dac, one operating point a code), the devices fitted again on the
+    bench's sweeps over each code's working range (Channel.refitted), the capacitances, loads and tia as
+    measured at the trimmed code;
   - the spread of THD over 300 fixed-seed mismatch samples at tt: every device of the four quads gets its
     own VT offset, sigma = A_VT / sqrt(W L) with A_VT the kit's sw_mm_vth0 of nfet_01v8_lvt (read from the
     kit's models_global.spice) and W the device's total width; the kit gives this device no beta
@@ -120,12 +121,13 @@ def main():
 
     # ---- fc against code, four corners
     lines.append("")
-    lines.append("fc against code (kHz), VX and VY per code from the bench's DAC run over the 64 codes:")
+    lines.append("fc against code (kHz), VX and VY per code from the bench's DAC run over the 64 codes, devices "
+                 "refitted at each code's working range:")
     codes = list(range(64))
     fig, ax = plt.subplots(figsize=(6, 3.6))
     table = {}
     for c, ch in chans.items():
-        fcs = [ch.cutoff_hz(k) / 1e3 for k in codes]
+        fcs = [ch.refitted(k).cutoff_hz(k) / 1e3 for k in codes]
         table[c] = fcs
         ax.semilogy(codes, fcs, label=c)
         ax.plot([ch.par["code"]], [ch.par["transistors"]["fc_hz"] / 1e3], "k.", ms=5)

@@ -308,6 +308,18 @@ class Channel:
     def from_file(cls, path):
         return cls(load_params(path))
 
+    def refitted(self, code: int) -> "Channel":
+        """The same channel with the devices fitted again on the bench's sweeps (the parameter file's
+        "sweeps") over the quads' working range at another code's VX and VY; itself if the file holds no
+        sweeps. The fit at the trimmed code reads other codes outside its window (fc per code)."""
+        if "sweeps" not in self.par or code == self.par["code"]:
+            return self
+        vx, vy = self.xy(code)
+        fit = fit_quad([tuple(r) for r in self.par["sweeps"]], self.vcm, vx, vy, self.proc.ut,
+                       margin=self.par.get("fit_margin_v", 0.15))
+        par = dict(self.par, devices=fit["devices"], process=fit["process"])
+        return Channel(par)
+
     def xy(self, code: int):
         if not 0 <= code <= 63:
             raise RecordError(f"code {code} outside 0..63")
