@@ -267,7 +267,8 @@ model_quad_match (the four fitted betas within 2 % of their mean); the planted f
 `tests/faults/quad_device_finger.patch` (M3 one finger short) must fail the latter.
 
 Figures: bench model (`signoff sim signoff/atalaia.toml model --corner tt,slow,fast,slow_hot -j 2 --out
-build/model`, run by `make model-records` on commit 513b91b), the model against the whole channel with the
+build/model`, run by `make model-records` on commit 513b91b and again on f0d318c, same figures), the model
+against the whole channel with the
 extracted core at the trimmed code, each at its corner's own temperature:
 
 | figure | tt | slow | fast | slow_hot |
@@ -311,20 +312,23 @@ the clean row is met at the four corners in the runs above.
 ### The model's long records
 
 `make model-records` (outside CI; the bench at the four corners as above, then `tools/model_records.py` on
-the parameter files; records script run on f5fbf70, whose model differs from 513b91b only for arrays of
-devices): `build/model/records.txt` and the plots below.
+the parameter files; run on commit f0d318c for the figures below; the bench's figures are the same as on
+513b91b): `build/model/records.txt` and the plots below.
 
 - THD at tt, code 31, 10 kHz: -82.6 / -69.9 / -61.9 / -55.7 / -50.6 / -46.3 dB at 100 / 200 / 300 / 400 /
   500 / 600 mVpp (HD3 all of it); at 300 mVpp: -70.3 / -69.5 / -66.4 / -61.9 / -56.9 / -55.5 / -58.5 dB at
   1 / 2 / 5 / 10 / 20 / 30 / 50 kHz. The thd bench reads -65.4 dB at tt (CI run of cf6be0b): the model is
   3.5 dB worse (it holds the converters' distortion alone, and no other cancellation).
-- fc against code, VX and VY of every code from the bench's own DAC run over the 64 codes, the rest as
-  fitted at the trimmed code: tt 56.42-173.47 kHz, slow 42.70-136.46, fast 80.95-219.80, slow_hot
-  39.54-121.33 (codes 0-63); spread over the corners 2.047 at worst. Against the range bench (CI run of
-  cf6be0b) the model is within a few per cent near the trimmed codes but flatter away from them: code 63
-  at fast 219.80 against 246.19 kHz (-10.7 %), at tt 173.47 against 179.93 (-3.6 %); code 0 at fast 80.95
-  against 77.27 (+4.8 %). The fit's window follows the trimmed code's operating point, and the model reads
-  the other codes outside it (open).
+- fc against code, VX and VY of every code from the bench's own DAC run over the 64 codes, the devices
+  fitted again on the bench's sweeps over each code's working range (`Channel.refitted`), capacitances,
+  loads and tia as measured at the trimmed code: tt 56.10-176.73 kHz, slow 42.43-137.19, fast
+  80.47-233.77, slow_hot 39.41-122.84 (codes 0-63); spread over the corners 2.042 at worst. Against the
+  range bench (CI run of cf6be0b), model over transistors at codes 0, 7, ..., 63, per cent: tt +1.0 to
+  -1.8, slow -5.0 to -0.1, fast +4.1 to -5.0, slow_hot +1.8 to -2.0; within +-2.2 % at the trimmed codes'
+  neighbours, and the model's fc per code is flatter than the transistors' at fast and steeper at the
+  low codes of slow (open: the capacitances, loads and tia's poles are taken at the trimmed code only, and
+  the DAC's VX, VY come from its stand-in loads, not the quads). A first records run (same bench figures)
+  with the devices as fitted at the trimmed code read fast's code 63 at 219.80 kHz, -10.7 %.
 - THD over 300 fixed-seed mismatch samples (seed 20261225), tt, code 31, 300 mVpp, 10 kHz: VT sigma per
   device A_VT / sqrt(W L), A_VT = 5.456 mV um (the kit's sw_mm_vth0 of nfet_01v8_lvt), 0.380 mV (nf 6) and
   0.329 mV (nf 8); the kit's model gives this device no beta mismatch, so beta is not drawn. THD -62.04 to
