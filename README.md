@@ -268,8 +268,8 @@ model_quad_match (the four fitted betas within 2 % of their mean); the planted f
 
 Figures: bench model (`signoff sim signoff/atalaia.toml model --corner tt,slow,fast,slow_hot -j 2 --out
 build/model`, run by `make model-records` on commit 513b91b and again on f0d318c, same figures), the model
-against the whole channel with the
-extracted core at the trimmed code, each at its corner's own temperature:
+against the whole channel with the extracted core at the trimmed code, each at its corner's own
+temperature:
 
 | figure | tt | slow | fast | slow_hot |
 |---|---|---|---|---|
@@ -300,7 +300,10 @@ The noise is at each corner's own temperature and trimmed code (the noise row's 
 481.2 and 307.0 (CI run of cf6be0b), 12-14 % low; the model's split at fast (g2 212.7, gq 157.9, gin
 136.8, gfb 136.8, int1 loads 173.1, int2 loads 152.8, tia Rf 100.7, OTA 39.9 pA) is 9-17 % below the noise
 bench's on each shaper group and 4-6 % on the tia. Part of it is the code (the noise bench holds the 27 C
-code, 12 at fast and 48 at slow_hot; the model its own, 14 and 51); the rest is not explained yet (open).
+code, 12 at fast and 48 at slow_hot; the model its own, 14 and 51): the model at those codes (devices
+refitted there, the rest as measured at its own code; a hand run of model.py on the same parameter files)
+gives 426.8 and 282.0 pA, 11 % and 8 % below the noise bench. The rest is not explained yet (open; one
+candidate: int1's common mode, 22 mV above VCM in the channel at tt, which the model's nodes do not carry).
 
 The planted fault, tried on a copy at tt (commit 513b91b): beta_mismatch_pct 0.30 -> 13.31 % (M3's fitted
 beta 87.06 against 104.47-105.09 uA/V^2), hd2_db -270.6 -> -49.5 dB, thd_db -61.9 -> -49.1 dB. In
