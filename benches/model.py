@@ -63,12 +63,19 @@ def run_channel(workdir: Path) -> dict:
         "benches/inc/logic_in_reset.inc"))
     lines = [decks.head("model: the whole channel, trim search and cutoff"), fixture, ".control",
              "set num_threads=1", (ROOT / "benches/inc/trim_search.inc").read_text(),
+             # the shaper alone at the code, as the ac bench reads it: its -90 degree frequency and Q
+             "ac dec 200 1k 10Meg",
+             "let hs = (v(outp) - v(outn)) / (v(xdut.tp) - v(xdut.tn))", "let hsp = 180 / pi * cph(hs)",
+             "let hsm = mag(hs)", "meas ac hs0 find hsm at=1k", "meas ac f90 when hsp = -90 fall=1",
+             "meas ac hs90 find hsm at=$&f90", "let qs = hs90 / hs0",
+             'echo "ch_f90_hz = $&f90"', 'echo "ch_q = $&qs"', 'echo "ch_gain = $&hs0"',
              "op",
              'echo "ch_vx = $&v(xdut.x)"', 'echo "ch_vy = $&v(xdut.y)"', 'echo "ch_vcm = $&v(xdut.vcm)"',
              'echo "ch_v1cm = $&v(xdut.v1p)"', 'echo "ch_tpcm = $&v(xdut.tp)"',
              ".endc", ".end"]
     out = decks.run("\n".join(lines) + "\n", "channel", workdir)
-    return figures(out, ["trim_code", "trim_fc_khz", "ch_vx", "ch_vy", "ch_vcm"], "channel")
+    return figures(out, ["trim_code", "trim_fc_khz", "ch_vx", "ch_vy", "ch_vcm", "ch_v1cm", "ch_f90_hz", "ch_q",
+                         "ch_gain"], "channel")
 
 
 # ---- 2. the DAC over the codes -------------------------------------------------------------------------
@@ -220,7 +227,7 @@ def run_load(workdir: Path, name: str, nl: int, nb: int, vcm: float, i_sink: flo
         raise RecordError(f"{name}: the load's common mode {figs['load_cm_v']:.3f} V is not at VCM {vcm:.3f} V")
     data = read_table(workdir / f"{name}_noise.txt", 2)
     # inoise of the probe (1 A in at VP, out at VN): the differential current i_P - i_N is twice it
-    return {"g": figs["load_g_s"], "c": figs["load_c_f"], "noise_f": data[:, 0].tolist(),
+    return {"g": figs["load_g_s"], "c": figs["load_c_f"], "cm_v": figs["load_cm_v"], "noise_f": data[:, 0].tolist(),
             "noise_s": (4 * data[:, 1] ** 2).tolist()}
 
 
@@ -233,7 +240,8 @@ def run_tia(workdir: Path, vcm: float, vx: float, vy: float) -> dict:
              "Xtia inp inn tp tn vcm ib vdd 0 tia",
              f"Xld tp tn ldp ldn x y 0 gm_cell nf={QUADS['gin']}",
              f"Vx x 0 {vx:.6f}", f"Vy y 0 {vy:.6f}", "Vldp ldp vcm0 0", "Vldn ldn vcm0 0",
-             ".control", "set num_threads=1",
+             ".control", "set num_threads=1", "op",
+             "let tcm = (v(tp) + v(tn)) / 2", 'echo "tia_cm_v = $&tcm"',
              "ac dec 100 100 100meg",
              "let h = v(tp) - v(tn)",
              "let h1 = cph(h) - cph(h[0])", "let hm = mag(h)",
@@ -249,7 +257,7 @@ def run_tia(workdir: Path, vcm: float, vx: float, vy: float) -> dict:
              "set wr_singlescale", "set wr_vecnames", "wrdata tia_noise.txt tot rf",
              ".endc", ".end"]
     out = decks.run("\n".join(lines) + "\n", "tia", workdir)
-    figs = figures(out, ["tia_zt0_ohm", "tia_f90_hz", "tia_z90_ohm", "tia_f3_hz"], "tia")
+    figs = figures(out, ["tia_zt0_ohm", "tia_f90_hz", "tia_z90_ohm", "tia_f3_hz", "tia_cm_v"], "tia")
     data = read_table(workdir / "tia_noise.txt", 3)
     figs.update(noise_f=data[:, 0].tolist(), noise_tot=data[:, 1].tolist(), noise_rf=data[:, 2].tolist())
     return figs
@@ -357,11 +365,15 @@ def main():
         "c2": node_capacitance(caps, mim_unit, "OUTP", "OUTN"),
         "c_out_load_f": channel_load(),
         "loads": loads,
+        # each pair's common mode as its own block holds it: the tia's output, and each CMFB's with its
+        # quads' resting current (the quads' gates and drains sit there, not at VCM)
+        "node_cm": {"tia": tia["tia_cm_v"], "v1": loads["load1"]["cm_v"], "out": loads["load2"]["cm_v"]},
         "tia": {"zt0_ohm": tia["tia_zt0_ohm"], "f90_hz": tia["tia_f90_hz"], "z90_ohm": tia["tia_z90_ohm"],
                 "f3_hz": tia["tia_f3_hz"], "noise_f": tia["noise_f"], "noise_tot": tia["noise_tot"],
                 "noise_rf": tia["noise_rf"]},
         "transistors": {"fc_hz": ch["trim_fc_khz"] * 1e3, "vx": ch["ch_vx"], "vy": ch["ch_vy"],
-                        "vcm": ch["ch_vcm"]},
+                        "vcm": ch["ch_vcm"], "v1_cm": ch["ch_v1cm"], "shaper_f90_hz": ch["ch_f90_hz"],
+                        "shaper_q": ch["ch_q"], "shaper_gain": ch["ch_gain"]},
     }
     path = workdir / "model_params.json"
     path.write_text(json.dumps(params, indent=1) + "\n")
@@ -369,12 +381,16 @@ def main():
     lin = ch_model.linear(code)
     fc = ch_model.cutoff_hz(code)
     fc_tr = params["transistors"]["fc_hz"]
+    sh = ch_model.shaper_readings(code)
     hd = ch_model.thd(code, vout_pp=0.3, f_sig=10e3)
     nz = ch_model.noise(code)
     betas = [d["beta"] for d in fit["devices"]]
     mean_b = sum(betas) / 4
     out = [("code", code), ("fc_khz", fc / 1e3), ("fc_tr_khz", fc_tr / 1e3),
            ("fc_err_pct", (fc / fc_tr - 1) * 100), ("q", lin["q"]), ("f0_khz", lin["f0_hz"] / 1e3),
+           ("shaper_f90_khz", sh["f90_hz"] / 1e3), ("shaper_f90_tr_khz", ch["ch_f90_hz"] / 1e3),
+           ("shaper_q", sh["q"]), ("shaper_q_tr", ch["ch_q"]), ("shaper_gain", sh["gain"]),
+           ("shaper_gain_tr", ch["ch_gain"]),
            ("thd_db", hd["thd_db"]), ("hd2_db", hd["hd2_db"]), ("hd3_db", hd["hd3_db"]),
            ("noise_out_uv", nz["out_uv"]), ("noise_in_pa", nz["in_pa"]),
            ("beta_mismatch_pct", max(abs(b / mean_b - 1) for b in betas) * 100)]

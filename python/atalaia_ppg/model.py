@@ -102,14 +102,16 @@ def quad_currents(vinp, vinn, voutp, voutn, vx, vy, devs, proc: Process, scale=1
     return i1 + i3, i2 + i4
 
 
-def quad_injected(vin, vout, vcm, vx, vy, devs, proc, scale=1.0, crossed=False):
+def quad_injected(vin, vout, vcm, vx, vy, devs, proc, scale=1.0, crossed=False, cm_out=None):
     """Differential current injected into the pair the quad drives (into P minus into N), for the
-    differential input vin and the driven pair's differential voltage vout, both around vcm."""
+    differential input vin around vcm and the driven pair's differential voltage vout around cm_out
+    (vcm if not given)."""
+    co = vcm if cm_out is None else cm_out
     if crossed:       # outputs crossed: OUTP on the pair's N side
-        sp, sn = quad_currents(vcm + vin / 2, vcm - vin / 2, vcm - vout / 2, vcm + vout / 2, vx, vy, devs,
+        sp, sn = quad_currents(vcm + vin / 2, vcm - vin / 2, co - vout / 2, co + vout / 2, vx, vy, devs,
                                proc, scale)
         return sp - sn
-    sp, sn = quad_currents(vcm + vin / 2, vcm - vin / 2, vcm + vout / 2, vcm - vout / 2, vx, vy, devs,
+    sp, sn = quad_currents(vcm + vin / 2, vcm - vin / 2, co + vout / 2, co - vout / 2, vx, vy, devs,
                            proc, scale)
     return sn - sp
 
@@ -289,6 +291,10 @@ class Channel:
         self.quad_devs = devices_per_quad or {q: self.devs for q in ("gin", "gfb", "gq", "g2")}
         self.scale = {q: par["quads"][q] / par["nf_ref"] for q in ("gin", "gfb", "gq", "g2")}
         self.vcm = par["vcm"]
+        # each pair's common mode (the tia's output, node 1, node 2) as its block run gives it; VCM if the
+        # file holds none
+        cm = par.get("node_cm", {})
+        self.cm_t, self.cm1, self.cm2 = (float(cm.get(k, self.vcm)) for k in ("tia", "v1", "out"))
         qr = par["quad_ref"]
         cgg, cdd = qr["cgg_f"] / par["nf_ref"], qr["cdd_f"] / par["nf_ref"]   # per finger, per pin
         sc = par["quads"]
@@ -329,12 +335,13 @@ class Channel:
     def currents(self, v1, v2, vt, vx, vy):
         """Net differential currents into node 1 and node 2 (A) for the pairs' voltages v1, v2 and the
         tia's differential output vt."""
-        q, s, c, pr = self.quad_devs, self.scale, self.vcm, self.proc
-        i1 = (quad_injected(vt, v1, c, vx, vy, q["gin"], pr, s["gin"])
-              + quad_injected(v2, v1, c, vx, vy, q["gfb"], pr, s["gfb"], crossed=True)
-              + quad_injected(v1, v1, c, vx, vy, q["gq"], pr, s["gq"], crossed=True)
+        q, s, pr = self.quad_devs, self.scale, self.proc
+        ct, c1, c2 = self.cm_t, self.cm1, self.cm2
+        i1 = (quad_injected(vt, v1, ct, vx, vy, q["gin"], pr, s["gin"], cm_out=c1)
+              + quad_injected(v2, v1, c2, vx, vy, q["gfb"], pr, s["gfb"], crossed=True, cm_out=c1)
+              + quad_injected(v1, v1, c1, vx, vy, q["gq"], pr, s["gq"], crossed=True, cm_out=c1)
               - self.gl1 * v1)
-        i2 = quad_injected(v1, v2, c, vx, vy, q["g2"], pr, s["g2"]) - self.gl2 * v2
+        i2 = quad_injected(v1, v2, c1, vx, vy, q["g2"], pr, s["g2"], cm_out=c2) - self.gl2 * v2
         return i1, i2
 
     def linear(self, code: int) -> dict:
@@ -382,6 +389,22 @@ class Channel:
         """Zt(f) H(f): the channel's differential output per unit photodiode current (ohm)."""
         hs, _, _ = self.node_transfers(code, f)
         return self.tia_zt(f) * hs
+
+    def shaper_readings(self, code: int, f_ref: float = 1e3) -> dict:
+        """The shaper alone as the ac bench reads it: its -90 degree frequency (against f_ref's phase),
+        its gain there over its gain at f_ref (Q), and its gain at f_ref."""
+        lin = self.linear(code)
+        h0 = self.node_transfers(code, f_ref, lin)[0]
+        lo, hi = f_ref, 1e8
+        for _ in range(200):
+            mid = math.sqrt(lo * hi)
+            ph = np.angle(self.node_transfers(code, mid, lin)[0] / h0)
+            if ph > -math.pi / 2 and np.abs(self.node_transfers(code, mid, lin)[0]) > 0:
+                lo = mid
+            else:
+                hi = mid
+        f90 = math.sqrt(lo * hi)
+        return {"f90_hz": f90, "q": abs(self.node_transfers(code, f90, lin)[0] / h0), "gain": abs(h0)}
 
     def cutoff_hz(self, code: int, f_ref: float = 1e3) -> float:
         """-3 dB frequency of |Zt H| against its value at f_ref (as the ac bench reads the transistors)."""
