@@ -364,9 +364,14 @@ class Channel:
         q = w0 * c1 * c2 / -(c1 * a[1, 1] + c2 * a[0, 0])
         g_ref = float(quad_injected(h, 0.0, self.vcm, vx, vy, self.devs, self.proc)
                       - quad_injected(-h, 0.0, self.vcm, vx, vy, self.devs, self.proc)) / (2 * h)
+        # the damping quad's own G, its gates and drains at node 1's common mode
+        g_q = float(quad_injected(h, 0.0, self.cm1, vx, vy, self.quad_devs["gq"], self.proc, self.scale["gq"],
+                                  cm_out=self.cm1)
+                    - quad_injected(-h, 0.0, self.cm1, vx, vy, self.quad_devs["gq"], self.proc, self.scale["gq"],
+                                    cm_out=self.cm1)) / (2 * h)
         # integrator gains: each integrator's transconductance over its node's conductance (int1's without
         # the damping quad gq); inf for lossless nodes
-        loss1, loss2 = -a[0, 0] - self.scale["gq"] * g_ref, -a[1, 1]
+        loss1, loss2 = -a[0, 0] - g_q, -a[1, 1]
         return {"A": a, "b": b[0], "i0": i0, "c1_f": c1, "c2_f": c2, "f0_hz": w0 / (2 * math.pi), "q": q,
                 "g_ref_s": g_ref, "a1": -a[0, 1] / loss1 if loss1 > 0 else math.inf,
                 "a2": a[1, 0] / loss2 if loss2 > 0 else math.inf,

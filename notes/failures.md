@@ -507,6 +507,18 @@ unless said.
    lambda(Vov) = lam lam_v / (Vov + lam_v) (1 / lambda a line in the overdrive), then held while the rest
    is fitted; drains moved +-0.1 V (the outputs swing +-75 mV a side). The OUTP pin's conductance then
    0.599 uS against 0.574 uS (AC); fc_err_pct +0.40 % (tt) and -0.56 % (slow_hot).
+3. **Every pair held at VCM: the model met model_cutoff partly by chance** (model bench at the four corners,
+   make model-records on 513b91b: +0.40 / -0.20 / +2.17 / -0.56 %; fast alone 2.6 points from the rest).
+   Cause: the quads' gates and drains on node 1 and at the outputs sit at their CMFBs' common mode, 19-33
+   mV above VCM (channel operating point at tt: V1 1.2427 V against VCM 1.2209 V), and a quad's G falls
+   with its common mode (gm_cell at fast, gates and drains 33 mV up: -2.6 % on the transistors, -3.8 %
+   in the model). Fix: each pair's common mode from its own block run (the tia's output; each
+   cmfb_shaper with its quads' resting current, which reads 1.2470 V for int1 at tt). Then the shaper's
+   -90 degree frequency agrees within -0.75..+0.86 % with the channel's, and fc_err_pct is -1.47 / -0.55
+   / -2.09 / -1.39 % (commit fa70870); what stays is the shaper's Q, 1.4-1.7 % below the channel's at
+   every corner (its DC gain 0.9-2.6 % above), not found yet (open). The model's THD moved with it from -61.9 to
+   -57.4 dB at tt (thd bench -65.4 dB): gin's input and gfb's input now sit at different common modes, and
+   their distortions, which cancel at 10 kHz, no longer cancel in the model as they do in the transistors.
 
 ## Open at the channel level
 
