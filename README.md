@@ -133,7 +133,8 @@ What is open, in short (each with its figures in `signoff/pending` and its cause
   are the second path. Not mended in this release.
 - The logic's self-checking bench and reset test, the logic's flow, the datasheet and two planted faults
   are not built. The model is built (section "Model"): model_cutoff met at the four corners on its own
-  bench's runs; its fc per code away from the trimmed code and its noise (12-14 % low) are open.
+  bench's runs (-2.09..-0.55 %); its shaper Q (1.4-1.7 % low), its THD (8 dB above the thd bench's), its fc
+  per code away from the trimmed code and its noise (12-14 % low) are open.
 
 ### Noise split
 
@@ -242,9 +243,10 @@ thesis, section 2.4, and the plan's sections "The converter" and "Shaper"):
   overdrive (the X pair works near Vov1 = 0.13-0.15 V, where the plain square law missed the quad's G by
   17-33 %: notes/failures.md, "The model"). A quad M1 (OUTP, INP, X), M3 (OUTP, INN, Y), M2 (OUTN, INP, Y),
   M4 (OUTN, INN, X) sinks i(OUTP) - i(OUTN) = -2 beta Vc vin for equal square-law devices.
-- **Shaper.** Per differential pair, C1 dv1/dt = gin(vt) - gfb(v2) - gq(v1) - gL1 v1 and C2 dv2/dt = g2(v1)
-  - gL2 v2, each g(.) the quad's full nonlinear current with its drains on the node voltages (so the
-  quads' output conductance comes from lambda), gL the loads' conductance, C1 and C2 the extracted core's
+- **Shaper.** Per differential pair, C1 dv1/dt = gin(vt) - gfb(v2) - gq(v1) - gL1 v1 and
+  C2 dv2/dt = g2(v1) - gL2 v2, each g(.) the quad's full nonlinear current with its drains on the node voltages (so the
+  quads' output conductance comes from lambda; each pair at the common mode that its own block run
+  gives: the tia's output, each CMFB's), gL the loads' conductance, C1 and C2 the extracted core's
   MIM and wiring capacitance (per side: grounded + 2 x floating) plus the quads' gate and drain capacitance
   and the loads' (AC probes), and 2 pF on each output. The linear model is the Jacobian at rest; the
   channel is Zt(s) H(s), Zt the tia's transimpedance with its two poles; fc is its -3 dB against 1 kHz.
@@ -267,23 +269,24 @@ model_quad_match (the four fitted betas within 2 % of their mean); the planted f
 `tests/faults/quad_device_finger.patch` (M3 one finger short) must fail the latter.
 
 Figures: bench model (`signoff sim signoff/atalaia.toml model --corner tt,slow,fast,slow_hot -j 2 --out
-build/model`, run by `make model-records` on commit 513b91b and again on f0d318c, same figures), the model
-against the whole channel with the extracted core at the trimmed code, each at its corner's own
-temperature:
+build/model`, run by `make model-records` on commit 6bc57e7), the model against the whole channel with the
+extracted core at the trimmed code, each at its corner's own temperature ("tr": the transistors):
 
 | figure | tt | slow | fast | slow_hot |
 |---|---|---|---|---|
 | trimmed code | 31 | 45 | 14 | 51 |
-| fc model, kHz | 100.05 | 99.10 | 102.44 | 99.90 |
+| fc model, kHz | 98.19 | 98.76 | 98.17 | 99.06 |
 | fc transistors, kHz | 99.66 | 99.31 | 100.27 | 100.46 |
-| fc_err_pct (model_cutoff, +-4 %) | +0.40 | -0.20 | +2.17 | -0.56 |
-| Q (biquad) | 0.740 | 0.736 | 0.740 | 0.732 |
+| fc_err_pct (model_cutoff, +-4 %) | -1.47 | -0.55 | -2.09 | -1.39 |
+| shaper -90 degree frequency, model / tr, kHz | 95.63 / 95.67 | 96.87 / 96.04 | 95.79 / 96.51 | 97.75 / 97.59 |
+| shaper Q, model / tr | 0.732 / 0.743 | 0.730 / 0.741 | 0.728 / 0.738 | 0.726 / 0.738 |
+| shaper DC gain, model / tr | 0.967 / 0.950 | 0.955 / 0.947 | 0.977 / 0.952 | 0.954 / 0.944 |
 | quad G, fit against its AC probe, % | +0.39 | +0.42 | +0.49 | -0.10 |
-| THD, dB (300 mVpp, 10 kHz) | -61.88 | -60.28 | -62.64 | -60.43 |
-| HD3, dB | -61.90 | -60.31 | -62.65 | -60.43 |
-| HD2, dB (no mismatch: the devices fit equal) | -270.6 | -284.7 | -280.0 | -278.2 |
-| output noise, uV rms (1-100 kHz) | 62.50 | 56.52 | 69.73 | 59.26 |
-| input-referred noise, pA rms | 329.4 | 273.3 | 415.5 | 271.6 |
+| THD, dB (300 mVpp, 10 kHz) | -57.39 | -56.25 | -57.90 | -58.44 |
+| HD3, dB | -57.40 | -56.26 | -57.90 | -58.44 |
+| HD2, dB (no mismatch: the devices fit equal) | -270.7 | -284.5 | -279.6 | -278.3 |
+| output noise, uV rms (1-100 kHz) | 63.20 | 56.63 | 71.67 | 59.60 |
+| input-referred noise, pA rms | 327.9 | 271.9 | 413.4 | 270.6 |
 | beta_mismatch_pct (model_quad_match, <= 2 %) | 0.30 | 0.42 | 0.18 | 0.31 |
 | beta, uA/V^2 (mean of 4, nf 6) | 104.8 | 145.6 | 90.3 | 82.8 |
 | VT0, mV (mean of 4) | 438.3 | 509.5 | 382.7 | 416.6 |
@@ -293,17 +296,24 @@ temperature:
 | n (moderate inversion) | 1.196 | 1.366 | 1.106 | 1.102 |
 | fit rms, % | 0.24 | 0.34 | 0.26 | 0.32 |
 | C1 / C2 per side with devices, pF | 62.9 / 54.3 | 69.9 / 60.3 | 56.3 / 48.6 | 69.7 / 60.3 |
-| integrator gains a1 / a2 | 8.6 / 28.6 | 8.0 / 26.9 | 8.6 / 25.3 | 7.5 / 25.3 |
+| integrator gains a1 / a2 | 8.1 / 26.4 | 7.9 / 26.0 | 7.9 / 22.9 | 7.4 / 24.4 |
+
+The model's shaper reaches the channel's -90 degree frequency within -0.75..+0.86 %; its Q is 1.4-1.7 %
+low at every corner (and its DC gain 0.9-2.6 % high), which puts its cutoff 0.6-2.1 % low: not found yet
+(open; notes/failures.md, "The model", entry 3, with the earlier forms). The model's THD, -57.4 dB at tt,
+is 8 dB above the thd bench's -65.4 dB (CI run of cf6be0b): gin's and gfb's inputs sit at different common
+modes (the tia's output, the outputs' CMFB), and the distortions that cancel between them at 10 kHz cancel
+less in the model (-61.9 dB with every pair held at VCM, commit 513b91b). The THD rows stand on the
+transistors' thd bench, not on the model.
 
 The noise is at each corner's own temperature and trimmed code (the noise row's bench is at 85 C and the
-27 C code): at fast and slow_hot, both at 85 C, the model gives 415.5 and 271.6 pA against the noise bench's
-481.2 and 307.0 (CI run of cf6be0b), 12-14 % low; the model's split at fast (g2 212.7, gq 157.9, gin
-136.8, gfb 136.8, int1 loads 173.1, int2 loads 152.8, tia Rf 100.7, OTA 39.9 pA) is 9-17 % below the noise
-bench's on each shaper group and 4-6 % on the tia. Part of it is the code (the noise bench holds the 27 C
-code, 12 at fast and 48 at slow_hot; the model its own, 14 and 51): the model at those codes (devices
-refitted there, the rest as measured at its own code; a hand run of model.py on the same parameter files)
-gives 426.8 and 282.0 pA, 11 % and 8 % below the noise bench. The rest is not explained yet (open; one
-candidate: int1's common mode, 22 mV above VCM in the channel at tt, which the model's nodes do not carry).
+27 C code): at fast and slow_hot, both at 85 C, the model gives 413.4 and 270.6 pA against the noise bench's
+481.2 and 307.0 (CI run of cf6be0b), 12-14 % low; the model's split at fast (g2 213.0, gq 156.6, gin
+135.6, gfb 135.6, int1 loads 171.5, int2 loads 152.9, tia Rf 99.6, OTA 39.5 pA) is 9-17 % below the noise
+bench's on each shaper group and 5-7 % on the tia. Part of it is the code (the noise bench holds the 27 C
+code, 12 at fast and 48 at slow_hot; the model its own, 14 and 51): the model at those codes (a hand run of
+model.py on the parameter files of 513b91b, devices refitted there) gave 426.8 and 282.0 pA, 11 % and 8 %
+below the noise bench. The rest is not explained yet (open).
 
 The planted fault, tried on a copy at tt (commit 513b91b): beta_mismatch_pct 0.30 -> 13.31 % (M3's fitted
 beta 87.06 against 104.47-105.09 uA/V^2), hd2_db -270.6 -> -49.5 dB, thd_db -61.9 -> -49.1 dB. In
@@ -314,30 +324,29 @@ the clean row is met at the four corners in the runs above.
 
 ### The model's long records
 
-`make model-records` (outside CI; the bench at the four corners as above, then `tools/model_records.py` on
-the parameter files; run on commit f0d318c for the figures below; the bench's figures are the same as on
-513b91b): `build/model/records.txt` and the plots below.
+`make model-records` on commit 6bc57e7 (outside CI; the bench at the four corners as above, then
+`tools/model_records.py` on the parameter files): `build/model/records.txt` and the plots below.
 
-- THD at tt, code 31, 10 kHz: -82.6 / -69.9 / -61.9 / -55.7 / -50.6 / -46.3 dB at 100 / 200 / 300 / 400 /
-  500 / 600 mVpp (HD3 all of it); at 300 mVpp: -70.3 / -69.5 / -66.4 / -61.9 / -56.9 / -55.5 / -58.5 dB at
-  1 / 2 / 5 / 10 / 20 / 30 / 50 kHz. The thd bench reads -65.4 dB at tt (CI run of cf6be0b): the model is
-  3.5 dB worse (it holds the converters' distortion alone, and no other cancellation).
+- THD at tt, code 31, 10 kHz: -77.4 / -65.0 / -57.4 / -51.8 / -47.2 / -43.4 dB at 100 / 200 / 300 / 400 /
+  500 / 600 mVpp (HD3 all of it); at 300 mVpp: -58.2 / -58.2 / -58.0 / -57.4 / -56.1 / -56.2 / -59.7 dB at
+  1 / 2 / 5 / 10 / 20 / 30 / 50 kHz.
+- Output noise density at the four corners (plot); totals as in the table.
 - fc against code, VX and VY of every code from the bench's own DAC run over the 64 codes, the devices
   fitted again on the bench's sweeps over each code's working range (`Channel.refitted`), capacitances,
-  loads and tia as measured at the trimmed code: tt 56.10-176.73 kHz, slow 42.43-137.19, fast
-  80.47-233.77, slow_hot 39.41-122.84 (codes 0-63); spread over the corners 2.042 at worst. Against the
-  range bench (CI run of cf6be0b), model over transistors at codes 0, 7, ..., 63, per cent: tt +1.0 to
-  -1.8, slow -5.0 to -0.1, fast +4.1 to -5.0, slow_hot +1.8 to -2.0; within +-2.2 % at the trimmed codes'
-  neighbours, and the model's fc per code is flatter than the transistors' at fast and steeper at the
-  low codes of slow (open: the capacitances, loads and tia's poles are taken at the trimmed code only, and
-  the DAC's VX, VY come from its stand-in loads, not the quads). A first records run (same bench figures)
-  with the devices as fitted at the trimmed code read fast's code 63 at 219.80 kHz, -10.7 %.
+  loads, common modes and tia as measured at the trimmed code: tt 54.85-174.33 kHz, slow 42.27-136.78,
+  fast 76.77-227.52, slow_hot 39.05-121.95 (codes 0-63); spread over the corners 1.966 at worst (the
+  range bench: 1.996). Against the range bench (CI run of cf6be0b), model over transistors at codes 0, 7,
+  ..., 63, per cent: tt -1.3 to -3.1, slow -5.4 to -0.4, fast -0.6 to -7.6, slow_hot +0.8 to -2.7: within
+  -2.8..+0.8 % from code 7 to 42 except at fast, and flatter than the transistors' at fast (open: the
+  capacitances, loads, common modes and the tia's poles are taken at the trimmed code only, and the DAC's
+  VX, VY come from its stand-in loads, not the quads). With the devices as fitted at the trimmed code (a
+  first records run on 513b91b) fast's code 63 read 219.80 kHz, -10.7 %.
 - THD over 300 fixed-seed mismatch samples (seed 20261225), tt, code 31, 300 mVpp, 10 kHz: VT sigma per
   device A_VT / sqrt(W L), A_VT = 5.456 mV um (the kit's sw_mm_vth0 of nfet_01v8_lvt), 0.380 mV (nf 6) and
-  0.329 mV (nf 8); the kit's model gives this device no beta mismatch, so beta is not drawn. THD -62.04 to
-  -60.69 dB, HD2 -111.5 to -67.1 dB (median -79.7): VT mismatch alone hardly moves the THD, while the thd
+  0.329 mV (nf 8); the kit's model gives this device no beta mismatch, so beta is not drawn. THD -57.60 to
+  -57.18 dB, HD2 -114.2 to -72.5 dB (median -84.5): VT mismatch alone hardly moves the THD, while the thd
   bench over 10 transistor samples spread -65.99 to -45.65 dB (row thd_mismatch): the model does not hold
-  whatever drives that spread (the loads, the CMFBs and the tia are linear in it).
+  whatever drives that spread (its loads, CMFBs and tia are linear).
 
 ![model THD](doc/model_thd.png)
 ![model noise](doc/model_noise.png)
