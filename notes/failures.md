@@ -516,7 +516,10 @@ unless said.
    cmfb_shaper with its quads' resting current, which reads 1.2470 V for int1 at tt). Then the shaper's
    -90 degree frequency agrees within -0.75..+0.86 % with the channel's, and fc_err_pct is -1.47 / -0.55
    / -2.09 / -1.39 % (commit fa70870); what stays is the shaper's Q, 1.4-1.7 % below the channel's at
-   every corner (its DC gain 0.9-2.6 % above), not found yet (open). The model's THD moved with it from -61.9 to
+   every corner (its DC gain 0.9-2.6 % above), not found yet (open). Not node 1's admittance: a hand deck of
+   node 1 with its real gin, gfb, gq and int1's load (gates at the model's common modes, 100 kHz AC probe;
+   tt and fast, parameter files of 6bc57e7) reads 49.59 / 44.92 uS and 2.951 / 2.885 pF of devices,
+   against the model's 49.18 / 44.13 uS (the damping quad with the losses) and 2.973 / 2.912 pF. The model's THD moved with it from -61.9 to
    -57.4 dB at tt (thd bench -65.4 dB): gin's input and gfb's input now sit at different common modes, and
    their distortions, which cancel at 10 kHz, no longer cancel in the model as they do in the transistors.
 
