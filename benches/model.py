@@ -15,7 +15,8 @@ One corner per call (a command bench). In $SIGNOFF_DIR, through $SIGNOFF_HEADER 
      capacitance of one MIM unit of each size that the drawn core holds;
   5. load1, load2: each cmfb_shaper as in the shaper (int1: nl = 21, nb = 1; int2: nl = 6, nb = 8) with
      ideal current sinks of the quads' resting current: differential conductance, capacitance (AC probe)
-     and noise current (.noise, no KLU);
+     and noise current (.noise, no KLU); core_cm: shaper_core's operating point with its inputs at the
+     tia's output common mode: the common modes of V1 and OUT;
   6. tia: the tia with the photodiode's 10 pF and the gin quad as its load: Zt, its poles (the -90 degree
      frequency and the gain there), its output noise split into Rf and the rest (the OTA).
 C1 and C2 are read from the extracted core in $SIGNOFF_NETLIST: the MIM units and the wiring capacitors
@@ -231,6 +232,26 @@ def run_load(workdir: Path, name: str, nl: int, nb: int, vcm: float, i_sink: flo
             "noise_s": (4 * data[:, 1] ** 2).tolist()}
 
 
+# ---- 5b. the shaper core's common modes -------------------------------------------------------------
+def run_core_cm(workdir: Path, vcm: float, vx: float, vy: float, vtcm: float) -> dict:
+    """Operating point of shaper_core alone (as supplied: the drawn core extracted), its inputs at the
+    tia's output common mode, X and Y held at the code's values: the common modes of V1 and OUT, where
+    the quads' gates and drains sit (each CMFB's level moves with the current its quads sink)."""
+    lines = [decks.head("model: shaper_core operating point, common modes of its pairs"),
+             "Vdd vdd 0 {vdd}", f"Vcm vcm 0 {vcm:.6f}", "Iib vdd ib 5u",
+             f"Vtp tp 0 {vtcm:.6f}", f"Vtn tn 0 {vtcm:.6f}", f"Vx x 0 {vx:.6f}", f"Vy y 0 {vy:.6f}",
+             "Xs tp tn outp outn v1p v1n x y vcm ib vdd 0 shaper_core", "Clp outp 0 2p", "Cln outn 0 2p",
+             ".control", "set num_threads=1", "op",
+             "let c1 = (v(v1p) + v(v1n)) / 2", "let c2 = (v(outp) + v(outn)) / 2",
+             'echo "core_v1_cm = $&c1"', 'echo "core_out_cm = $&c2"', ".endc", ".end"]
+    out = decks.run("\n".join(lines) + "\n", "core_cm", workdir)
+    figs = figures(out, ["core_v1_cm", "core_out_cm"], "core_cm")
+    for k in ("core_v1_cm", "core_out_cm"):
+        if abs(figs[k] - vcm) > 0.1:
+            raise RecordError(f"core_cm: {k} {figs[k]:.3f} V is far from VCM {vcm:.3f} V")
+    return figs
+
+
 # ---- 6. the tia ----------------------------------------------------------------------------------------
 def run_tia(workdir: Path, vcm: float, vx: float, vy: float) -> dict:
     lines = [decks.head("model: tia with the photodiode and the gin quad as load"),
@@ -352,6 +373,7 @@ def main():
                            for q in nodes)
     loads = {name: run_load(workdir, name, nl, nb, vcm, i_side[name]) for name, (nl, nb) in LOADS.items()}
     tia = run_tia(workdir, vcm, vx, vy)
+    core = run_core_cm(workdir, vcm, vx, vy, tia["tia_cm_v"])
     params = {
         "corner": corner, "vdd": vdd, "temp_c": temp, "code": code, "vcm": vcm,
         "dac": dac, "nf_ref": NF_REF, "quads": QUADS,
@@ -365,9 +387,9 @@ def main():
         "c2": node_capacitance(caps, mim_unit, "OUTP", "OUTN"),
         "c_out_load_f": channel_load(),
         "loads": loads,
-        # each pair's common mode as its own block holds it: the tia's output, and each CMFB's with its
-        # quads' resting current (the quads' gates and drains sit there, not at VCM)
-        "node_cm": {"tia": tia["tia_cm_v"], "v1": loads["load1"]["cm_v"], "out": loads["load2"]["cm_v"]},
+        # each pair's common mode from a block run: the tia's output, and V1 and OUT from shaper_core's
+        # operating point (the quads' gates and drains sit there, not at VCM)
+        "node_cm": {"tia": tia["tia_cm_v"], "v1": core["core_v1_cm"], "out": core["core_out_cm"]},
         "tia": {"zt0_ohm": tia["tia_zt0_ohm"], "f90_hz": tia["tia_f90_hz"], "z90_ohm": tia["tia_z90_ohm"],
                 "f3_hz": tia["tia_f3_hz"], "noise_f": tia["noise_f"], "noise_tot": tia["noise_tot"],
                 "noise_rf": tia["noise_rf"]},
