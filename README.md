@@ -133,8 +133,8 @@ What is open, in short (each with its figures in `signoff/pending` and its cause
   are the second path. Not mended in this release.
 - The logic's self-checking bench and reset test, the logic's flow, the datasheet and two planted faults
   are not built. The model is built (section "Model"): model_cutoff met at the four corners on its own
-  bench's runs (-2.09..-0.55 %); its shaper Q (1.4-1.7 % low), its THD (8 dB above the thd bench's), its fc
-  per code away from the trimmed code and its noise (12-14 % low) are open.
+  bench's runs (-0.32..+0.35 %); its THD (4.8 dB above the thd bench's at tt), its fc per code away from the
+  trimmed code (to -6.2 % at fast, code 63) and its noise (12-14 % low) are open.
 
 ### Noise split
 
@@ -245,8 +245,8 @@ thesis, section 2.4, and the plan's sections "The converter" and "Shaper"):
   M4 (OUTN, INN, X) sinks i(OUTP) - i(OUTN) = -2 beta Vc vin for equal square-law devices.
 - **Shaper.** Per differential pair, C1 dv1/dt = gin(vt) - gfb(v2) - gq(v1) - gL1 v1 and
   C2 dv2/dt = g2(v1) - gL2 v2, each g(.) the quad's full nonlinear current with its drains on the node voltages (so the
-  quads' output conductance comes from lambda; each pair at the common mode that its own block run
-  gives: the tia's output, each CMFB's), gL the loads' conductance, C1 and C2 the extracted core's
+  quads' output conductance comes from lambda; each pair at the common mode that a block run gives: the
+  tia's output, and V1 and OUT from shaper_core's operating point), gL the loads' conductance, C1 and C2 the extracted core's
   MIM and wiring capacitance (per side: grounded + 2 x floating) plus the quads' gate and drain capacitance
   and the loads' (AC probes), and 2 pF on each output. The linear model is the Jacobian at rest; the
   channel is Zt(s) H(s), Zt the tia's transimpedance with its two poles; fc is its -3 dB against 1 kHz.
@@ -263,30 +263,32 @@ OUTN's M2's; then INP at 0 V for M3 and M4; X and Y shifted together for gamma; 
 lambda) and fitted, the same gm_cell at the operating point (gate and drain capacitance, its G as a check,
 its noise), each cmfb_shaper with ideal sinks of the quads' resting current (conductance, capacitance,
 noise), the tia with the photodiode and its gin load (Zt, poles, noise split), and C1, C2 from the extracted
-core in $SIGNOFF_NETLIST. It writes `model_params.json` into its run folder, runs the model on it and prints
+core in $SIGNOFF_NETLIST, and the common modes of V1 and OUT from shaper_core's operating point with its
+inputs at the tia's output common mode. It writes `model_params.json` into its run folder, runs the model on it and prints
 the figures below. About 70 s a corner. Rows: model_cutoff (the lock, +-4 %) and the project's
 model_quad_match (the four fitted betas within 2 % of their mean); the planted fault
 `tests/faults/quad_device_finger.patch` (M3 one finger short) must fail the latter.
 
 Figures: bench model (`signoff sim signoff/atalaia.toml model --corner tt,slow,fast,slow_hot -j 2 --out
-build/model`, run by `make model-records` on commit 6bc57e7), the model against the whole channel with the
+build/model`, run by `make model-records` on commit 5c3e9f5), the model against the whole channel with the
 extracted core at the trimmed code, each at its corner's own temperature ("tr": the transistors):
 
 | figure | tt | slow | fast | slow_hot |
 |---|---|---|---|---|
 | trimmed code | 31 | 45 | 14 | 51 |
-| fc model, kHz | 98.19 | 98.76 | 98.17 | 99.06 |
+| fc model, kHz | 99.91 | 99.66 | 100.49 | 100.14 |
 | fc transistors, kHz | 99.66 | 99.31 | 100.27 | 100.46 |
-| fc_err_pct (model_cutoff, +-4 %) | -1.47 | -0.55 | -2.09 | -1.39 |
-| shaper -90 degree frequency, model / tr, kHz | 95.63 / 95.67 | 96.87 / 96.04 | 95.79 / 96.51 | 97.75 / 97.59 |
-| shaper Q, model / tr | 0.732 / 0.743 | 0.730 / 0.741 | 0.728 / 0.738 | 0.726 / 0.738 |
-| shaper DC gain, model / tr | 0.967 / 0.950 | 0.955 / 0.947 | 0.977 / 0.952 | 0.954 / 0.944 |
+| fc_err_pct (model_cutoff, +-4 %) | +0.25 | +0.35 | +0.22 | -0.32 |
+| shaper -90 degree frequency, model / tr, kHz | 96.63 / 95.67 | 97.27 / 96.04 | 97.44 / 96.51 | 98.35 / 97.59 |
+| shaper Q, model / tr | 0.737 / 0.743 | 0.734 / 0.741 | 0.733 / 0.738 | 0.730 / 0.738 |
+| shaper DC gain, model / tr | 0.952 / 0.950 | 0.947 / 0.947 | 0.958 / 0.952 | 0.944 / 0.944 |
+| V1 / OUT common mode (shaper_core's operating point), V | 1.241 / 1.220 | 1.107 / 1.087 | 1.367 / 1.360 | 1.109 / 1.090 |
 | quad G, fit against its AC probe, % | +0.39 | +0.42 | +0.49 | -0.10 |
-| THD, dB (300 mVpp, 10 kHz) | -57.39 | -56.25 | -57.90 | -58.44 |
-| HD3, dB | -57.40 | -56.26 | -57.90 | -58.44 |
-| HD2, dB (no mismatch: the devices fit equal) | -270.7 | -284.5 | -279.6 | -278.3 |
-| output noise, uV rms (1-100 kHz) | 63.20 | 56.63 | 71.67 | 59.60 |
-| input-referred noise, pA rms | 327.9 | 271.9 | 413.4 | 270.6 |
+| THD, dB (300 mVpp, 10 kHz) | -60.62 | -58.15 | -60.64 | -59.60 |
+| HD3, dB | -60.63 | -58.17 | -60.65 | -59.60 |
+| HD2, dB (no mismatch: the devices fit equal) | -270.8 | -284.2 | -279.9 | -278.1 |
+| output noise, uV rms (1-100 kHz) | 62.49 | 56.28 | 70.58 | 59.15 |
+| input-referred noise, pA rms | 329.3 | 272.6 | 415.3 | 271.4 |
 | beta_mismatch_pct (model_quad_match, <= 2 %) | 0.30 | 0.42 | 0.18 | 0.31 |
 | beta, uA/V^2 (mean of 4, nf 6) | 104.8 | 145.6 | 90.3 | 82.8 |
 | VT0, mV (mean of 4) | 438.3 | 509.5 | 382.7 | 416.6 |
@@ -296,21 +298,22 @@ extracted core at the trimmed code, each at its corner's own temperature ("tr": 
 | n (moderate inversion) | 1.196 | 1.366 | 1.106 | 1.102 |
 | fit rms, % | 0.24 | 0.34 | 0.26 | 0.32 |
 | C1 / C2 per side with devices, pF | 62.9 / 54.3 | 69.9 / 60.3 | 56.3 / 48.6 | 69.7 / 60.3 |
-| integrator gains a1 / a2 | 8.1 / 26.4 | 7.9 / 26.0 | 7.9 / 22.9 | 7.4 / 24.4 |
+| integrator gains a1 / a2 | 8.4 / 26.9 | 8.1 / 25.9 | 8.2 / 23.7 | 7.5 / 24.6 |
 
-The model's shaper reaches the channel's -90 degree frequency within -0.75..+0.86 %; its Q is 1.4-1.7 %
-low at every corner (and its DC gain 0.9-2.6 % high), which puts its cutoff 0.6-2.1 % low: not found yet
-(open; notes/failures.md, "The model", entry 3, with the earlier forms). The model's THD, -57.4 dB at tt,
-is 8 dB above the thd bench's -65.4 dB (CI run of cf6be0b): gin's and gfb's inputs sit at different common
-modes (the tia's output, the outputs' CMFB), and the distortions that cancel between them at 10 kHz cancel
-less in the model (-61.9 dB with every pair held at VCM, commit 513b91b). The THD rows stand on the
-transistors' thd bench, not on the model.
+The model's shaper has the channel's DC gain within 0.6 % and its -90 degree frequency 0.8-1.3 % high, its
+Q 0.7-1.2 % low: the two nearly cancel in the cutoff. Earlier forms and what each missed are in
+notes/failures.md, "The model" (the plain square law; a constant lambda; every pair at VCM; the pairs'
+common modes from each CMFB with ideal sinks). The model's THD, -60.6 dB at tt, is 4.8 dB above the thd
+bench's -65.4 dB (CI run of cf6be0b): the model holds the converters' distortion alone, and the cancellation
+between gin's and gfb's at 10 kHz rests on the third derivative of the fitted law, which the fit does not
+aim at (-61.9 dB with every pair held at VCM, commit 513b91b; -57.4 dB with the ideal-sink common modes,
+commit 6bc57e7). The THD rows stand on the transistors' thd bench, not on the model.
 
 The noise is at each corner's own temperature and trimmed code (the noise row's bench is at 85 C and the
-27 C code): at fast and slow_hot, both at 85 C, the model gives 413.4 and 270.6 pA against the noise bench's
-481.2 and 307.0 (CI run of cf6be0b), 12-14 % low; the model's split at fast (g2 213.0, gq 156.6, gin
-135.6, gfb 135.6, int1 loads 171.5, int2 loads 152.9, tia Rf 99.6, OTA 39.5 pA) is 9-17 % below the noise
-bench's on each shaper group and 5-7 % on the tia. Part of it is the code (the noise bench holds the 27 C
+27 C code): at fast and slow_hot, both at 85 C, the model gives 415.3 and 271.4 pA against the noise bench's
+481.2 and 307.0 (CI run of cf6be0b), 12-14 % low; the model's split at fast (g2 213.4, gq 157.5, gin
+136.4, gfb 136.4, int1 loads 172.5, int2 loads 153.3, tia Rf 100.2, OTA 39.8 pA) is 9-17 % below the noise
+bench's on each shaper group and 5-6 % on the tia. Part of it is the code (the noise bench holds the 27 C
 code, 12 at fast and 48 at slow_hot; the model its own, 14 and 51): the model at those codes (a hand run of
 model.py on the parameter files of 513b91b, devices refitted there) gave 426.8 and 282.0 pA, 11 % and 8 %
 below the noise bench. The rest is not explained yet (open).
@@ -324,27 +327,27 @@ the clean row is met at the four corners in the runs above.
 
 ### The model's long records
 
-`make model-records` on commit 6bc57e7 (outside CI; the bench at the four corners as above, then
+`make model-records` on commit 5c3e9f5 (outside CI; the bench at the four corners as above, then
 `tools/model_records.py` on the parameter files): `build/model/records.txt` and the plots below.
 
-- THD at tt, code 31, 10 kHz: -77.4 / -65.0 / -57.4 / -51.8 / -47.2 / -43.4 dB at 100 / 200 / 300 / 400 /
-  500 / 600 mVpp (HD3 all of it); at 300 mVpp: -58.2 / -58.2 / -58.0 / -57.4 / -56.1 / -56.2 / -59.7 dB at
+- THD at tt, code 31, 10 kHz: -81.2 / -68.6 / -60.6 / -54.6 / -49.6 / -45.4 dB at 100 / 200 / 300 / 400 /
+  500 / 600 mVpp (HD3 all of it); at 300 mVpp: -66.4 / -66.0 / -64.1 / -60.6 / -56.1 / -54.8 / -57.5 dB at
   1 / 2 / 5 / 10 / 20 / 30 / 50 kHz.
 - Output noise density at the four corners (plot); totals as in the table.
 - fc against code, VX and VY of every code from the bench's own DAC run over the 64 codes, the devices
   fitted again on the bench's sweeps over each code's working range (`Channel.refitted`), capacitances,
-  loads, common modes and tia as measured at the trimmed code: tt 54.85-174.33 kHz, slow 42.27-136.78,
-  fast 76.77-227.52, slow_hot 39.05-121.95 (codes 0-63); spread over the corners 1.966 at worst (the
-  range bench: 1.996). Against the range bench (CI run of cf6be0b), model over transistors at codes 0, 7,
-  ..., 63, per cent: tt -1.3 to -3.1, slow -5.4 to -0.4, fast -0.6 to -7.6, slow_hot +0.8 to -2.7: within
-  -2.8..+0.8 % from code 7 to 42 except at fast, and flatter than the transistors' at fast (open: the
-  capacitances, loads, common modes and the tia's poles are taken at the trimmed code only, and the DAC's
-  VX, VY come from its stand-in loads, not the quads). With the devices as fitted at the trimmed code (a
-  first records run on 513b91b) fast's code 63 read 219.80 kHz, -10.7 %.
+  loads, common modes and tia as measured at the trimmed code: tt 56.00-176.58 kHz, slow 42.71-137.87,
+  fast 78.79-230.89, slow_hot 39.48-123.12 (codes 0-63); spread over the corners 1.996 at worst (the range
+  bench: 1.996). Against the range bench (CI run of cf6be0b), model over transistors at codes 0, 7, ..., 63,
+  per cent: tt +0.8 (code 0) to -1.9 (63), slow -4.4 (0) to +0.4, fast +2.0 (0) to -6.2 (63), slow_hot
+  +0.5 (0), +2.1 (21), -1.8 (63): within +-2.5 % from code 14 to 35 at every corner, and flatter than the
+  transistors' at fast (open: the capacitances, loads, common modes and the tia's poles are taken at the trimmed code
+  only, and the DAC's VX, VY come from its stand-in loads, not the quads). With the devices as fitted at
+  the trimmed code (a first records run on 513b91b) fast's code 63 read 219.80 kHz, -10.7 %.
 - THD over 300 fixed-seed mismatch samples (seed 20261225), tt, code 31, 300 mVpp, 10 kHz: VT sigma per
   device A_VT / sqrt(W L), A_VT = 5.456 mV um (the kit's sw_mm_vth0 of nfet_01v8_lvt), 0.380 mV (nf 6) and
-  0.329 mV (nf 8); the kit's model gives this device no beta mismatch, so beta is not drawn. THD -57.60 to
-  -57.18 dB, HD2 -114.2 to -72.5 dB (median -84.5): VT mismatch alone hardly moves the THD, while the thd
+  0.329 mV (nf 8); the kit's model gives this device no beta mismatch, so beta is not drawn. THD -60.80 to
+  -59.53 dB, HD2 -107.6 to -66.4 dB (median -79.1): VT mismatch alone hardly moves the THD, while the thd
   bench over 10 transistor samples spread -65.99 to -45.65 dB (row thd_mismatch): the model does not hold
   whatever drives that spread (its loads, CMFBs and tia are linear).
 

@@ -509,19 +509,23 @@ unless said.
    0.599 uS against 0.574 uS (AC); fc_err_pct +0.40 % (tt) and -0.56 % (slow_hot).
 3. **Every pair held at VCM: the model met model_cutoff partly by chance** (model bench at the four corners,
    make model-records on 513b91b: +0.40 / -0.20 / +2.17 / -0.56 %; fast alone 2.6 points from the rest).
-   Cause: the quads' gates and drains on node 1 and at the outputs sit at their CMFBs' common mode, 19-33
-   mV above VCM (channel operating point at tt: V1 1.2427 V against VCM 1.2209 V), and a quad's G falls
+   Cause: the quads' gates and drains on node 1 and at the outputs sit at their CMFBs' common mode, up to
+   33 mV above VCM (channel operating point at tt: V1 1.2427 V against VCM 1.2209 V), and a quad's G falls
    with its common mode (gm_cell at fast, gates and drains 33 mV up: -2.6 % on the transistors, -3.8 %
-   in the model). Fix: each pair's common mode from its own block run (the tia's output; each
-   cmfb_shaper with its quads' resting current, which reads 1.2470 V for int1 at tt). Then the shaper's
-   -90 degree frequency agrees within -0.75..+0.86 % with the channel's, and fc_err_pct is -1.47 / -0.55
-   / -2.09 / -1.39 % (commit fa70870); what stays is the shaper's Q, 1.4-1.7 % below the channel's at
-   every corner (its DC gain 0.9-2.6 % above), not found yet (open). Not node 1's admittance: a hand deck of
-   node 1 with its real gin, gfb, gq and int1's load (gates at the model's common modes, 100 kHz AC probe;
-   tt and fast, parameter files of 6bc57e7) reads 49.59 / 44.92 uS and 2.951 / 2.885 pF of devices,
-   against the model's 49.18 / 44.13 uS (the damping quad with the losses) and 2.973 / 2.912 pF. The model's THD moved with it from -61.9 to
-   -57.4 dB at tt (thd bench -65.4 dB): gin's input and gfb's input now sit at different common modes, and
-   their distortions, which cancel at 10 kHz, no longer cancel in the model as they do in the transistors.
+   in the model). First fix, each pair at the level of its cmfb_shaper run with ideal sinks of the quads'
+   resting current at VCM (1.2470 V for int1, 1.2401 V for int2 at tt; commit 6bc57e7): the shaper's -90
+   degree frequency within -0.75..+0.86 % of the channel's, but its DC gain 0.9-2.6 % high and Q 1.4-1.7 %
+   low, fc_err_pct -1.47 / -0.55 / -2.09 / -1.39 %, and THD -57.4 dB at tt. Not node 1's admittance: a
+   hand deck of node 1 with its real gin, gfb, gq and int1's load (tt and fast, parameter files of
+   6bc57e7) read 49.59 / 44.92 uS and 2.951 / 2.885 pF of devices, against the model's 49.18 / 44.13 uS
+   and 2.973 / 2.912 pF. The same deck for node 2 with the real g2 sat at 1.2129 V, not 1.2401: each
+   CMFB's level moves with the current of its quads at their own gate level, so ideal sinks at VCM's
+   current put OUT 20 mV too high, gin and gfb at common modes 23 mV apart, and gin / gfb 2 % high. Fix:
+   V1's and OUT's common modes from shaper_core's operating point (inputs at the tia's output common
+   mode; 1.2406 and 1.2197 V at tt). Then the DC gain within 0.6 %, the -90 degree frequency 0.8-1.3 %
+   high and Q 0.7-1.2 % low, and fc_err_pct +0.25 / +0.35 / +0.22 / -0.32 % (make model-records on
+   5c3e9f5); THD -60.6 dB at tt against the thd bench's -65.4 (open: the cancellation of gin's and gfb's
+   distortion rests on the fitted law's third derivative).
 
 ## Open at the channel level
 
