@@ -414,7 +414,7 @@ def main():
            ("shaper_q", sh["q"]), ("shaper_q_tr", ch["ch_q"]), ("shaper_gain", sh["gain"]),
            ("shaper_gain_tr", ch["ch_gain"]),
            ("thd_db", hd["thd_db"]), ("hd2_db", hd["hd2_db"]), ("hd3_db", hd["hd3_db"]),
-           ("noise_out_uv", nz["out_uv"]), ("noise_in_pa", nz["in_pa"]),
+           ("noise_out_uv", nz["out_uv"]), ("noise_in_pa", nz["in_pa"]), ("noise_in_f_pa", nz["in_f_pa"]),
            ("beta_mismatch_pct", max(abs(b / mean_b - 1) for b in betas) * 100)]
     for k, d in enumerate(fit["devices"]):
         out += [(f"beta{k + 1}_ua_v2", d["beta"] * 1e6), (f"vt{k + 1}_mv", d["vt0"] * 1e3)]

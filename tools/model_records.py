@@ -108,7 +108,16 @@ def main():
         ax.loglog(nz["f"], np.sqrt(dens) * 1e9, label=f"{c} ({nz['out_uv']:.1f} uV rms)")
         split = ", ".join(f"{k} {v:.1f}" for k, v in nz["split_pa"].items())
         lines.append(f"  {c}: {nz['out_uv']:.2f} uV rms out, {nz['in_pa']:.1f} pA rms in ({ch.par['temp_c']:g} C); "
-                     f"split, pA: {split}")
+                     f"split, pA: {split}; referred at each frequency (as the noise bench) {nz['in_f_pa']:.1f} pA")
+        if ch.par["temp_c"] > 80:
+            # the noise bench's code: the one the 27 C trim sets (the range of this corner's process at 27 C
+            # is not in the file), so only the trimmed code's figure and the refit at nearby codes
+            for dc in (-3, -2, -1):
+                k = ch.par["code"] + dc
+                if 0 <= k <= 63:
+                    nk = ch.refitted(k).noise(k)
+                    lines.append(f"    at code {k}: {nk['in_pa']:.1f} pA (passband), {nk['in_f_pa']:.1f} pA "
+                                 "(each frequency)")
     ax.set_xlabel("frequency, Hz")
     ax.set_ylabel("output noise, nV/sqrt(Hz)")
     ax.grid(True, which="both", alpha=0.3)

@@ -491,7 +491,8 @@ class Channel:
 
     def noise(self, code: int, points: int = 400, band=NOISE_BAND) -> dict:
         """Output noise (uV rms) and input-referred (pA rms, output over |Zt H| at 1 kHz) over the band,
-        with the split per source (input-referred pA rms each)."""
+        with the split per source (input-referred pA rms each); in_f_pa refers each frequency by its own
+        |Zt H(f)|, as the noise bench's in_pa does."""
         f = np.logspace(math.log10(band[0]), math.log10(band[1]), points)
         lin = self.linear(code)
         hs, t1, t2 = self.node_transfers(code, f, lin)
@@ -511,6 +512,9 @@ class Channel:
         zpass = abs(self.tia_zt(1e3) * self.node_transfers(code, 1e3, lin)[0])
         power = {k: float(np.trapezoid(v, f)) for k, v in dens.items()}
         total = sum(power.values())
+        # referred at each frequency by |Zt H(f)|, as ngspice's inoise_total (the noise bench's in_pa)
+        in_f = math.sqrt(float(np.trapezoid(sum(dens.values()) / np.abs(zt * hs) ** 2, f)))
         return {"out_uv": math.sqrt(total) * 1e6, "in_pa": math.sqrt(total) / zpass * 1e12,
+                "in_f_pa": in_f * 1e12,
                 "split_pa": {k: math.sqrt(v) / zpass * 1e12 for k, v in power.items()},
                 "f": f, "density": dens, "zpass_ohm": zpass}
