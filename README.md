@@ -134,7 +134,7 @@ What is open, in short (each with its figures in `signoff/pending` and its cause
 - The logic's self-checking bench and reset test, the logic's flow, the datasheet and two planted faults
   are not built. The model is built (section "Model"): model_cutoff met at the four corners on its own
   bench's runs (-0.32..+0.35 %); its THD (4.8 dB above the thd bench's at tt), its fc per code away from the
-  trimmed code (to -6.2 % at fast, code 63) and its noise (12-14 % low) are open.
+  trimmed code (to -6.2 % at fast, code 63) and its noise at fast (5 % below the noise bench's) are open.
 
 ### Noise split
 
@@ -270,7 +270,7 @@ model_quad_match (the four fitted betas within 2 % of their mean); the planted f
 `tests/faults/quad_device_finger.patch` (M3 one finger short) must fail the latter.
 
 Figures: bench model (`signoff sim signoff/atalaia.toml model --corner tt,slow,fast,slow_hot -j 2 --out
-build/model`, run by `make model-records` on commit 5c3e9f5), the model against the whole channel with the
+build/model`, run by `make model-records` on commit cb305b2; the same figures on 5c3e9f5), the model against the whole channel with the
 extracted core at the trimmed code, each at its corner's own temperature ("tr": the transistors):
 
 | figure | tt | slow | fast | slow_hot |
@@ -288,7 +288,8 @@ extracted core at the trimmed code, each at its corner's own temperature ("tr": 
 | HD3, dB | -60.63 | -58.17 | -60.65 | -59.60 |
 | HD2, dB (no mismatch: the devices fit equal) | -270.8 | -284.2 | -279.9 | -278.1 |
 | output noise, uV rms (1-100 kHz) | 62.49 | 56.28 | 70.58 | 59.15 |
-| input-referred noise, pA rms | 329.3 | 272.6 | 415.3 | 271.4 |
+| input-referred noise, pA rms (output over the passband |Zt H|) | 329.3 | 272.6 | 415.3 | 271.4 |
+| the same referred at each frequency (as the noise bench), pA rms | 348.6 | 288.6 | 440.0 | 287.9 |
 | beta_mismatch_pct (model_quad_match, <= 2 %) | 0.30 | 0.42 | 0.18 | 0.31 |
 | beta, uA/V^2 (mean of 4, nf 6) | 104.8 | 145.6 | 90.3 | 82.8 |
 | VT0, mV (mean of 4) | 438.3 | 509.5 | 382.7 | 416.6 |
@@ -309,14 +310,14 @@ between gin's and gfb's at 10 kHz rests on the third derivative of the fitted la
 aim at (-61.9 dB with every pair held at VCM, commit 513b91b; -57.4 dB with the ideal-sink common modes,
 commit 6bc57e7). The THD rows stand on the transistors' thd bench, not on the model.
 
-The noise is at each corner's own temperature and trimmed code (the noise row's bench is at 85 C and the
-27 C code): at fast and slow_hot, both at 85 C, the model gives 415.3 and 271.4 pA against the noise bench's
-481.2 and 307.0 (CI run of cf6be0b), 12-14 % low; the model's split at fast (g2 213.4, gq 157.5, gin
-136.4, gfb 136.4, int1 loads 172.5, int2 loads 153.3, tia Rf 100.2, OTA 39.8 pA) is 9-17 % below the noise
-bench's on each shaper group and 5-6 % on the tia. Part of it is the code (the noise bench holds the 27 C
-code, 12 at fast and 48 at slow_hot; the model its own, 14 and 51): the model at those codes (a hand run of
-model.py on the parameter files of 513b91b, devices refitted there) gave 426.8 and 282.0 pA, 11 % and 8 %
-below the noise bench. The rest is not explained yet (open).
+The noise is at each corner's own temperature and trimmed code; the noise row's bench is at 85 C with the
+27 C code, and refers the output noise to the input at each frequency (ngspice's inoise_total), which
+weighs the band's top, where |Zt H| falls, more than the passband referral (+6 % here). At the noise bench's
+codes (fast 12, slow_hot 48; devices refitted there, `make model-records` on cb305b2) and referred as it
+does, the model gives 455.6 and 302.5 pA against the noise bench's 481.2 and 307.0 (CI run of cf6be0b):
+-5.3 % and -1.5 %. The model's split at fast, code 14 (passband referral: g2 213.4, gq 157.5, gin 136.4,
+gfb 136.4, int1 loads 172.5, int2 loads 153.3, tia Rf 100.2, OTA 39.8 pA) against the noise bench's (each
+frequency: 256.9, 184.9, 149.7, 156.4, 193.8, 170.6, 107.1, 41.75) keeps the order of the sources.
 
 The planted fault, tried on a copy at tt (commit 513b91b): beta_mismatch_pct 0.30 -> 13.31 % (M3's fitted
 beta 87.06 against 104.47-105.09 uA/V^2), hd2_db -270.6 -> -49.5 dB, thd_db -61.9 -> -49.1 dB. In
@@ -327,7 +328,7 @@ the clean row is met at the four corners in the runs above.
 
 ### The model's long records
 
-`make model-records` on commit 5c3e9f5 (outside CI; the bench at the four corners as above, then
+`make model-records` on commit cb305b2 (outside CI; the bench at the four corners as above, then
 `tools/model_records.py` on the parameter files): `build/model/records.txt` and the plots below.
 
 - THD at tt, code 31, 10 kHz: -81.2 / -68.6 / -60.6 / -54.6 / -49.6 / -45.4 dB at 100 / 200 / 300 / 400 /
