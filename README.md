@@ -288,7 +288,7 @@ extracted core at the trimmed code, each at its corner's own temperature ("tr": 
 | HD3, dB | -60.63 | -58.17 | -60.65 | -59.60 |
 | HD2, dB (no mismatch: the devices fit equal) | -270.8 | -284.2 | -279.9 | -278.1 |
 | output noise, uV rms (1-100 kHz) | 62.49 | 56.28 | 70.58 | 59.15 |
-| input-referred noise, pA rms (output over the passband |Zt H|) | 329.3 | 272.6 | 415.3 | 271.4 |
+| input-referred noise, pA rms (output over the passband transimpedance) | 329.3 | 272.6 | 415.3 | 271.4 |
 | the same referred at each frequency (as the noise bench), pA rms | 348.6 | 288.6 | 440.0 | 287.9 |
 | beta_mismatch_pct (model_quad_match, <= 2 %) | 0.30 | 0.42 | 0.18 | 0.31 |
 | beta, uA/V^2 (mean of 4, nf 6) | 104.8 | 145.6 | 90.3 | 82.8 |
