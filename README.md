@@ -319,8 +319,10 @@ does, the model gives 455.6 and 302.5 pA against the noise bench's 481.2 and 307
 gfb 136.4, int1 loads 172.5, int2 loads 153.3, tia Rf 100.2, OTA 39.8 pA) against the noise bench's (each
 frequency: 256.9, 184.9, 149.7, 156.4, 193.8, 170.6, 107.1, 41.75) keeps the order of the sources.
 
-The planted fault, tried on a copy at tt (commit 513b91b): beta_mismatch_pct 0.30 -> 13.31 % (M3's fitted
-beta 87.06 against 104.47-105.09 uA/V^2), hd2_db -270.6 -> -49.5 dB, thd_db -61.9 -> -49.1 dB. In
+The planted fault, tried on a copy at tt (commit 513b91b, and again on e972c63): beta_mismatch_pct 0.30 ->
+13.31 % (M3's fitted beta 87.06 against 104.47-105.09 uA/V^2), hd2_db -270.6 -> -49.5 dB, thd_db -61.9 ->
+-49.1 dB (on e972c63: hd2_db -270.8 -> -49.5 dB, thd_db -60.6 -> -48.9 dB; the channel's drawn core keeps
+its own quads, so model_cutoff fails too there, -15.2 %). In
 `signoff run signoff/atalaia.toml --only faults -j 2` (commit 254705e) the planted copy failed
 model_quad_match at the four corners, 13.20-13.43 %; the check's clean run of every row of the
 specification was stopped by hand (tens of minutes at -j 2), so the faults check was not run to its end;
