@@ -204,6 +204,32 @@ def run_quad_ac(workdir: Path, vcm: float, vx: float, vy: float, mims: list[tupl
     return figs
 
 
+# ---- 4b. the quad's transfer at large signal ------------------------------------------------------------
+def run_quad_transfer(workdir: Path, vcm: float, vx: float, vy: float) -> tuple[np.ndarray, np.ndarray]:
+    """The differential current of one quad (outputs held at vcm) against its differential input,
+    +-0.2 V around vcm: the large-signal law the model's distortion rests on."""
+    lines = [decks.head("model: gm_cell differential transfer"),
+             "Vd vd 0 0", f"Einp inp 0 vol='{vcm:.6f} + v(vd) / 2'", f"Einn inn 0 vol='{vcm:.6f} - v(vd) / 2'",
+             f"Vx x 0 {vx:.6f}", f"Vy y 0 {vy:.6f}", f"Vop outp 0 {vcm:.6f}", f"Von outn 0 {vcm:.6f}",
+             f"Xq inp inn outp outn x y 0 gm_cell nf={NF_REF}",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "dc vd -0.2 0.2 0.0025", "let idiff = i(vop) - i(von)", "wrdata quad_transfer.txt idiff",
+             ".endc", ".end"]
+    decks.run("\n".join(lines) + "\n", "quad_transfer", workdir)
+    data = read_table(workdir / "quad_transfer.txt", 2)
+    # i(Vop) - i(Von) is the current out of OUTP minus out of OUTN: the injected differential current
+    return data[:, 0], data[:, 1]
+
+
+def hd3_of(vin: np.ndarray, idiff: np.ndarray, amp: float) -> float:
+    """HD3 (dB) of the current for a sine of amp (V, differential peak), from the transfer curve."""
+    t = np.arange(512) / 512
+    i = np.interp(amp * np.sin(2 * np.pi * t), vin, idiff)
+    a1 = abs(np.sum(i * np.exp(-2j * np.pi * t)))
+    a3 = abs(np.sum(i * np.exp(-6j * np.pi * t)))
+    return 20 * math.log10(a3 / a1)
+
+
 # ---- 5. the loads --------------------------------------------------------------------------------------
 def run_load(workdir: Path, name: str, nl: int, nb: int, vcm: float, i_sink: float) -> dict:
     w = 2 * math.pi * F_AC
@@ -372,6 +398,7 @@ def main():
         i_side[name] = sum(model.quad_rest_current(devs, proc, QUADS[q] / NF_REF, vcm, vx, vy)
                            for q in nodes)
     loads = {name: run_load(workdir, name, nl, nb, vcm, i_side[name]) for name, (nl, nb) in LOADS.items()}
+    qt_vin, qt_i = run_quad_transfer(workdir, vcm, vx, vy)
     tia = run_tia(workdir, vcm, vx, vy)
     core = run_core_cm(workdir, vcm, vx, vy, tia["tia_cm_v"])
     params = {
@@ -407,6 +434,9 @@ def main():
     hd = ch_model.thd(code, vout_pp=0.3, f_sig=10e3)
     nz = ch_model.noise(code)
     betas = [d["beta"] for d in fit["devices"]]
+    # one quad's HD3 at 75 mV peak a side (150 mV differential), transistors against the fitted law
+    qm_i = model.quad_injected(qt_vin, 0.0, vcm, vx, vy, ch_model.devs, ch_model.proc)
+    hd3_quad_tr, hd3_quad = hd3_of(qt_vin, qt_i, 0.15), hd3_of(qt_vin, qm_i, 0.15)
     mean_b = sum(betas) / 4
     out = [("code", code), ("fc_khz", fc / 1e3), ("fc_tr_khz", fc_tr / 1e3),
            ("fc_err_pct", (fc / fc_tr - 1) * 100), ("q", lin["q"]), ("f0_khz", lin["f0_hz"] / 1e3),
@@ -414,6 +444,7 @@ def main():
            ("shaper_q", sh["q"]), ("shaper_q_tr", ch["ch_q"]), ("shaper_gain", sh["gain"]),
            ("shaper_gain_tr", ch["ch_gain"]),
            ("thd_db", hd["thd_db"]), ("hd2_db", hd["hd2_db"]), ("hd3_db", hd["hd3_db"]),
+           ("quad_hd3_db", hd3_quad), ("quad_hd3_tr_db", hd3_quad_tr),
            ("noise_out_uv", nz["out_uv"]), ("noise_in_pa", nz["in_pa"]), ("noise_in_f_pa", nz["in_f_pa"]),
            ("beta_mismatch_pct", max(abs(b / mean_b - 1) for b in betas) * 100)]
     for k, d in enumerate(fit["devices"]):
