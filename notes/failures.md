@@ -524,8 +524,18 @@ unless said.
    V1's and OUT's common modes from shaper_core's operating point (inputs at the tia's output common
    mode; 1.2406 and 1.2197 V at tt). Then the DC gain within 0.6 %, the -90 degree frequency 0.8-1.3 %
    high and Q 0.7-1.2 % low, and fc_err_pct +0.25 / +0.35 / +0.22 / -0.32 % (make model-records on
-   5c3e9f5); THD -60.6 dB at tt against the thd bench's -65.4 (open: the cancellation of gin's and gfb's
-   distortion rests on the fitted law's third derivative).
+   5c3e9f5); THD -60.6 dB at tt against the thd bench's -65.4 (open, entry 4).
+4. **The fitted law overstates one quad's third harmonic by 8-17 dB** (model bench on b36312f, tt and
+   fast: one gm_cell's differential current for 150 mV differential peak, outputs held,
+   from its own DC transfer: HD3 -63.5 / -72.8 dB on the transistors, -55.4 / -56.2 dB from the fitted
+   devices). The fit matches the four devices' currents to 0.24 % rms and the quad's transfer to 0.11 %
+   of its peak, but a quad's HD3 is what is left after the square terms cancel, about 0.07 % of the
+   fundamental: a hand scan of the slope factor n with the rest refitted (tt) moved it from -54.2 dB (n
+   0.6) through a null (-91.8 dB at n 1.0) to -46.5 dB (n 1.5), while the fit's own optimum, n 1.196,
+   gives -55.2 dB. Cause: the moderate-inversion interpolation and theta carry the quad's odd order, and
+   the currents do not pin their third derivative. Not mended: the model's THD (-60.6 dB at tt against the
+   thd bench's -65.4) is pessimistic by about that margin; the THD rows stand on the transistors' thd
+   bench. The bench prints quad_hd3_db and quad_hd3_tr_db so that the gap stays in view.
 
 ## Open at the channel level
 
