@@ -133,7 +133,8 @@ What is open, in short (each with its figures in `signoff/pending` and its cause
   are the second path. Not mended in this release.
 - The logic's self-checking bench and reset test, the logic's flow, the datasheet and two planted faults
   are not built. The model is built (section "Model"): model_cutoff met at the four corners on its own
-  bench's runs (-0.32..+0.35 %); its THD (4.8 dB above the thd bench's at tt), its fc per code away from the
+  bench's runs (-0.32..+0.35 %); its THD (4.8 dB above the thd bench's at tt: the fitted law overstates a
+  quad's HD3), its fc per code away from the
   trimmed code (to -6.2 % at fast, code 63) and its noise at fast (5 % below the noise bench's) are open.
 
 ### Noise split
@@ -270,7 +271,8 @@ model_quad_match (the four fitted betas within 2 % of their mean); the planted f
 `tests/faults/quad_device_finger.patch` (M3 one finger short) must fail the latter.
 
 Figures: bench model (`signoff sim signoff/atalaia.toml model --corner tt,slow,fast,slow_hot -j 2 --out
-build/model`, run by `make model-records` on commit cb305b2; the same figures on 5c3e9f5), the model against the whole channel with the
+build/model`, run by `make model-records` on commit 638bad0; the same figures on 5c3e9f5 and cb305b2), the
+model against the whole channel with the
 extracted core at the trimmed code, each at its corner's own temperature ("tr": the transistors):
 
 | figure | tt | slow | fast | slow_hot |
@@ -286,6 +288,7 @@ extracted core at the trimmed code, each at its corner's own temperature ("tr": 
 | quad G, fit against its AC probe, % | +0.39 | +0.42 | +0.49 | -0.10 |
 | THD, dB (300 mVpp, 10 kHz) | -60.62 | -58.15 | -60.64 | -59.60 |
 | HD3, dB | -60.63 | -58.17 | -60.65 | -59.60 |
+| one quad's HD3 at 150 mV differential, model / tr, dB | -55.4 / -63.5 | -54.1 / -61.1 | -56.2 / -72.8 | -54.0 / -59.2 |
 | HD2, dB (no mismatch: the devices fit equal) | -270.8 | -284.2 | -279.9 | -278.1 |
 | output noise, uV rms (1-100 kHz) | 62.49 | 56.28 | 70.58 | 59.15 |
 | input-referred noise, pA rms (output over the passband transimpedance) | 329.3 | 272.6 | 415.3 | 271.4 |
@@ -305,15 +308,16 @@ The model's shaper has the channel's DC gain within 0.6 % and its -90 degree fre
 Q 0.7-1.2 % low: the two nearly cancel in the cutoff. Earlier forms and what each missed are in
 notes/failures.md, "The model" (the plain square law; a constant lambda; every pair at VCM; the pairs'
 common modes from each CMFB with ideal sinks). The model's THD, -60.6 dB at tt, is 4.8 dB above the thd
-bench's -65.4 dB (CI run of cf6be0b): the model holds the converters' distortion alone, and the cancellation
-between gin's and gfb's at 10 kHz rests on the third derivative of the fitted law, which the fit does not
-aim at (-61.9 dB with every pair held at VCM, commit 513b91b; -57.4 dB with the ideal-sink common modes,
-commit 6bc57e7). The THD rows stand on the transistors' thd bench, not on the model.
+bench's -65.4 dB (CI run of cf6be0b). It holds the converters' distortion alone, and the fitted law already
+overstates one quad's HD3 by 5-17 dB (the row above, from the same gm_cell's DC transfer): a quad's HD3 is
+what is left after the square terms cancel, about 0.07 % of the fundamental, while the fit matches the
+currents to 0.24-0.34 % rms (notes/failures.md, "The model", entry 4). The model's THD is therefore
+pessimistic; the THD rows stand on the transistors' thd bench, not on the model.
 
 The noise is at each corner's own temperature and trimmed code; the noise row's bench is at 85 C with the
 27 C code, and refers the output noise to the input at each frequency (ngspice's inoise_total), which
 weighs the band's top, where |Zt H| falls, more than the passband referral (+6 % here). At the noise bench's
-codes (fast 12, slow_hot 48; devices refitted there, `make model-records` on cb305b2) and referred as it
+codes (fast 12, slow_hot 48; devices refitted there, `make model-records` on 638bad0) and referred as it
 does, the model gives 455.6 and 302.5 pA against the noise bench's 481.2 and 307.0 (CI run of cf6be0b):
 -5.3 % and -1.5 %. The model's split at fast, code 14 (passband referral: g2 213.4, gq 157.5, gin 136.4,
 gfb 136.4, int1 loads 172.5, int2 loads 153.3, tia Rf 100.2, OTA 39.8 pA) against the noise bench's (each
@@ -330,7 +334,7 @@ the clean row is met at the four corners in the runs above.
 
 ### The model's long records
 
-`make model-records` on commit cb305b2 (outside CI; the bench at the four corners as above, then
+`make model-records` on commit 638bad0 (outside CI; the bench at the four corners as above, then
 `tools/model_records.py` on the parameter files): `build/model/records.txt` and the plots below.
 
 - THD at tt, code 31, 10 kHz: -81.2 / -68.6 / -60.6 / -54.6 / -49.6 / -45.4 dB at 100 / 200 / 300 / 400 /
