@@ -134,8 +134,8 @@ What is open, in short (each with its figures in `signoff/pending` and its cause
 - The logic's self-checking bench and reset test, the logic's flow, the datasheet and two planted faults
   are not built. The model is built (section "Model"): model_cutoff met at the four corners on its own
   bench's runs (-0.32..+0.35 %); its THD (4.8 dB above the thd bench's at tt: the fitted law overstates a
-  quad's HD3), its fc per code away from the
-  trimmed code (to -6.2 % at fast, code 63) and its noise at fast (5 % below the noise bench's) are open.
+  quad's HD3), its fc per code away from the trimmed code (to -6.2 % at fast, code 63) and its noise at
+  fast (5 % below the noise bench's) are open.
 
 ### Noise split
 
@@ -265,15 +265,15 @@ lambda) and fitted, the same gm_cell at the operating point (gate and drain capa
 its noise), each cmfb_shaper with ideal sinks of the quads' resting current (conductance, capacitance,
 noise), the tia with the photodiode and its gin load (Zt, poles, noise split), and C1, C2 from the extracted
 core in $SIGNOFF_NETLIST, and the common modes of V1 and OUT from shaper_core's operating point with its
-inputs at the tia's output common mode. It writes `model_params.json` into its run folder, runs the model on it and prints
-the figures below. About 70 s a corner. Rows: model_cutoff (the lock, +-4 %) and the project's
+inputs at the tia's output common mode. It writes `model_params.json` into its run folder, runs the model
+on it and prints the figures below. About 75 s a corner. Rows: model_cutoff (the lock, +-4 %) and the project's
 model_quad_match (the four fitted betas within 2 % of their mean); the planted fault
 `tests/faults/quad_device_finger.patch` (M3 one finger short) must fail the latter.
 
 Figures: bench model (`signoff sim signoff/atalaia.toml model --corner tt,slow,fast,slow_hot -j 2 --out
 build/model`, run by `make model-records` on commit 638bad0; the same figures on 5c3e9f5 and cb305b2), the
-model against the whole channel with the
-extracted core at the trimmed code, each at its corner's own temperature ("tr": the transistors):
+model against the whole channel with the extracted core at the trimmed code, each at its corner's own
+temperature ("tr": the transistors):
 
 | figure | tt | slow | fast | slow_hot |
 |---|---|---|---|---|
