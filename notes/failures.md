@@ -516,6 +516,61 @@ unless said.
    inoise_total.m.xdut.xsh apart: in_pa 373.9 pA, split_sum_pct 99.97 (extracted), 378.9 pA and 99.998
    (`--schematic`).
 
+## The model (python/atalaia_ppg/model.py, benches/model.py)
+
+1. **The square law with theta missed the quad's transconductance by 17-33 %** (benches/model.py's fit on
+   the gm_cell sweeps at tt, first form: I = beta Vov^2 / (1 + theta Vov) (1 + lambda VDS), VT with gamma;
+   compared with the quad's own AC transconductance at the trimmed code, 34.39 uS). The fit gave a
+   negative theta and a G of 40.1-45.9 uS, depending on the overdrive window. Cause: the X pair works at
+   Vov1 about 0.13-0.15 V, in the transition out of moderate inversion (the slope of sqrt(I) is still
+   8 % below its strong-inversion value there), and G = gm(Y pair) - gm(X pair) magnifies an error of
+   either gm by (Vov1 + Vc)/Vc, about 2. Fix: the overdrive of the square law is the moderate-inversion
+   interpolation 2 n UT ln(1 + exp(Vov / 2 n UT)) (n fitted, UT at the corner's temperature), and the fit
+   window is the quads' working range at the operating point (X pair's overdrive - 0.15 V to the Y
+   pair's + 0.15 V). G then within -0.10 % at tt (fit rms 0.72 %), but -2.69 % at slow_hot with a fixed
+   0.45 V window top (the Y pair works at 0.41 V there): model_cutoff -4.29 % at slow_hot, missed, on
+   the first four-corner run (build/model, commit d91ed9f). With the window at the working range: G within
+   -0.10..+0.39 % at tt and slow_hot.
+2. **A constant lambda overstated the quads' output conductance by 50 %** (same runs: lambda 0.066 from the
+   drains moved +-0.25 V gave 0.86 uS at the OUTP pin of the nf 6 quad against 0.574 uS from the AC
+   probe; int1's gain a1 is only about 7, so its loss sets Q: model Q 0.729 and fc -0.96 % at tt, -0.46 to
+   -4.29 % over the corners). Cause: the kit's long devices have gds/I falling with the overdrive (0.25 /V
+   at the X pair's lowest overdrive to 0.034 /V at the Y pair's highest, from the sweeps at three drain
+   voltages), and the joint fit of a constant lambda with ten other parameters moved with the drain step
+   (0.025-0.065 /V). Fix: lambda is taken from the drains alone, per gate and source point, and fitted as
+   lambda(Vov) = lam lam_v / (Vov + lam_v) (1 / lambda a line in the overdrive), then held while the rest
+   is fitted; drains moved +-0.1 V (the outputs swing +-75 mV a side). The OUTP pin's conductance then
+   0.599 uS against 0.574 uS (AC); fc_err_pct +0.40 % (tt) and -0.56 % (slow_hot).
+3. **Every pair held at VCM: the model met model_cutoff partly by chance** (model bench at the four corners,
+   make model-records on 513b91b: +0.40 / -0.20 / +2.17 / -0.56 %; fast alone 2.6 points from the rest).
+   Cause: the quads' gates and drains on node 1 and at the outputs sit at their CMFBs' common mode, up to
+   33 mV above VCM (channel operating point at tt: V1 1.2427 V against VCM 1.2209 V), and a quad's G falls
+   with its common mode (gm_cell at fast, gates and drains 33 mV up: -2.6 % on the transistors, -3.8 %
+   in the model). First fix, each pair at the level of its cmfb_shaper run with ideal sinks of the quads'
+   resting current at VCM (1.2470 V for int1, 1.2401 V for int2 at tt; commit 6bc57e7): the shaper's -90
+   degree frequency within -0.75..+0.86 % of the channel's, but its DC gain 0.9-2.6 % high and Q 1.4-1.7 %
+   low, fc_err_pct -1.47 / -0.55 / -2.09 / -1.39 %, and THD -57.4 dB at tt. Not node 1's admittance: a
+   hand deck of node 1 with its real gin, gfb, gq and int1's load (tt and fast, parameter files of
+   6bc57e7) read 49.59 / 44.92 uS and 2.951 / 2.885 pF of devices, against the model's 49.18 / 44.13 uS
+   and 2.973 / 2.912 pF. The same deck for node 2 with the real g2 sat at 1.2129 V, not 1.2401: each
+   CMFB's level moves with the current of its quads at their own gate level, so ideal sinks at VCM's
+   current put OUT 20 mV too high, gin and gfb at common modes 23 mV apart, and gin / gfb 2 % high. Fix:
+   V1's and OUT's common modes from shaper_core's operating point (inputs at the tia's output common
+   mode; 1.2406 and 1.2197 V at tt). Then the DC gain within 0.6 %, the -90 degree frequency 0.8-1.3 %
+   high and Q 0.7-1.2 % low, and fc_err_pct +0.25 / +0.35 / +0.22 / -0.32 % (make model-records on
+   5c3e9f5); THD -60.6 dB at tt against the thd bench's -65.4 (open, entry 4).
+4. **The fitted law overstates one quad's third harmonic by 8-17 dB** (model bench on b36312f, tt and
+   fast: one gm_cell's differential current for 150 mV differential peak, outputs held,
+   from its own DC transfer: HD3 -63.5 / -72.8 dB on the transistors, -55.4 / -56.2 dB from the fitted
+   devices). The fit matches the four devices' currents to 0.24 % rms and the quad's transfer to 0.11 %
+   of its peak, but a quad's HD3 is what is left after the square terms cancel, about 0.07 % of the
+   fundamental: a hand scan of the slope factor n with the rest refitted (tt) moved it from -54.2 dB (n
+   0.6) through a null (-91.8 dB at n 1.0) to -46.5 dB (n 1.5), while the fit's own optimum, n 1.196,
+   gives -55.2 dB. Cause: the moderate-inversion interpolation and theta carry the quad's odd order, and
+   the currents do not pin their third derivative. Not mended: the model's THD (-60.6 dB at tt against the
+   thd bench's -65.4) is pessimistic by about that margin; the THD rows stand on the transistors' thd
+   bench. The bench prints quad_hd3_db and quad_hd3_tr_db so that the gap stays in view.
+
 ## Open at the channel level
 
 - **Y follower's phase margin 24-43 deg at code 0 on the extracted core: closed by trim_dac's fix (entry
