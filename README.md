@@ -236,9 +236,192 @@ axis, C1 and C2 as arrays of unit MIM capacitors with P and N units interleaved 
 the PMOS load pairs interdigitated, guard rings, every port labelled on metal in the top cell. Its build,
 checks and the channel runs on it are in `doc/shaper_core.md`.
 
-`make model-records` (the model bench at the four corners and the model's long records);
-`make layout` draws the core alone, `make layout-png` its picture; `make logic` and `make flow` run the
-test logic's two benches by hand (build/logic, build/flow).
+## Model
+
+`python/atalaia_ppg/model.py` is the channel's behavioural model, written as its equations (the converter
+thesis, section 2.4, and the plan's sections "The converter" and "Shaper"):
+
+- **Converter.** Each quad device carries I = beta Veff^2 / (1 + theta Veff) (1 + lambda VDS) with its own
+  beta and VT0 (mismatch, thesis 2.4.3), VT with the body effect, bulk at VSS (2.4.4), mobility reduction
+  theta (2.4.2), channel-length modulation lambda (2.4.1) falling with the overdrive as lambda lam_v /
+  (Veff + lam_v), and Veff the moderate-inversion interpolation 2 n UT ln(1 + exp(Vov / 2 n UT)) of the
+  overdrive (the X pair works near Vov1 = 0.13-0.15 V, where the plain square law missed the quad's G by
+  17-33 %: notes/failures.md, "The model"). A quad M1 (OUTP, INP, X), M3 (OUTP, INN, Y), M2 (OUTN, INP, Y),
+  M4 (OUTN, INN, X) sinks i(OUTP) - i(OUTN) = -2 beta Vc vin for equal square-law devices.
+- **Shaper.** Per differential pair, C1 dv1/dt = gin(vt) - gfb(v2) - gq(v1) - gL1 v1 and
+  C2 dv2/dt = g2(v1) - gL2 v2, each g(.) the quad's full nonlinear current with its drains on the node voltages (so the
+  quads' output conductance comes from lambda; each pair at the common mode that a block run gives: the
+  tia's output, and V1 and OUT from shaper_core's operating point), gL the loads' conductance, C1 and C2 the extracted core's
+  MIM and wiring capacitance (per side: grounded + 2 x floating) plus the quads' gate and drain capacitance
+  and the loads' (AC probes), and 2 pF on each output. The linear model is the Jacobian at rest; the
+  channel is Zt(s) H(s), Zt the tia's transimpedance with its two poles; fc is its -3 dB against 1 kHz.
+- **THD**: the two state equations integrated to steady state (RK4, fixed steps, 4 periods) for 300 mVpp
+  differential out, then a DFT of the last period; the converters' harmonics only (the tia is taken as
+  linear). **Noise**: each quad's and each load's differential noise current (a + b/f, from their .noise
+  runs) into its node, the tia's Rf and OTA (its run's split), through the node transfers, integrated 1-100
+  kHz; output uV rms, and input-referred pA rms (over |Zt H| at 1 kHz), split per source.
+
+**Its bench, `model`** (`benches/model.py`, a command bench; signoff/atalaia.toml): at one corner, the whole
+channel with the trim search (code and the transistors' AC cutoff, as the ac bench), bias and trim_dac at
+every code (VX, VY, VCM), the gm_cell swept device by device (with INN at 0 V, OUTP's current is M1's and
+OUTN's M2's; then INP at 0 V for M3 and M4; X and Y shifted together for gamma; drains moved +-0.1 V for
+lambda) and fitted, the same gm_cell at the operating point (gate and drain capacitance, its G as a check,
+its noise), each cmfb_shaper with ideal sinks of the quads' resting current (conductance, capacitance,
+noise), the tia with the photodiode and its gin load (Zt, poles, noise split), and C1, C2 from the extracted
+core in $SIGNOFF_NETLIST, and the common modes of V1 and OUT from shaper_core's operating point with its
+inputs at the tia's output common mode. It writes `model_params.json` into its run folder, runs the model
+on it and prints the figures below. About 75 s a corner. Rows: model_cutoff (the lock, +-4 %) and the project's
+model_quad_match (the four fitted betas within 2 % of their mean); the planted fault
+`tests/faults/quad_device_finger.patch` (M3 one finger short) must fail the latter.
+
+Figures: bench model (`signoff sim signoff/atalaia.toml model --corner tt,slow,fast,slow_hot -j 2 --out
+build/model`, run by `make model-records` on commit 638bad0; the same figures on 5c3e9f5 and cb305b2), the
+model against the whole channel with the extracted core at the trimmed code, each at its corner's own
+temperature ("tr": the transistors):
+
+| figure | tt | slow | fast | slow_hot |
+|---|---|---|---|---|
+| trimmed code | 31 | 45 | 14 | 51 |
+| fc model, kHz | 99.91 | 99.66 | 100.49 | 100.14 |
+| fc transistors, kHz | 99.66 | 99.31 | 100.27 | 100.46 |
+| fc_err_pct (model_cutoff, +-4 %) | +0.25 | +0.35 | +0.22 | -0.32 |
+| shaper -90 degree frequency, model / tr, kHz | 96.63 / 95.67 | 97.27 / 96.04 | 97.44 / 96.51 | 98.35 / 97.59 |
+| shaper Q, model / tr | 0.737 / 0.743 | 0.734 / 0.741 | 0.733 / 0.738 | 0.730 / 0.738 |
+| shaper DC gain, model / tr | 0.952 / 0.950 | 0.947 / 0.947 | 0.958 / 0.952 | 0.944 / 0.944 |
+| V1 / OUT common mode (shaper_core's operating point), V | 1.241 / 1.220 | 1.107 / 1.087 | 1.367 / 1.360 | 1.109 / 1.090 |
+| quad G, fit against its AC probe, % | +0.39 | +0.42 | +0.49 | -0.10 |
+| THD, dB (300 mVpp, 10 kHz) | -60.62 | -58.15 | -60.64 | -59.60 |
+| HD3, dB | -60.63 | -58.17 | -60.65 | -59.60 |
+| one quad's HD3 at 150 mV differential, model / tr, dB | -55.4 / -63.5 | -54.1 / -61.1 | -56.2 / -72.8 | -54.0 / -59.2 |
+| HD2, dB (no mismatch: the devices fit equal) | -270.8 | -284.2 | -279.9 | -278.1 |
+| output noise, uV rms (1-100 kHz) | 62.49 | 56.28 | 70.58 | 59.15 |
+| input-referred noise, pA rms (output over the passband transimpedance) | 329.3 | 272.6 | 415.3 | 271.4 |
+| the same referred at each frequency (as the noise bench), pA rms | 348.6 | 288.6 | 440.0 | 287.9 |
+| beta_mismatch_pct (model_quad_match, <= 2 %) | 0.30 | 0.42 | 0.18 | 0.31 |
+| beta, uA/V^2 (mean of 4, nf 6) | 104.8 | 145.6 | 90.3 | 82.8 |
+| VT0, mV (mean of 4) | 438.3 | 509.5 | 382.7 | 416.6 |
+| lambda (lam), 1/V / lam_v, V | 0.275 / 0.058 | 0.384 / 0.040 | 0.205 / 0.082 | 0.211 / 0.079 |
+| theta, 1/V | 0.237 | 0.183 | 0.385 | 0.341 |
+| gamma, V^0.5 | 0.363 | 0.355 | 0.372 | 0.376 |
+| n (moderate inversion) | 1.196 | 1.366 | 1.106 | 1.102 |
+| fit rms, % | 0.24 | 0.34 | 0.26 | 0.32 |
+| C1 / C2 per side with devices, pF | 62.9 / 54.3 | 69.9 / 60.3 | 56.3 / 48.6 | 69.7 / 60.3 |
+| integrator gains a1 / a2 | 8.4 / 26.9 | 8.1 / 25.9 | 8.2 / 23.7 | 7.5 / 24.6 |
+
+The model's shaper has the channel's DC gain within 0.6 % and its -90 degree frequency 0.8-1.3 % high, its
+Q 0.7-1.2 % low: the two nearly cancel in the cutoff. Earlier forms and what each missed are in
+notes/failures.md, "The model" (the plain square law; a constant lambda; every pair at VCM; the pairs'
+common modes from each CMFB with ideal sinks). The model's THD, -60.6 dB at tt, is 4.8 dB above the thd
+bench's -65.4 dB (CI run of cf6be0b). It holds the converters' distortion alone, and the fitted law already
+overstates one quad's HD3 by 5-17 dB (the row above, from the same gm_cell's DC transfer): a quad's HD3 is
+what is left after the square terms cancel, about 0.07 % of the fundamental, while the fit matches the
+currents to 0.24-0.34 % rms (notes/failures.md, "The model", entry 4). The model's THD is therefore
+pessimistic; the THD rows stand on the transistors' thd bench, not on the model.
+
+The noise is at each corner's own temperature and trimmed code; the noise row's bench is at 85 C with the
+27 C code, and refers the output noise to the input at each frequency (ngspice's inoise_total), which
+weighs the band's top, where |Zt H| falls, more than the passband referral (+6 % here). At the noise bench's
+codes (fast 12, slow_hot 48; devices refitted there, `make model-records` on 638bad0) and referred as it
+does, the model gives 455.6 and 302.5 pA against the noise bench's 481.2 and 307.0 (CI run of cf6be0b):
+-5.3 % and -1.5 %. The model's split at fast, code 14 (passband referral: g2 213.4, gq 157.5, gin 136.4,
+gfb 136.4, int1 loads 172.5, int2 loads 153.3, tia Rf 100.2, OTA 39.8 pA) against the noise bench's (each
+frequency: 256.9, 184.9, 149.7, 156.4, 193.8, 170.6, 107.1, 41.75) keeps the order of the sources.
+
+The planted fault, tried on a copy at tt (commit 513b91b, and again on e972c63): beta_mismatch_pct 0.30 ->
+13.31 % (M3's fitted beta 87.06 against 104.47-105.09 uA/V^2), hd2_db -270.6 -> -49.5 dB, thd_db -61.9 ->
+-49.1 dB (on e972c63: hd2_db -270.8 -> -49.5 dB, thd_db -60.6 -> -48.9 dB; the channel's drawn core keeps
+its own quads, so model_cutoff fails too there, -15.2 %). In
+`signoff run signoff/atalaia.toml --only faults -j 2` (commit 254705e) the planted copy failed
+model_quad_match at the four corners, 13.20-13.43 %; the check's clean run of every row of the
+specification was stopped by hand (tens of minutes at -j 2), so the faults check was not run to its end;
+the clean row is met at the four corners in the runs above.
+
+### The model's long records
+
+`make model-records` on commit 638bad0 (outside CI; the bench at the four corners as above, then
+`tools/model_records.py` on the parameter files): `build/model/records.txt` and the plots below.
+
+- THD at tt, code 31, 10 kHz: -81.2 / -68.6 / -60.6 / -54.6 / -49.6 / -45.4 dB at 100 / 200 / 300 / 400 /
+  500 / 600 mVpp (HD3 all of it); at 300 mVpp: -66.4 / -66.0 / -64.1 / -60.6 / -56.1 / -54.8 / -57.5 dB at
+  1 / 2 / 5 / 10 / 20 / 30 / 50 kHz.
+- Output noise density at the four corners (plot); totals as in the table.
+- fc against code, VX and VY of every code from the bench's own DAC run over the 64 codes, the devices
+  fitted again on the bench's sweeps over each code's working range (`Channel.refitted`), capacitances,
+  loads, common modes and tia as measured at the trimmed code: tt 56.00-176.58 kHz, slow 42.71-137.87,
+  fast 78.79-230.89, slow_hot 39.48-123.12 (codes 0-63); spread over the corners 1.996 at worst (the range
+  bench: 1.996). Against the range bench (CI run of cf6be0b), model over transistors at codes 0, 7, ..., 63,
+  per cent: tt +0.8 (code 0) to -1.9 (63), slow -4.4 (0) to +0.4, fast +2.0 (0) to -6.2 (63), slow_hot
+  +0.5 (0), +2.1 (21), -1.8 (63): within +-2.5 % from code 14 to 35 at every corner, and flatter than the
+  transistors' at fast (open: the capacitances, loads, common modes and the tia's poles are taken at the trimmed code
+  only, and the DAC's VX, VY come from its stand-in loads, not the quads). With the devices as fitted at
+  the trimmed code (a first records run on 513b91b) fast's code 63 read 219.80 kHz, -10.7 %.
+- THD over 300 fixed-seed mismatch samples (seed 20261225), tt, code 31, 300 mVpp, 10 kHz: VT sigma per
+  device A_VT / sqrt(W L), A_VT = 5.456 mV um (the kit's sw_mm_vth0 of nfet_01v8_lvt), 0.380 mV (nf 6) and
+  0.329 mV (nf 8); the kit's model gives this device no beta mismatch, so beta is not drawn. THD -60.80 to
+  -59.53 dB, HD2 -107.6 to -66.4 dB (median -79.1): VT mismatch alone hardly moves the THD, while the thd
+  bench over 10 transistor samples spread -65.99 to -45.65 dB (row thd_mismatch): the model does not hold
+  whatever drives that spread (its loads, CMFBs and tia are linear).
+
+![model THD](doc/model_thd.png)
+![model noise](doc/model_noise.png)
+![model fc against code](doc/model_fc_code.png)
+![model THD over mismatch](doc/model_thd_mismatch.png)
+
+## Test logic
+
+`rtl/test_ctrl.sv` is checked in Icarus (`iverilog -g2012`) by the command bench `logic`
+(`benches/logic.py`, `make logic`) and taken through the kit's stock OpenROAD flow by the command bench
+`flow` (`flow/run_flow.py`, `make flow`). Both have no corners: the RTL runs are corner-free and the flow
+times its own slow and fast corners.
+
+- **Self-checking bench** (`verif/tb_test_ctrl.sv` around `verif/test_ctrl_ref.sv`, a model written
+  from the register's description: a queue of the 12 newest bits, the run on the second CLK edge that
+  sees it, the level counted in CLK cycles from the run's start). Every output is compared with the
+  model's at each CLK falling edge and after each serial edge; directed parts check each field against the
+  word written (normal mode, BUF_EN, STEP_EN, SEL for all 8 codes one-hot), the step at DIV 0 and 31 with
+  POL 0 and 1 (each high and low half counted in CLK cycles, the first edge two CLK edges and one half
+  period after the latch, the rising edge on DP for POL 0 and DN for POL 1), SDO read-back in every
+  frame, garbled frames (5 and 17 SCLK edges, SCSN rising after 6 bits, SCLK with SCSN high), RSTN low
+  mid-run, then 300 random frames (seed 20261225). Prints `failures` and `checks`.
+- **Reset test** (`verif/tb_reset.sv`): three copies of the controller, reset by RSTN low from time 0
+  (its declaration: Icarus sees no falling edge, as with a chip's power-on reset), by a falling edge, and
+  low mid-run; every output bit sampled with `$isunknown` while RSTN is held and after its release.
+  Prints `unknown_outputs`. The RTL before commit 6caae35 gave 165 (notes/failures.md); the reset now
+  passes a two-flop synchroniser on CLK (asserted at once, released on the second CLK edge) and every
+  output is gated by RSTN.
+- **Flow** (`flow/run_flow.py`): `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk` with WORK_HOME in
+  the run's folder under build/, up to the final report (CORNERS = slow fast, the flow repairing at both,
+  HOLD_SLACK_MARGIN 0.1 ns), then `flow/sta.tcl` on the routed design with OpenRCX's parasitics, once at
+  sky130_fd_sc_hd ss 100C 1v60 and once at ff n40C 1v95 (one Liberty loaded at a time), propagated
+  clocks, `set_timing_derate -early 0.95 -late 1.05` (in the SDC). `route_violations` counts the
+  detailed router's DRC markers and the antenna nets after routing.
+- **SDC** (`flow/test_ctrl.sdc`): CLK 1 MHz; SCLK 10 MHz, a tester's rate (the transistor benches run
+  it at 1 MHz), SDI launched at SCLK falling (0-5 ns) and SDO budgeted 20 ns for the tester's setup at
+  the next SCLK rising edge; SCSN a clock (it latches the word), drawn in phase with SCLK, so the word
+  gets a whole bit of setup from the last SCLK edge and its hold is checked against that same edge
+  (pessimistic: a whole bit in fact), and SCSN falling, as the shift enable, half a bit before an SCLK
+  edge. Crossings as the RTL's header says: no path from SCSN to CLK is timed (the run enable passes
+  run_sync's two flip-flops, DIV and POL change only while the step is off), nor from CLK to the serial
+  clocks (only the synchronised reset, released before the first frame); RSTN is asynchronous (false
+  path). Outputs to the analog drivers: DP and DN within half a CLK cycle, the enables and SEL within half
+  a bit of the latch; loads 20 fF, inputs driven by buf_2.
+
+| figure | value | limit | run |
+|---|---|---|---|
+| logic.failures | 0 (54712 checks) | 0 | `signoff sim signoff/atalaia.toml logic --corner tt` on commit 30c155e |
+| logic.unknown_outputs | 0 (83 samples) | 0 | same run |
+| flow.route_violations | 0 (0 DRC markers, 0 antenna nets) | 0 | `signoff sim signoff/atalaia.toml flow --corner tt` on commit 6dd5eec (about 80 s) |
+| flow.setup_slow_ns | 44.306 (sdi into the shift register) | >= 0 | same run |
+| flow.hold_slow_ns | 0.398 (shift register into the word) | >= 0 | same run |
+| flow.setup_fast_ns | 44.853 | >= 0 | same run |
+| flow.hold_fast_ns | 0.099 (shift register into the word, against the in-phase SCSN edge) | >= 0 | same run |
+
+No slew, load or fanout violation at either corner (same run). The planted logic fault
+(`tests/faults/step_count_off_by_one.patch`: the step counter's terminal count one short) makes the
+logic bench print failures = 246 (`signoff sim ... logic --corner tt` on a patched scratch copy after
+`make rtl`); the `[[fault]]` entry asks the sign-off to see row logic_bench fail. The transistor trim with the
+mended RTL in d_cosim (`signoff sim signoff/atalaia.toml trim --corner tt` on commit 6caae35, shaper core
+extracted): trim_code 31, fc_khz 99.578, test_err_pct -0.089, as before the change.
 
 ## Design review
 
