@@ -67,8 +67,8 @@ def main(run_dir, config="signoff/atalaia.toml"):
             sys.exit(f"results_table: unreadable line of table.md: {line!r}")
         status[cells[0]] = cells[7]
     specs = rows_of(config)
-    print("| row | limit | unit | " + " | ".join(CORNERS) + " | netlist | status (signoff) |")
-    print("|---|---|---|" + "---|" * len(CORNERS) + "---|---|")
+    print("| row | limit | unit | figure (bench.name) | " + " | ".join(CORNERS) + " | netlist | status (signoff) |")
+    print("|---|---|---|---|" + "---|" * len(CORNERS) + "---|---|")
     for name, spec in specs.items():
         about = spec.get("about", name)
         cells = []
@@ -85,7 +85,8 @@ def main(run_dir, config="signoff/atalaia.toml"):
         if ext:
             view += " (" + ", ".join(ext) + " extracted)"
         st = status.get(about, "not in signoff's table")
-        print(f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | " + " | ".join(cells)
+        print(f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | {spec.get('figure', '')} | "
+              + " | ".join(cells)
               + f" | {view} | {st} |")
 
 

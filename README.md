@@ -77,53 +77,66 @@ Test register, 12 bits, MSB first: TEST_EN, BUF_EN, STEP_EN, POL, SEL[2:0] (1 OU
 ## Results
 
 Unless a line says otherwise, every figure below comes from the CI run of this release, `.ci/run` on a
-clean clone (2026-12-25, commit cf6be0b, whose circuits this release carries; 893 s on 8 cores), that is `signoff run signoff/atalaia.toml`, whose bench
+clean clone with an empty HOME (2026-12-25, commit 96508ff, whose circuits, benches and model this release carries;
+1068 s on 8 cores), that is `signoff run signoff/atalaia.toml`, whose bench
 of each row is named in the table. The view: the shaper core is the drawn core's C-only extraction in
 every channel bench ("extracted core" below; signoff's own table says "on the schematic" for every row,
 because the tia, bias, trim_dac and test_path are not drawn, and "(shaper_core extracted)" in the netlist
 column says which rows' runs all held the extraction); the block benches are schematic. Corners: tt =
 typical, 1.8 V, 27 C; slow = ss, 1.62 V, -40 C, high R and C; fast = ff, 1.98 V, 85 C, low R and C;
 slow_hot = ss, 1.62 V, 85 C, high R and C. Rows marked pending stand in `signoff/pending` with their
-reason; the status column is signoff's.
+reason; the status column is signoff's. The table is generated: `python3 tools/results_table.py
+build/signoff/atalaia` on the CI run's folder.
 
-| row | limit | unit | tt | slow | fast | slow_hot | netlist | status (signoff) |
-|---|---|---|---|---|---|---|---|---|
-| function_tt | 160 to 240 | kOhm | 190 |  |  |  | schematic (shaper_core extracted) | met on the schematic |
-| function | 160 to 240 | kOhm | 190 | 204.9 | 169.1 | 218 | schematic (shaper_core extracted) | met on the schematic |
-| gain | 160 to 240 | kOhm | 189.5 | 206.3 | 169.2 | 218 | schematic (shaper_core extracted) | met on the schematic |
-| cutoff | 94 to 106 | kHz | 99.58 | 101.1 | 100.2 | 100.4 | schematic (shaper_core extracted) | met on the schematic |
-| trim_low | <= 80 | kHz | 55.56 | 44.68 | 77.27 | 39.29 | schematic (shaper_core extracted) | met on the schematic |
-| trim_high | >= 125 | kHz | 179.9 | 137.6 | 246.2 | 125.3 | schematic (shaper_core extracted) | met on the schematic |
-| trim_step | <= 2 | % | 1.904 | 1.941 | 1.91 | 1.883 | schematic (shaper_core extracted) | met on the schematic |
-| thd | <= -40 | dB | -65.4 | -63.11 | -64.13 | -66.33 | schematic (shaper_core extracted) | met on the schematic |
-| thd_mismatch | <= -40 | dB | -65.99 to -45.65 (10 samples) |  |  |  | schematic (shaper_core extracted) | met on the schematic |
-| thd_stretch | <= -46 | dB | -65.4 | -63.11 | -64.13 | -66.33 | schematic (shaper_core extracted) | met on the schematic (stretch) |
-| noise | <= 250 | pA rms | 377.2 | 307 | 481.2 | 307 | schematic (shaper_core extracted) | missed on the schematic |
-| noise_stretch | <= 200 | pA rms | 377.2 | 307 | 481.2 | 307 | schematic (shaper_core extracted) | missed on the schematic (stretch) |
-| test_mode | -3 to 3 | % | -0.089 | -0.1535 | 0.0185 | -0.2807 | schematic (shaper_core extracted) | met on the schematic |
-| pm_tia | >= 55 | deg | 75.23 | 79.27 | 70.27 | 77.47 | schematic | met on the schematic |
-| pm_cm_tia | >= 50 | deg | 71.47 | 72.78 | 71.98 | 72.2 | schematic | met on the schematic |
-| pm_cm_shaper1 | >= 50 | deg | 71.19 | 78.7 | 65.22 | 74.04 | configured | met |
-| pm_cm_shaper2 | >= 50 | deg | 61.43 | 56.28 | 59.18 | 64.76 | configured | met |
-| idd | <= 280 | uA | 243.4 |  |  |  | schematic (shaper_core extracted) | met on the schematic |
-| startup | <= 100 | us | 7.7 | 9.55 | 5.8 | 12.4 | schematic (shaper_core extracted) | met on the schematic |
-| drift | -6 to 6 | % | -4.472 to 4.659 (2 samples) |  |  |  | schematic (shaper_core extracted) | met on the schematic (stretch) |
-| model_cutoff | -4 to 4 | % |  |  |  |  | not run | not measured |
-| logic_bench | <= 0 |  | 0 |  |  |  | `signoff sim ... logic --corner tt` on 30c155e (RTL in Icarus), not the CI run | met |
-| logic_reset | <= 0 |  | 0 |  |  |  | same run | met |
-| flow_route | <= 0 |  | 0 |  |  |  | `signoff sim ... flow --corner tt` on 6dd5eec (routed, sky130hd), not the CI run | met |
-| flow_setup_slow | >= 0 | ns | 44.31 |  |  |  | same run (ss 100C 1v60 Liberty) | met |
-| flow_hold_slow | >= 0 | ns | 0.3975 |  |  |  | same run (ss 100C 1v60 Liberty) | met |
-| flow_setup_fast | >= 0 | ns | 44.85 |  |  |  | same run (ff n40C 1v95 Liberty) | met |
-| flow_hold_fast | >= 0 | ns | 0.0989 |  |  |  | same run (ff n40C 1v95 Liberty) | met |
-| pm_fvf | >= 60 | deg | 85.2 | 87.92 | 75.84 | 87.51 | schematic (shaper_core extracted) | met on the schematic |
-| startup_cm | <= 50 | mV | 35.26 | 25.29 | 37.89 | 44.46 | schematic (shaper_core extracted) | met on the schematic |
-| loop_ref | <= -2 | dB | -3.859 | -4.213 | -3.613 | -3.664 | schematic | met on the schematic |
+| row | limit | unit | figure (bench.name) | tt | slow | fast | slow_hot | netlist | status (signoff) |
+|---|---|---|---|---|---|---|---|---|---|
+| function_tt | 160 to 240 | kOhm | chain.zt_kohm | 190 |  |  |  | schematic (shaper_core extracted) | met on the schematic |
+| function | 160 to 240 | kOhm | chain.zt_kohm | 190 | 204.9 | 169.1 | 218 | schematic (shaper_core extracted) | met on the schematic |
+| gain | 160 to 240 | kOhm | ac.zt_kohm | 189.5 | 206.3 | 169.2 | 218 | schematic (shaper_core extracted) | met on the schematic |
+| cutoff | 94 to 106 | kHz | trim.fc_khz | 99.58 | 101.1 | 100.2 | 100.4 | schematic (shaper_core extracted) | met on the schematic |
+| trim_low | <= 80 | kHz | range.fc_lo_khz | 55.56 | 44.68 | 77.27 | 39.29 | schematic (shaper_core extracted) | met on the schematic |
+| trim_high | >= 125 | kHz | range.fc_hi_khz | 179.9 | 137.6 | 246.2 | 125.3 | schematic (shaper_core extracted) | met on the schematic |
+| trim_step | <= 2 | % | range.step_max_pct | 1.904 | 1.941 | 1.91 | 1.883 | schematic (shaper_core extracted) | met on the schematic |
+| thd | <= -40 | dB | thd.thd_db | -65.4 | -63.11 | -64.13 | -66.33 | schematic (shaper_core extracted) | met on the schematic |
+| thd_mismatch | <= -40 | dB | thd.thd_db | -68.3 to -45.42 (10 samples) |  |  |  | schematic (shaper_core extracted) | met on the schematic |
+| thd_stretch | <= -46 | dB | thd.thd_db | -65.4 | -63.11 | -64.13 | -66.33 | schematic (shaper_core extracted) | met on the schematic (stretch) |
+| noise | <= 250 | pA rms | noise.in_pa | 377.2 | 307 | 481.2 | 307 | schematic (shaper_core extracted) | missed on the schematic |
+| noise_stretch | <= 200 | pA rms | noise.in_pa | 377.2 | 307 | 481.2 | 307 | schematic (shaper_core extracted) | missed on the schematic (stretch) |
+| test_mode | -3 to 3 | % | trim.test_err_pct | -0.0888 | -0.1532 | 0.018 | -0.2815 | schematic (shaper_core extracted) | met on the schematic |
+| pm_tia | >= 55 | deg | loop_tia.pm_deg | 75.23 | 79.27 | 70.27 | 77.47 | schematic | met on the schematic |
+| pm_cm_tia | >= 50 | deg | loop_cm_tia.pm_deg | 71.47 | 72.78 | 71.98 | 72.2 | schematic | met on the schematic |
+| pm_cm_shaper1 | >= 50 | deg | loop_cm_shaper.pm1_deg | 61.6 | 68.13 | 55.58 | 64.27 | schematic | met on the schematic |
+| pm_cm_shaper2 | >= 50 | deg | loop_cm_shaper.pm2_deg | 59.68 | 61.81 | 57.62 | 63.19 | schematic | met on the schematic |
+| idd | <= 280 | uA | idd.idd_ua | 243.4 |  |  |  | schematic (shaper_core extracted) | met on the schematic |
+| startup | <= 100 | us | startup.settle_us | 7.65 | 9.2 | 5.75 | 12.35 | schematic (shaper_core extracted) | met on the schematic |
+| drift | -6 to 6 | % | drift.fc_err_pct | -4.472 to 4.658 (2 samples) |  |  |  | schematic (shaper_core extracted) | met on the schematic (stretch) |
+| model_cutoff | -4 to 4 | % | model.fc_err_pct | 0.2541 | 0.3546 | 0.2203 | -0.3186 | schematic (shaper_core extracted) | met on the schematic |
+| logic_bench | <= 0 |  | logic.failures | 0 |  |  |  | configured | met |
+| logic_reset | <= 0 |  | logic.unknown_outputs | 0 |  |  |  | configured | met |
+| flow_route | <= 0 |  | flow.route_violations | 0 |  |  |  | configured | met |
+| flow_setup_slow | >= 0 | ns | flow.setup_slow_ns | 44.31 |  |  |  | configured | met |
+| flow_hold_slow | >= 0 | ns | flow.hold_slow_ns | 0.3975 |  |  |  | configured | met |
+| flow_setup_fast | >= 0 | ns | flow.setup_fast_ns | 44.85 |  |  |  | configured | met |
+| flow_hold_fast | >= 0 | ns | flow.hold_fast_ns | 0.0989 |  |  |  | configured | met |
+| pm_fvf | >= 60 | deg | loop_fvf.pm_min_deg | 86.11 | 68.91 | 88.15 | 87.48 | schematic (shaper_core extracted) | met on the schematic |
+| startup_cm | <= 50 | mV | startup.cm_err_mv | 35.26 | 25.29 | 37.89 | 44.46 | schematic (shaper_core extracted) | met on the schematic |
+| loop_ref | <= -2 | dB | loop_ref.t_peak_db | -3.859 | -4.213 | -3.613 | -3.664 | schematic | met on the schematic |
+| model_quad_match | <= 2 | % | model.beta_mismatch_pct | 0.2955 | 0.4244 | 0.1784 | 0.3068 | schematic (shaper_core extracted) | met on the schematic |
 
-`signoff run signoff/atalaia.toml` ends **SIGNOFF OPEN** on this release: every failing item is on the
-pending list. `signoff run signoff/shaper_core.toml` (the drawn core: DRC with Magic's full rules and the
-kit's KLayout deck, LVS, C-only extraction, the planted layout fault, and the rows fc_wiring and
-fc_annotated on the extracted core) ends **SIGNOFF PASS**; its figures are in `doc/shaper_core.md`.
+Views of the rows that the netlist column does not name: pm_cm_shaper1 and 2 run loop-broken copies of
+the extracted core (made by the Makefile from the same extraction) inside a copy of the channel, whose
+other blocks are schematic; model_cutoff and model_quad_match are the **model** (fitted on block runs:
+gm_cell, cmfb_shaper, trim_dac, bias and tia schematic, C1 and C2 from the extracted core) against the
+channel's AC cutoff on the extracted core; logic_* are the RTL in Icarus and flow_* the routed test_ctrl
+(sky130hd), one run each.
+
+`signoff run signoff/atalaia.toml` ends **SIGNOFF OPEN** on this release: the only failing item is the
+noise row, on the pending list. The planted faults were each caught in the same run (faults check, 3 of 3,
+118 s): step_count_off_by_one by logic_bench (246 failures), tia_cf_short by pm_tia (32.1-33.4 deg at the
+four corners), quad_device_finger by model_quad_match (13.20-13.43 %). `signoff run
+signoff/shaper_core.toml` (the drawn core: DRC with Magic's full rules and the kit's KLayout deck, LVS,
+C-only extraction, the planted layout fault, and the rows fc_wiring and fc_annotated on the extracted
+core) ends **SIGNOFF PASS** in the same CI run; its figures are in `doc/shaper_core.md`.
 
 What is open, in short (each with its figures in `signoff/pending` and its cause in `notes/failures.md`):
 
@@ -131,15 +144,25 @@ What is open, in short (each with its figures in `signoff/pending` and its cause
   three attempts") reached 338.3 pA at fast (attempt 3, schematic core) against 250, and the bound with
   idd at most 280 uA at every corner is about 331 pA at fast: out of reach with the plan's levers. The
   release carries attempt 1's shaper: attempt 3 broke the trim rows at fast and slow_hot with the wider
-  string.
-- **int1's common-mode loop in the whole channel** was found poorly damped through the trim DAC's
-  followers (pm1 21.9 deg at fast, code 0, once loop_cm_shaper was built around the real channel) and is
-  mended by RZ1, a CM-only zero on int1's grounded capacitors (notes/failures.md); the results table above
-  predates it.
-- The model (section "Model"): model_cutoff met at the four corners (-0.32..+0.35 %, its own bench's
-  runs); its THD (4.8 dB above the thd bench's at tt: the fitted law overstates a quad's HD3), its fc
-  per code away from the trimmed code (to -6.2 % at fast, code 63) and its noise at fast (5 % below the
-  noise bench's) are open.
+  string. The lock does not carry `out_of_reach` for this row (only the specification's owner adds it),
+  so the release stays SIGNOFF OPEN on it.
+- **The crossings** (below): two range rows miss at two crossing corners, and the Y shunt leaves
+  saturation at a third.
+- **Figures of the plan** that no row binds (plan_* in `signoff/pending`): the fc spread per code, the
+  integrator gain, gm's linearity in Vc, one quad's xi, the drift at a fixed code and Vov1 of gin at slow.
+- **The model** (section "Model"): model_cutoff and model_quad_match met at the four corners; its THD
+  (4.8 dB above the thd bench's at tt: the fitted law overstates a quad's HD3), its fc per code away from
+  the trimmed code (to -6.2 % at fast, code 63) and its noise at fast (5 % below the noise bench's) are
+  open (notes/failures.md, "The model").
+
+Changed in this release's circuits: **int1's common-mode loop** was found poorly damped through the trim
+DAC's followers once loop_cm_shaper was built around the real channel (pm1 26.5 / 21.9 deg at tt / fast,
+code 0; the bench had held X and Y with ideal sources) and is mended by RZ1, a CM-only zero on int1's
+grounded capacitors (notes/failures.md, "Mended (int1's CM loop in the channel)"): pm1 55.6-68.1 deg,
+pm2 57.6-63.2 deg over the four corners (table). Against the CI run before it (commit cf6be0b), the same
+change moved pm_fvf to 86.1 / 68.9 / 88.2 / 87.5 deg (from 85.2 / 87.9 / 75.8 / 87.5: the followers' load,
+the core, changed), thd_mismatch to -45.42 dB at its worst sample (from -45.65), startup to 7.65-12.35 us
+(from 7.7-12.4) and test_mode by at most 0.001 %; every other row's figure is unchanged.
 
 ### Noise split
 
@@ -408,27 +431,29 @@ times its own slow and fast corners.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| logic.failures | 0 (54712 checks) | 0 | `signoff sim signoff/atalaia.toml logic --corner tt` on commit 30c155e |
+| logic.failures | 0 (54712 checks) | 0 | the CI run (commit 96508ff); first `signoff sim signoff/atalaia.toml logic --corner tt` on commit 30c155e, the same |
 | logic.unknown_outputs | 0 (83 samples) | 0 | same run |
-| flow.route_violations | 0 (0 DRC markers, 0 antenna nets) | 0 | `signoff sim signoff/atalaia.toml flow --corner tt` on commit 6dd5eec (about 80 s) |
+| flow.route_violations | 0 (0 DRC markers, 0 antenna nets) | 0 | the CI run (commit 96508ff); first `signoff sim signoff/atalaia.toml flow --corner tt` on commit 6dd5eec (about 80 s), the same |
 | flow.setup_slow_ns | 44.306 (sdi into the shift register) | >= 0 | same run |
 | flow.hold_slow_ns | 0.398 (shift register into the word) | >= 0 | same run |
 | flow.setup_fast_ns | 44.853 | >= 0 | same run |
 | flow.hold_fast_ns | 0.099 (shift register into the word, against the in-phase SCSN edge) | >= 0 | same run |
 
-No slew, load or fanout violation at either corner (same run). The planted logic fault
+No slew or load violation at either corner (same run). The planted logic fault
 (`tests/faults/step_count_off_by_one.patch`: the step counter's terminal count one short) makes the
-logic bench print failures = 246 (`signoff sim ... logic --corner tt` on a patched scratch copy after
-`make rtl`); the `[[fault]]` entry asks the sign-off to see row logic_bench fail. The transistor trim with the
+logic bench print failures = 246: in the CI run's faults check (row logic_bench failed on the patched
+copy), as first on a scratch copy by hand. The transistor trim with the
 mended RTL in d_cosim (`signoff sim signoff/atalaia.toml trim --corner tt` on commit 6caae35, shaper core
 extracted): trim_code 31, fc_khz 99.578, test_err_pct -0.089, as before the change.
 
 ## Design review
 
 `doc/design_review.rst` is the project's review table (generated by `tools/review_table.py` from this
-release's CI run and `make blocks`): the plan's review (DR1-DR9), the second review's five cases and the
-review of the revision (R1-R5), each with its failing case, severity, fix or the reason for none, and the
-run that covers it with its figure at each corner. R2 did not hold, and says so.
+release's CI run, commit 96508ff, and `make blocks` on commit a0ecd5f, the same circuits): the plan's review
+(DR1-DR9), the second review's five cases, the review of the revision (R1-R5) and the parts built last
+(P1 the model, P2 the logic's bench and reset test, P3 the flow), each with its failing case, severity,
+fix or the reason for none, and the run that covers it with its figure at each corner. R2 did not hold,
+and says so.
 
 ## Commands
 

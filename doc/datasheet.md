@@ -121,9 +121,10 @@ driven. One 12-bit word, sent MSB first (rtl/test_ctrl.sv):
 Serial frame (as the benches send it, python/atalaia_ppg/spi.py): SCSN falls; for each of the 12 bits, SDI
 is set half a bit before SCLK rises and held half a bit after; SCLK is high for half a bit; SCSN rises one
 bit after the last SCLK rise and latches the word. The benches run 1 us a bit (a 13 us frame); no other
-rate was simulated. SDO is the shift register's MSB: when SCSN falls it shows bit 11 of the word last
-written, and after each SCLK rise the next bit, so the next frame reads the last word back while it shifts
-in the new one (the read-back is not exercised by any bench yet).
+rate was simulated in the transistor benches; the logic's own bench (below, Test logic) runs the RTL
+at other rates, and the flow times SCLK at 10 MHz. SDO is the shift register's MSB: when SCSN falls it
+shows bit 11 of the word last written, and after each SCLK rise the next bit, so the next frame reads the
+last word back while it shifts in the new one (checked in every frame of the logic bench, RTL in Icarus).
 
 Timing after the latch: BUF_EN, STEP_EN (driver enable) and SEL act at once; the step timer's run enable
 passes two CLK flip-flops, so the first toggle of the step comes 2 + (DIV + 1) x 16 CLK cycles after the
@@ -131,15 +132,16 @@ latch (DIV = 1: about 34 us), and one toggle each half period after that. DIV an
 domain without a synchroniser: change them only while the step is off. The two drivers are complementary
 while enabled (one at VDD, one at ground), so only the differential part of the input steps.
 
-Reset: RSTN is asynchronous; after power-up give it a falling edge (the benches hold it high until 0.1 us,
-then low) before the first frame.
+Reset: RSTN is asynchronous and low active; every output is 0 from the first instant it is low, with or
+without a clock, and a reset held low from power-up clears the registers on the first CLK edge (the reset
+test, RTL in Icarus). Its release passes two CLK flip-flops: start a frame two CLK cycles after RSTN rises.
 
 ## Trim procedure
 
 The tester finds the code at its own temperature and supply (production at 27 C), with the photodiode
 model at the input and no light. As benches/trim.py runs it at each corner (python/atalaia_ppg/trim.py):
 
-1. Set a code on TRIM5..TRIM0. Pulse RSTN low, then release it.
+1. Set a code on TRIM5..TRIM0. Pulse RSTN low, then release it and wait two CLK cycles.
 2. Frame 1: TEST_EN, BUF_EN, STEP_EN = 1, POL = 0, SEL = OUTP, DIV = 1 (32 us half period). Record TOUT
    around the step's first rising edge (8 us before it to 30 us after).
 3. Frame 2, inside the following low half: the same word with SEL = OUTN. Record TOUT around the next
