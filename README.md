@@ -298,7 +298,8 @@ model_quad_match (the four fitted betas within 2 % of their mean); the planted f
 `tests/faults/quad_device_finger.patch` (M3 one finger short) must fail the latter.
 
 Figures: bench model (`signoff sim signoff/atalaia.toml model --corner tt,slow,fast,slow_hot -j 2 --out
-build/model`, run by `make model-records` on commit 638bad0; the same figures on 5c3e9f5 and cb305b2), the
+build/model`, run by `make model-records` on commit 4161faa, the release's circuits; the same figures first on 638bad0,
+before RZ1, and in the CI run of 96508ff, whose faults check and rows read them), the
 model against the whole channel with the extracted core at the trimmed code, each at its corner's own
 temperature ("tr": the transistors):
 
@@ -335,7 +336,7 @@ The model's shaper has the channel's DC gain within 0.6 % and its -90 degree fre
 Q 0.7-1.2 % low: the two nearly cancel in the cutoff. Earlier forms and what each missed are in
 notes/failures.md, "The model" (the plain square law; a constant lambda; every pair at VCM; the pairs'
 common modes from each CMFB with ideal sinks). The model's THD, -60.6 dB at tt, is 4.8 dB above the thd
-bench's -65.4 dB (CI run of cf6be0b). It holds the converters' distortion alone, and the fitted law already
+bench's -65.4 dB (CI run of 96508ff). It holds the converters' distortion alone, and the fitted law already
 overstates one quad's HD3 by 5-17 dB (the row above, from the same gm_cell's DC transfer): a quad's HD3 is
 what is left after the square terms cancel, about 0.07 % of the fundamental, while the fit matches the
 currents to 0.24-0.34 % rms (notes/failures.md, "The model", entry 4). The model's THD is therefore
@@ -344,8 +345,8 @@ pessimistic; the THD rows stand on the transistors' thd bench, not on the model.
 The noise is at each corner's own temperature and trimmed code; the noise row's bench is at 85 C with the
 27 C code, and refers the output noise to the input at each frequency (ngspice's inoise_total), which
 weighs the band's top, where |Zt H| falls, more than the passband referral (+6 % here). At the noise bench's
-codes (fast 12, slow_hot 48; devices refitted there, `make model-records` on 638bad0) and referred as it
-does, the model gives 455.6 and 302.5 pA against the noise bench's 481.2 and 307.0 (CI run of cf6be0b):
+codes (fast 12, slow_hot 48; devices refitted there, `make model-records` on 4161faa) and referred as it
+does, the model gives 455.6 and 302.5 pA against the noise bench's 481.2 and 307.0 (CI run of 96508ff):
 -5.3 % and -1.5 %. The model's split at fast, code 14 (passband referral: g2 213.4, gq 157.5, gin 136.4,
 gfb 136.4, int1 loads 172.5, int2 loads 153.3, tia Rf 100.2, OTA 39.8 pA) against the noise bench's (each
 frequency: 256.9, 184.9, 149.7, 156.4, 193.8, 170.6, 107.1, 41.75) keeps the order of the sources.
@@ -353,15 +354,13 @@ frequency: 256.9, 184.9, 149.7, 156.4, 193.8, 170.6, 107.1, 41.75) keeps the ord
 The planted fault, tried on a copy at tt (commit 513b91b, and again on e972c63): beta_mismatch_pct 0.30 ->
 13.31 % (M3's fitted beta 87.06 against 104.47-105.09 uA/V^2), hd2_db -270.6 -> -49.5 dB, thd_db -61.9 ->
 -49.1 dB (on e972c63: hd2_db -270.8 -> -49.5 dB, thd_db -60.6 -> -48.9 dB; the channel's drawn core keeps
-its own quads, so model_cutoff fails too there, -15.2 %). In
-`signoff run signoff/atalaia.toml --only faults -j 2` (commit 254705e) the planted copy failed
-model_quad_match at the four corners, 13.20-13.43 %; the check's clean run of every row of the
-specification was stopped by hand (tens of minutes at -j 2), so the faults check was not run to its end;
-the clean row is met at the four corners in the runs above.
+its own quads, so model_cutoff fails too there, -15.2 %). In the
+CI run of 96508ff the faults check applied it to a copy: model_quad_match failed at the four corners,
+13.20-13.43 % (caught).
 
 ### The model's long records
 
-`make model-records` on commit 638bad0 (outside CI; the bench at the four corners as above, then
+`make model-records` on commit 4161faa (outside CI; the bench at the four corners as above, then
 `tools/model_records.py` on the parameter files): `build/model/records.txt` and the plots below.
 
 - THD at tt, code 31, 10 kHz: -81.2 / -68.6 / -60.6 / -54.6 / -49.6 / -45.4 dB at 100 / 200 / 300 / 400 /
@@ -372,7 +371,7 @@ the clean row is met at the four corners in the runs above.
   fitted again on the bench's sweeps over each code's working range (`Channel.refitted`), capacitances,
   loads, common modes and tia as measured at the trimmed code: tt 56.00-176.58 kHz, slow 42.71-137.87,
   fast 78.79-230.89, slow_hot 39.48-123.12 (codes 0-63); spread over the corners 1.996 at worst (the range
-  bench: 1.996). Against the range bench (CI run of cf6be0b), model over transistors at codes 0, 7, ..., 63,
+  bench: 1.996). Against the range bench (CI run of 96508ff), model over transistors at codes 0, 7, ..., 63,
   per cent: tt +0.8 (code 0) to -1.9 (63), slow -4.4 (0) to +0.4, fast +2.0 (0) to -6.2 (63), slow_hot
   +0.5 (0), +2.1 (21), -1.8 (63): within +-2.5 % from code 14 to 35 at every corner, and flatter than the
   transistors' at fast (open: the capacitances, loads, common modes and the tia's poles are taken at the trimmed code

@@ -1,23 +1,22 @@
-# atalaia-ppg: photodiode receive channel (datasheet, draft)
+# atalaia-ppg: photodiode receive channel (datasheet)
 
 A fully differential photodiode receive channel for a wrist-worn PPG / pulse-oximetry chip on SKY130, 1.8 V
 devices, 1.62-1.98 V, -40 to 85 C: 200 kOhm differential transimpedance, a second-order gm-C low-pass
 trimmed to 100 kHz by a 6-bit code, and a test mode through which a production tester reads the cutoff.
 
-Draft. Every figure on this page names the run that made it and its view: **schematic** (every block
-simulated from its schematic), **extracted core** (the drawn shaper core's C-only extraction in place of
-its schematic, the other blocks schematic: the tia, bias, trim_dac, test_path and the logic are not drawn
-yet) or **model** (the Python model, not built yet). Two sources are used:
+Every figure on this page names the run that made it and its view: **schematic** (every block simulated
+from its schematic), **extracted core** (the drawn shaper core's C-only extraction in place of its
+schematic, the other blocks schematic: the tia, bias, trim_dac, test_path and the logic are not drawn) or
+**model** (the Python model, `python/atalaia_ppg/model.py`, fitted on block runs at the same corner). The
+runs:
 
-- **CI run**: the release's CI run, `signoff run signoff/atalaia.toml` on a clean clone (2026-12-25,
-  commit cf6be0b, whose circuits this release carries), and the runs made outside CI on the same circuits
-  that the README names (`make crossings` on f50fa89, `make trim-mismatch` on 521dc05).
-- **curve runs**: `signoff sim signoff/atalaia.toml BENCH --corner C`, one bench at one corner at a time,
-  on commit 0f8b279 (the circuits and benches of cf6be0b, with the response bench added and the noise bench
-  writing its density curve; the trim run at tt was started on the tree before those two changes, whose
-  trim bench and circuits are the same; the noise bench's printed figures at tt were checked identical
-  before and after the new line: in_pa 377.17 pA, code 31). `make curves` on commit 50a9abf, from an empty
-  build/curves, ran the same benches again and redrew the three curves byte for byte.
+- **CI run**: the release's CI run, `.ci/run` on a clean clone with an empty HOME (2026-12-25, commit
+  96508ff, whose circuits, benches and model this release carries): `signoff run` on
+  `signoff/shaper_core.toml` (SIGNOFF PASS) and on `signoff/atalaia.toml` (SIGNOFF OPEN, the noise row
+  alone failing).
+- **outside CI, on the same circuits**: `make blocks` on commit a0ecd5f (block benches, schematic),
+  `make curves` on a0ecd5f (response, noise and trim benches for the curves below, extracted core),
+  `make crossings`, `make trim-mismatch` and `make model-records` on 9f7d474 (named where used).
 
 ## Description
 
@@ -52,9 +51,16 @@ source-follower buffer to TOUT) is driven by a serial test register in synthesis
 
 Transfer: Zt(s) = 2 Rf x gin/gfb x w0^2 / (s^2 + (w0/Q) s + w0^2), w0 = sqrt(gfb g2 / (C1 C2)),
 Q = sqrt(gfb g2 C1 / C2) / gq (a Butterworth pair by design; the finite integrator gain moves Q and lowers
-the DC gain). The ac bench at tt (curve run `signoff sim signoff/atalaia.toml ac --corner tt` on 0f8b279,
-extracted core, code 31) prints: Zt 189.47 kOhm at 1 kHz, fc 99.66 kHz, the shaper's Q 0.743 and DC gain
-0.950, the tia's Zt 199.47 kOhm and bandwidth 0.730 MHz (the CI run's gain row reads the same 189.5 kOhm).
+the DC gain). The ac bench (CI run, extracted core, each corner's trimmed code) prints:
+
+| ac bench | tt | slow | fast | slow_hot |
+|---|---|---|---|---|
+| trimmed code | 31 | 45 | 14 | 51 |
+| Zt at 1 kHz, kOhm | 189.5 | 206.3 | 169.2 | 218.0 |
+| fc (-3 dB), kHz | 99.66 | 99.31 | 100.27 | 100.46 |
+| shaper Q | 0.743 | 0.741 | 0.738 | 0.738 |
+| shaper DC gain | 0.950 | 0.947 | 0.952 | 0.944 |
+| tia bandwidth, MHz | 0.730 | 0.595 | 0.905 | 0.556 |
 
 ## Pins
 
@@ -164,66 +170,64 @@ The trimmed code holds only at the trim temperature: the drift after a single 27
 
 ## Results against the specification
 
-CI run (commit cf6be0b), `signoff run signoff/atalaia.toml`, each row's bench as named. Status is
-signoff's own verdict, shortened: signoff adds "on the schematic" to every row whose bench holds an undrawn
-block (all rows here but pm_cm_shaper1 and 2, which it calls "configured"), and says "not measured" where
-the part is not built. The view: "extracted core" for every channel bench (signoff calls them "on the
-schematic" because blocks other than the core are not drawn); the tia's and the references' loop benches
-are schematic; loop_cm_shaper runs loop-broken copies made from the core's extraction. Mismatch rows show
-the least and greatest of their samples.
+CI run (commit 96508ff), `signoff run signoff/atalaia.toml`: every row of the specification and the
+project's own rows (pm_fvf, startup_cm, loop_ref, model_quad_match), each row's figure as its bench prints
+it, at the four corners. The figures are the README's results table (generated from the run by
+`tools/results_table.py`), with the view spelled out. Status is signoff's verdict, shortened (signoff adds
+"on the schematic" to every row whose bench holds an undrawn block). Mismatch rows show the least and
+greatest of their samples; rows bound at one corner (the specification's readings) show tt alone.
 
-| row | limit | unit | tt | slow | fast | slow_hot | bench | view | status |
+| row | limit | unit | figure | tt | slow | fast | slow_hot | view | status |
 |---|---|---|---|---|---|---|---|---|---|
-| function_tt | 160 to 240 | kOhm | 190 |  |  |  | chain | extracted core | met |
-| function | 160 to 240 | kOhm | 190 | 204.9 | 169.1 | 218 | chain | extracted core | met |
-| gain | 160 to 240 | kOhm | 189.5 | 206.3 | 169.2 | 218 | ac | extracted core | met |
-| cutoff (after the trim) | 94 to 106 | kHz | 99.58 | 101.1 | 100.2 | 100.4 | trim | extracted core | met |
-| trim_low | <= 80 | kHz | 55.56 | 44.68 | 77.27 | 39.29 | range | extracted core | met |
-| trim_high | >= 125 | kHz | 179.9 | 137.6 | 246.2 | 125.3 | range | extracted core | met |
-| trim_step | <= 2 | % | 1.904 | 1.941 | 1.91 | 1.883 | range | extracted core | met |
-| thd (300 mVpp, 10 kHz) | <= -40 | dB | -65.4 | -63.11 | -64.13 | -66.33 | thd | extracted core | met |
-| thd_mismatch | <= -40 | dB | -65.99 to -45.65 (10 samples) |  |  |  | thd | extracted core | met |
-| thd_stretch | <= -46 | dB | -65.4 | -63.11 | -64.13 | -66.33 | thd | extracted core | met (stretch) |
-| noise (1-100 kHz, 85 C) | <= 250 | pA rms | 377.2 | 307 | 481.2 | 307 | noise | extracted core | **missed** |
-| noise_stretch (85 C) | <= 200 | pA rms | 377.2 | 307 | 481.2 | 307 | noise | extracted core | **missed** (stretch) |
-| test_mode | -3 to 3 | % | -0.089 | -0.1535 | 0.0185 | -0.2807 | trim | extracted core | met |
-| pm_tia | >= 55 | deg | 75.23 | 79.27 | 70.27 | 77.47 | loop_tia | schematic | met |
-| pm_cm_tia | >= 50 | deg | 71.47 | 72.78 | 71.98 | 72.2 | loop_cm_tia | schematic | met |
-| pm_cm_shaper1 | >= 50 | deg | 71.19 | 78.7 | 65.22 | 74.04 | loop_cm_shaper | extracted core (loop-broken copy) | met |
-| pm_cm_shaper2 | >= 50 | deg | 61.43 | 56.28 | 59.18 | 64.76 | loop_cm_shaper | extracted core (loop-broken copy) | met |
-| idd (1.8 V, 27 C, buffer off) | <= 280 | uA | 243.4 |  |  |  | idd | extracted core | met |
-| startup | <= 100 | us | 7.7 | 9.55 | 5.8 | 12.4 | startup | extracted core | met |
-| drift (after a 27 C trim, -40 / 85 C) | -6 to 6 | % | -4.472 to 4.659 |  |  |  | drift | extracted core | met (stretch) |
-| pm_fvf | >= 60 | deg | 85.2 | 87.92 | 75.84 | 87.51 | loop_fvf | extracted core | met |
-| startup_cm | <= 50 | mV | 35.26 | 25.29 | 37.89 | 44.46 | startup | extracted core | met |
-| loop_ref | <= -2 | dB | -3.859 | -4.213 | -3.613 | -3.664 | loop_ref | schematic | met |
-| model_cutoff | -4 to 4 | % |  |  |  |  | model | model | not measured (not built) |
-| logic_bench | <= 0 |  |  |  |  |  | logic | RTL | not measured (not built) |
-| logic_reset | <= 0 |  |  |  |  |  | logic | RTL | not measured (not built) |
-| flow_route | <= 0 |  |  |  |  |  | flow | flow | not measured (not built) |
-| flow_setup_slow, flow_hold_slow | >= 0 | ns |  |  |  |  | flow | flow | not measured (not built) |
-| flow_setup_fast, flow_hold_fast | >= 0 | ns |  |  |  |  | flow | flow | not measured (not built) |
+| function_tt | 160 to 240 | kOhm | chain.zt_kohm | 190 |  |  |  | extracted core | met |
+| function | 160 to 240 | kOhm | chain.zt_kohm | 190 | 204.9 | 169.1 | 218 | extracted core | met |
+| gain | 160 to 240 | kOhm | ac.zt_kohm | 189.5 | 206.3 | 169.2 | 218 | extracted core | met |
+| cutoff | 94 to 106 | kHz | trim.fc_khz | 99.58 | 101.1 | 100.2 | 100.4 | extracted core | met |
+| trim_low | <= 80 | kHz | range.fc_lo_khz | 55.56 | 44.68 | 77.27 | 39.29 | extracted core | met |
+| trim_high | >= 125 | kHz | range.fc_hi_khz | 179.9 | 137.6 | 246.2 | 125.3 | extracted core | met |
+| trim_step | <= 2 | % | range.step_max_pct | 1.904 | 1.941 | 1.91 | 1.883 | extracted core | met |
+| thd | <= -40 | dB | thd.thd_db | -65.4 | -63.11 | -64.13 | -66.33 | extracted core | met |
+| thd_mismatch | <= -40 | dB | thd.thd_db | -68.3 to -45.42 (10 samples) |  |  |  | extracted core | met |
+| thd_stretch | <= -46 | dB | thd.thd_db | -65.4 | -63.11 | -64.13 | -66.33 | extracted core | met (stretch) |
+| noise | <= 250 | pA rms | noise.in_pa | 377.2 | 307 | 481.2 | 307 | extracted core | **missed** |
+| noise_stretch | <= 200 | pA rms | noise.in_pa | 377.2 | 307 | 481.2 | 307 | extracted core | **missed** (stretch) |
+| test_mode | -3 to 3 | % | trim.test_err_pct | -0.0888 | -0.1532 | 0.018 | -0.2815 | extracted core | met |
+| pm_tia | >= 55 | deg | loop_tia.pm_deg | 75.23 | 79.27 | 70.27 | 77.47 | schematic | met |
+| pm_cm_tia | >= 50 | deg | loop_cm_tia.pm_deg | 71.47 | 72.78 | 71.98 | 72.2 | schematic | met |
+| pm_cm_shaper1 | >= 50 | deg | loop_cm_shaper.pm1_deg | 61.6 | 68.13 | 55.58 | 64.27 | extracted core (loop-broken copies in the channel) | met |
+| pm_cm_shaper2 | >= 50 | deg | loop_cm_shaper.pm2_deg | 59.68 | 61.81 | 57.62 | 63.19 | extracted core (loop-broken copies in the channel) | met |
+| idd | <= 280 | uA | idd.idd_ua | 243.4 |  |  |  | extracted core | met |
+| startup | <= 100 | us | startup.settle_us | 7.65 | 9.2 | 5.75 | 12.35 | extracted core | met |
+| drift | -6 to 6 | % | drift.fc_err_pct | -4.472 to 4.658 (2 samples) |  |  |  | extracted core | met (stretch) |
+| model_cutoff | -4 to 4 | % | model.fc_err_pct | 0.2541 | 0.3546 | 0.2203 | -0.3186 | model, against the extracted core | met |
+| logic_bench | <= 0 |  | logic.failures | 0 |  |  |  | RTL (Icarus) | met |
+| logic_reset | <= 0 |  | logic.unknown_outputs | 0 |  |  |  | RTL (Icarus) | met |
+| flow_route | <= 0 |  | flow.route_violations | 0 |  |  |  | routed test_ctrl (sky130hd) | met |
+| flow_setup_slow | >= 0 | ns | flow.setup_slow_ns | 44.31 |  |  |  | routed test_ctrl (sky130hd) | met |
+| flow_hold_slow | >= 0 | ns | flow.hold_slow_ns | 0.3975 |  |  |  | routed test_ctrl (sky130hd) | met |
+| flow_setup_fast | >= 0 | ns | flow.setup_fast_ns | 44.85 |  |  |  | routed test_ctrl (sky130hd) | met |
+| flow_hold_fast | >= 0 | ns | flow.hold_fast_ns | 0.0989 |  |  |  | routed test_ctrl (sky130hd) | met |
+| pm_fvf | >= 60 | deg | loop_fvf.pm_min_deg | 86.11 | 68.91 | 88.15 | 87.48 | extracted core | met |
+| startup_cm | <= 50 | mV | startup.cm_err_mv | 35.26 | 25.29 | 37.89 | 44.46 | extracted core | met |
+| loop_ref | <= -2 | dB | loop_ref.t_peak_db | -3.859 | -4.213 | -3.613 | -3.664 | schematic | met |
+| model_quad_match | <= 2 | % | model.beta_mismatch_pct | 0.2955 | 0.4244 | 0.1784 | 0.3068 | model, against the extracted core | met |
 
 `signoff run signoff/atalaia.toml` ends SIGNOFF OPEN on this release: the noise rows miss at every corner
 (out of reach at fast with the plan's levers after three recorded attempts; the best, attempt 3 on the
-schematic core, reached 338.3 pA at fast and is not carried because it broke the trim rows), and the model,
-the logic's bench and reset test and the logic's flow are not built. Each stands in the project's pending
-list with its figures. `signoff run signoff/shaper_core.toml` (the drawn core: DRC, LVS, C-only extraction,
-the planted layout fault, rows fc_wiring and fc_annotated) ends SIGNOFF PASS.
+schematic core, reached 338.3 pA at fast and is not carried because it broke the trim rows); the lock
+does not carry `out_of_reach` for the row, so it stays open on the project's pending list with its
+figures. The three planted faults were caught in the same run: the step counter one short (logic_bench:
+246 failures), the tia's feedback capacitors a tenth of their length (pm_tia 32.1-33.4 deg), one quad
+device a finger short (model_quad_match 13.20-13.43 %). `signoff run signoff/shaper_core.toml` (the drawn
+core: DRC, LVS, C-only extraction, the planted layout fault, rows fc_wiring and fc_annotated) ends
+SIGNOFF PASS.
 
-Trimmed codes (AC search at 27 C, noise bench, CI run): 31 at tt, 48 at slow, 12 at fast, 48 at slow_hot.
-After the trim over 10 fixed-seed mismatch samples at tt (`make trim-mismatch` on 521dc05, extracted
-core): cutoff 99.28 to 100.93 kHz, test-mode error -0.239 to -0.060 % (rows cutoff_mismatch and
-test_mode_mismatch of the crossings configuration, met). Drift (drift bench, tt, CI run, extracted core):
-after the 27 C trim, -40 C: fc 104.66 kHz (+4.66 %); 85 C: fc 95.53 kHz (-4.47 %).
+Trimmed codes (AC search at the corner's own temperature, ac bench, CI run): 31 at tt, 45 at slow, 14 at
+fast, 51 at slow_hot; the noise bench trims at 27 C and reads at 85 C: 31, 48, 12, 48. Drift (drift bench,
+tt, CI run, extracted core): after the 27 C trim, -40 C: fc 104.66 kHz (+4.66 %); 85 C: fc 95.53 kHz
+(-4.47 %); at the fixed code 32, +5.22 % and -4.13 %.
 
-<!-- model: the model's figures go here: its cutoff against the transistors' at the same corner and code
-(row model_cutoff, -4 to +4 %), THD against output level, fc of the model against code; each with its run
-and the view "model". -->
-
-<!-- logic: the test logic's figures go here: the self-checking bench against its reference model (row
-logic_bench), the reset test in Icarus (row logic_reset), the stock OpenROAD flow's route violations and
-setup and hold slack at the slow and fast corners (rows flow_*); each with its run. -->
+<!-- trim-mismatch -->
 
 ### Noise split
 
