@@ -2,7 +2,7 @@
 
     python3 tools/crossings_table.py build/crossings
 
-For each bench of the crossings (the block benches and range) and each crossing corner of
+For each bench of the crossings (the block benches, loop_cm_shaper and range) and each crossing corner of
 crossings/crossings.toml, the figures named below, read from BENCH/spec/BENCH/CORNER/run.log with
 atalaia_ppg.records.printed_figures. A corner that has no log is shown as "not run", a figure that the
 log does not hold as "not printed": nothing is left out silently. The rows' verdicts (trim_low, trim_high,
@@ -31,6 +31,8 @@ FIGURES = [
     ("bias_block", "vcm_v", "VCM, V"),
     ("bias_block", "istr_ua", "string current, uA"),
     ("test_path_block", "buf_bw_mhz", "test buffer bandwidth, MHz"),
+    ("loop_cm_shaper", "pm1_deg", "int1's CM loop margin, deg (row pm_cm_shaper1: at least 50)"),
+    ("loop_cm_shaper", "pm2_deg", "int2's CM loop margin, deg (row pm_cm_shaper2: at least 50)"),
     ("range", "fc_lo_khz", "lowest fc (code 0), kHz (row trim_low: at most 80)"),
     ("range", "fc_hi_khz", "highest fc (code 63), kHz (row trim_high: at least 125)"),
     ("range", "step_max_pct", "largest step, % (row trim_step: at most 2)"),

@@ -7,13 +7,15 @@ V-I converters (Oki quads: differential current 2 beta Vc Vin, tuned by Vc); a 6
 resistor-string DAC sets Vc; and a test path (a clocked step into the input, a follower-per-node mux and a
 source-follower buffer to TOUT) lets a production tester measure the cutoff and choose the trim code.
 
-This release closes the lock's four corners on the transistor level, with the shaper core drawn: every
-analog block in kit transistors, the test logic in SystemVerilog acting through ngspice's d_cosim, and the
-shaper core (four quads, C1, C2, two cmfb_shaper) drawn by a Magic Tcl script (`layout/shaper_core.tcl`),
-checked (DRC, LVS), extracted (C only) and simulated in place of its schematic in every channel bench. The
-tia, bias, trim_dac, test_path and the logic are not drawn yet; the datasheet is `doc/datasheet.md`.
-The Python model of the channel (section "Model") is fitted on block runs at each corner and checked
-against the transistors.
+This release builds the whole specification: every analog block in kit transistors, the test logic in
+SystemVerilog acting through ngspice's d_cosim, the shaper core (four quads, C1, C2, two cmfb_shaper, RZ1)
+drawn by a Magic Tcl script (`layout/shaper_core.tcl`), checked (DRC, LVS), extracted (C only) and
+simulated in place of its schematic in every channel bench; the Python model of the channel (section
+"Model"), fitted on block runs at each corner and checked against the transistors; the test logic's
+self-checking bench, reset test and OpenROAD flow (section "Test logic"); the planted faults; and the
+datasheet, `doc/datasheet.md`. Every row is met at the four corners but noise, which is out of reach
+after three recorded attempts and stays open. The tia, bias, trim_dac, test_path and the logic are not
+drawn.
 
 ## Block diagram
 
@@ -218,7 +220,9 @@ Temperature (drift bench, tt, extracted core, same CI run): after the 27 C trim 
 
 `make crossings` (outside CI) runs each block's shortest bench and the range bench at the four corners
 that `crossings/crossings.toml` adds to the lock's; the table is `tools/crossings_table.py` on its logs
-(`make crossings` on commit f50fa89, the circuits of the CI run; block benches schematic, range with the extracted core). Failures stand in `signoff/pending`
+(`make crossings` on commit 4161faa, the circuits of the CI run; block benches schematic, loop_cm_shaper and range with the
+extracted core; loop_cm_shaper run by hand with the same command on a0ecd5f, the same circuits, before it joined
+the target). Failures stand in `signoff/pending`
 (crossing_*):
 
 | bench | figure | ff_cold | ff_lowv_hot | ss_cold_lowrc | ff_hot_highrc |
@@ -238,11 +242,13 @@ that `crossings/crossings.toml` adds to the lock's; the table is `tools/crossing
 | bias_block | VCM, V | 1.346 | 1.102 | 1.102 | 1.346 |
 | bias_block | string current, uA | 1.788 | 2.795 | 1.776 | 1.675 |
 | test_path_block | test buffer bandwidth, MHz | 5.381 | 4.23 | 5.278 | 4.317 |
+| loop_cm_shaper | int1's CM loop margin, deg (row pm_cm_shaper1: at least 50) | 61.46 | 57.61 | 64.2 | 60.99 |
+| loop_cm_shaper | int2's CM loop margin, deg (row pm_cm_shaper2: at least 50) | 54.04 | 58.14 | 53.79 | 61.05 |
 | range | lowest fc (code 0), kHz (row trim_low: at most 80) | 83.75 | 72.35 | 72.33 | 46.42 |
 | range | highest fc (code 63), kHz (row trim_high: at least 125) | 269.2 | 235.2 | 229.4 | 143.1 |
-| range | largest step, % (row trim_step: at most 2) | 1.968 | 1.927 | 1.873 | 3.958 |
+| range | largest step, % (row trim_step: at most 2) | 1.968 | 1.926 | 1.873 | 3.958 |
 
-Rows at the crossings (signoff's verdicts, `build/crossings/range.log`): trim_low, missed on the schematic: 83.7496 kHz (at most 80) at ff_cold; 4 values from 46.417 to 83.75, 1 outside; trim_high, met on the schematic: 143.125 kHz (at least 125) at ff_hot_highrc; 4 values from 143.12 to 269.25; trim_step, missed on the schematic: 3.95837 % (at most 2) at ff_hot_highrc; 4 values from 1.8726 to 3.9584, 1 outside.
+Rows at the crossings (signoff's verdicts, `build/crossings/range.log` and `loop_cm_shaper.log`): trim_low, missed on the schematic: 83.7493 kHz (at most 80) at ff_cold; 4 values from 46.417 to 83.749, 1 outside; trim_high, met on the schematic: 143.125 kHz (at least 125) at ff_hot_highrc; 4 values from 143.12 to 269.25; trim_step, missed on the schematic: 3.95838 % (at most 2) at ff_hot_highrc; 4 values from 1.8725 to 3.9584, 1 outside; pm_cm_shaper1 and 2 met (57.61 and 53.79 deg at their worst, ff_lowv_hot and ss_cold_lowrc).
 
 ### Trim over mismatch
 

@@ -232,7 +232,7 @@ tt, CI run, extracted core): after the 27 C trim, -40 C: fc 104.66 kHz (+4.66 %)
 ### Noise split
 
 The noise bench's input-referred noise of each instance group at its corner's own trimmed code (ngspice's
-per-device integrated noise, 1-100 kHz, summed in power per group and referred like in_pa). CI run,
+per-device integrated noise, 1-100 kHz, summed in power per group and referred like in_pa). CI run (96508ff),
 extracted core, 85 C:
 
 | pA rms (85 C) | tt | slow | fast | slow_hot |
@@ -257,8 +257,10 @@ read at 85 C is slow_hot's process, supply, R, C and temperature, hence the equa
 
 ### Crossing corners
 
-`make crossings` on commit f50fa89 (the circuits of the CI run), outside CI: each block's shortest bench
-(schematic) and the range bench (extracted core) at the four crossing corners.
+`make crossings` on commit 4161faa (the circuits of the CI run), outside CI: each block's shortest bench
+(schematic), the shaper's CM loops (loop_cm_shaper, extracted core; run by hand with the same command on
+a0ecd5f, the same circuits) and the range bench (extracted core) at the four crossing corners; table by
+`tools/crossings_table.py`.
 
 | bench | figure | ff_cold | ff_lowv_hot | ss_cold_lowrc | ff_hot_highrc |
 |---|---|---|---|---|---|
@@ -277,13 +279,69 @@ read at 85 C is slow_hot's process, supply, R, C and temperature, hence the equa
 | bias_block | VCM, V | 1.346 | 1.102 | 1.102 | 1.346 |
 | bias_block | string current, uA | 1.788 | 2.795 | 1.776 | 1.675 |
 | test_path_block | test buffer bandwidth, MHz | 5.381 | 4.23 | 5.278 | 4.317 |
+| loop_cm_shaper | int1's CM loop margin, deg (row pm_cm_shaper1: at least 50) | 61.46 | 57.61 | 64.2 | 60.99 |
+| loop_cm_shaper | int2's CM loop margin, deg (row pm_cm_shaper2: at least 50) | 54.04 | 58.14 | 53.79 | 61.05 |
 | range | lowest fc (code 0), kHz (row trim_low: at most 80) | 83.75 | 72.35 | 72.33 | 46.42 |
 | range | highest fc (code 63), kHz (row trim_high: at least 125) | 269.2 | 235.2 | 229.4 | 143.1 |
-| range | largest step, % (row trim_step: at most 2) | 1.968 | 1.927 | 1.873 | 3.958 |
+| range | largest step, % (row trim_step: at most 2) | 1.968 | 1.926 | 1.873 | 3.958 |
 
 Two range rows miss there: trim_low at ff_cold (83.75 kHz at code 0, at most 80) and trim_step at
 ff_hot_highrc (3.96 % into code 32, at most 2). Both stand in the pending list; the crossings are not
 yet closed.
+
+## The model
+
+`python/atalaia_ppg/model.py` (the README's section "Model" has its equations and every fitted parameter):
+each quad device with its own beta and VT, lambda, theta, gamma and a moderate-inversion term; the two
+integrators' nonlinear state equations with the loads, C1 and C2 as extracted plus the devices'
+capacitance, and the tia's two poles; THD by integrating those equations; noise from each quad's, load's
+and the tia's noise current. Its parameters come from block runs at the same corner, in the command bench
+`model` (benches/model.py), which also runs the channel's trim search for the transistors' cutoff at the
+same code. View: **model**, against the extracted core.
+
+| model bench (CI run, 96508ff) | tt | slow | fast | slow_hot |
+|---|---|---|---|---|
+| code | 31 | 45 | 14 | 51 |
+| fc, model / transistors, kHz | 99.91 / 99.66 | 99.66 / 99.31 | 100.49 / 100.27 | 100.14 / 100.46 |
+| fc_err_pct (row model_cutoff, +-4 %) | +0.25 | +0.35 | +0.22 | -0.32 |
+| beta_mismatch_pct (row model_quad_match, <= 2 %) | 0.30 | 0.42 | 0.18 | 0.31 |
+| THD at 300 mVpp, 10 kHz, dB | -60.6 | -58.2 | -60.6 | -59.6 |
+| input-referred noise, 1-100 kHz, corner's own temperature, pA rms | 329.3 | 272.6 | 415.3 | 271.4 |
+
+The model's THD is 4.8 dB above the thd bench's at tt (the fitted law overstates one quad's HD3 by 5-17
+dB), so the THD rows stand on the transistors; its noise at the noise bench's codes and referral is 5.3 %
+(fast) and 1.5 % (slow_hot) below the noise bench's. Long records (`make model-records` on 4161faa,
+model): THD at tt, code 31, 10 kHz, -81.2 / -68.6 / -60.6 / -54.6 / -49.6 / -45.4 dB at 100 to 600 mVpp;
+at 300 mVpp -66.4 dB at 1 kHz to -54.8 dB at 30 kHz; fc against code within +-2.5 % of the range bench from
+code 14 to 35 at every corner (to -6.2 % at fast, code 63); THD over 300 fixed-seed VT-mismatch samples
+-60.80 to -59.53 dB (the kit gives these devices no beta mismatch; the transistors' thd_mismatch spread,
+-68.3 to -45.42 dB over 10 samples, is not held by the model).
+
+![model THD against level and frequency](model_thd.png)
+
+Model THD against output level (tt, code 31, 10 kHz) and frequency (300 mVpp): `make model-records` on
+4161faa, drawn by `tools/model_records.py`. Model.
+
+![model fc against code](model_fc_code.png)
+
+Model fc against code at the four corners: the same run. Model.
+
+## Test logic
+
+test_ctrl (rtl/test_ctrl.sv) in Icarus and through the kit's stock OpenROAD flow (sky130hd), CI run
+(96508ff), one run each (no corner bears on the RTL; the flow times its own slow and fast Liberty):
+
+| figure | value | limit |
+|---|---|---|
+| logic.failures: self-checking bench against its reference model (every field, SEL 0-7, the step at DIV 0 and 31 with both polarities, SDO read-back, garbled frames, RSTN mid-run, 300 random frames) | 0 of 54712 checks | 0 |
+| logic.unknown_outputs: reset test (RSTN low from time 0, a falling edge, low mid-run) | 0 of 83 samples | 0 |
+| flow.route_violations (DRC markers and antenna nets after routing) | 0 | 0 |
+| flow setup / hold slack, ss 100C 1v60, 5 % derate, ns | 44.31 / 0.398 | >= 0 |
+| flow setup / hold slack, ff n40C 1v95, 5 % derate, ns | 44.85 / 0.099 | >= 0 |
+
+Clocks in the SDC (flow/test_ctrl.sdc): CLK 1 MHz; SCLK 10 MHz (a tester's rate; the transistor benches
+run the frame at 1 MHz); SCSN as the clock that latches the word, in phase with SCLK, so the fast hold
+slack of 0.099 ns is against an SCLK edge that a tester never sends with the latch (a whole bit in fact).
 
 ## Curves
 
@@ -291,7 +349,7 @@ yet closed.
 
 ![fc against code at the four corners](fc_code.png)
 
-fc against code at the four corners, with the 80-125 kHz band. Range bench, CI run (commit cf6be0b),
+fc against code at the four corners, with the 80-125 kHz band. Range bench, CI run (commit 96508ff),
 extracted core; drawn by `tools/fc_spread.py` (which `make test` runs). Spread of fc per code over the four
 corners: at most 1.996 (codes 35 and 42), within the 2.17x that the string's span closes.
 
@@ -300,7 +358,7 @@ corners: at most 1.996 (codes 35 and 42), within the 2.17x that the string's spa
 ![|Zt| against frequency at codes 0, 16, 32, 48, 63](response_codes.png)
 
 |Zt| = |V(OUTP) - V(OUTN)| / Ipd against frequency at codes 0, 16, 32, 48 and 63, tt. Response bench
-(benches/response.sp), curve run `signoff sim signoff/atalaia.toml response --corner tt` on 0f8b279,
+(benches/response.sp), curve run (`make curves` on a0ecd5f: `signoff sim signoff/atalaia.toml response --corner tt`),
 extracted core; drawn by `tools/curves.py response` (`make curves`). It prints, at codes 0 / 16 / 32 / 48 /
 63: |Zt| at 1 kHz 185.46 / 188.15 / 189.52 / 190.00 / 189.98 kOhm; fc 55.56 / 75.11 / 101.47 / 136.79 /
 179.98 kHz (read on 50 points a decade; the range bench's 1000 points a decade give 55.56 and 179.93 kHz at
@@ -313,7 +371,7 @@ codes 0 and 63). Largest peaking over the 1 kHz level: 0.56 % (codes 48 and 63).
 Input-referred current noise density (pA/rtHz), 10 Hz to 100 kHz, 10 pF at the input, 85 C, at each
 corner's trimmed code (found by the bench's AC search at 27 C: 31 at tt, 48 at slow, 12 at fast, 48 at
 slow_hot). Noise bench (benches/noise.sp, its 10 Hz-100 kHz .noise run, written to noise_density.txt),
-curve runs `signoff sim signoff/atalaia.toml noise --corner C` for C = tt, slow, fast, slow_hot on 0f8b279,
+curve runs (`make curves` on a0ecd5f: `signoff sim signoff/atalaia.toml noise --corner C` for C = tt, slow, fast, slow_hot),
 extracted core; drawn by `tools/curves.py noise` (`make curves`). Each run printed the CI run's figures
 again: in_pa 377.2 / 307.0 / 481.2 / 307.0 pA rms (1-100 kHz) at tt / slow / fast / slow_hot. Density at
 10 kHz 1.25 / 1.02 / 1.59 / 1.02 pA/rtHz; lowest near 42 kHz, 1.12 / 0.91 / 1.43 / 0.91 pA/rtHz; at 10 Hz
@@ -329,32 +387,35 @@ The test-mode step at the trimmed code, tt. Top: V(TOUT) through the run, from t
 windows read: the first rising edge with OUTP selected, the second with OUTN selected (frame 2 latched in
 the low half between them). Bottom: the two TOUT windows subtracted on the time from the driver's edge, as
 the trim reads them, and OUTP - OUTN of the first edge. Trim bench (benches/trim.py), curve run `signoff
-sim signoff/atalaia.toml trim --corner tt` on 0f8b279, extracted core, its records at code 31
+sim signoff/atalaia.toml trim --corner tt` in `make curves` on a0ecd5f, extracted core, its records at code 31
 (code31/step.txt); drawn by `tools/curves.py step` (`make curves`), which reads the records again with the
 bench's own measurement code. The run: codes read 32, 40, 31 (101.29, 117.59, 99.49 kHz at TOUT); at code
 31 the TOUT difference rises 154.5 mV in 3.432 us (10-90 %) with 5.63 % overshoot, Q 0.740, fc 99.49 kHz;
 OUTP - OUTN rises 189.0 mV in 3.430 us, fc 99.53 kHz; the AC cutoff at code 31 is 99.58 kHz, so the
-test-mode error is -0.089 % (TOUT) and -0.052 % (OUTP - OUTN), the CI run's figures for rows cutoff and
+test-mode error is -0.089 % (TOUT) and -0.051 % (OUTP - OUTN), the CI run's figures for rows cutoff and
 test_mode at tt.
 
 ## Layout
 
 ![the drawn shaper core](shaper_core.png)
 
-The drawn shaper core (four quads, C1, C2, two cmfb_shaper), drawn by `layout/shaper_core.tcl` (Magic Tcl,
-the kit's device generators): each quad's four devices common-centroid with dummies at the ends, the quads
-symmetric about the differential axis, C1 and C2 as arrays of unit MIM capacitors with P and N units
-interleaved inside a ring of dummy units, the PMOS load pairs interdigitated, guard rings. Area 0.386 mm2;
-extracted wiring 5.26 pF in 129 capacitors. DRC (Magic's full rules and the kit's KLayout deck), LVS and
-C-only extraction: `signoff run signoff/shaper_core.toml`, SIGNOFF PASS (doc/shaper_core.md has its
-figures). Picture made by `make layout-png`. The tia, bias, trim_dac, test_path and the logic are not
-drawn yet.
+The drawn shaper core (four quads, C1, C2, two cmfb_shaper, RZ1), drawn by `layout/shaper_core.tcl` (Magic
+Tcl, the kit's device generators): each quad's four devices common-centroid with dummies at the ends, the
+quads symmetric about the differential axis, C1 and C2 as arrays of unit MIM capacitors with P and N units
+interleaved inside a ring of dummy units, the PMOS load pairs interdigitated, guard rings; RZ1 (res_high_po
+1.41 x 24 um) from the joined bottom plates of C1's grounded units to VSS, a zero for int1's common mode
+only. Area 0.417 mm2; extracted wiring 6.38 pF in 154 capacitors. DRC (Magic's full rules and the kit's
+KLayout deck), LVS and C-only extraction: `signoff run signoff/shaper_core.toml`, SIGNOFF PASS in the CI
+run (doc/shaper_core.md has its figures). Picture made by `make layout-png`. The tia, bias, trim_dac,
+test_path and the logic are not drawn.
 
-## Not yet in this draft
+## Open
 
-- The noise rows miss at every corner (above).
-- int1's common-mode loop read in the whole channel (not a row of the specification): hand copies of the
-  channel read a phase margin of 22-42 deg and a 6.7x peak of int1's closed-loop CM impedance near 1 MHz at
-  fast, code 0, against 65-79 deg on loop_cm_shaper with ideal X and Y; not mended.
-- The model's and the test logic's figures (marked above), the remaining blocks' layout, and the planted
-  circuit and logic faults.
+- The noise rows miss at every corner (Results); out of reach at fast with the plan's levers after three
+  recorded attempts, listed in the project's pending list with the figures.
+- Two range rows miss at crossing corners and the Y shunt leaves saturation at a third (Crossing corners).
+- Figures of the plan that no row binds (fc spread per code 1.996 against 1.6, the integrator gain, gm's
+  linearity in Vc, a quad's xi, the drift at a fixed code, gin's Vov1 at slow): in the pending list.
+- The model's THD (pessimistic), its fc per code away from the trimmed code and its noise at fast (The
+  model).
+- The tia, bias, trim_dac, test_path and the logic are not drawn; the logic is routed alone, not placed.
