@@ -227,7 +227,9 @@ fast, 51 at slow_hot; the noise bench trims at 27 C and reads at 85 C: 31, 48, 1
 tt, CI run, extracted core): after the 27 C trim, -40 C: fc 104.66 kHz (+4.66 %); 85 C: fc 95.53 kHz
 (-4.47 %); at the fixed code 32, +5.22 % and -4.13 %.
 
-<!-- trim-mismatch -->
+After the trim over 10 fixed-seed mismatch samples at tt (`make trim-mismatch` on 4161faa, extracted
+core): cutoff 99.66 to 100.95 kHz, test-mode error -0.225 to -0.041 % (rows cutoff_mismatch and
+test_mode_mismatch of the crossings configuration, met).
 
 ### Noise split
 
