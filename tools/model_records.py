@@ -59,6 +59,14 @@ def caption(fig, text):
     fig.text(0.01, 0.005, text, fontsize=6, color="0.4")
 
 
+def save(fig, path):
+    """The figure with its caption line, written as a small PNG and closed."""
+    caption(fig, CAPTION)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+
+
 def main():
     out = ROOT / "build/model"
     doc = ROOT / "doc"
@@ -93,10 +101,7 @@ def main():
     for a in ax:
         a.grid(True, which="both", alpha=0.3)
     fig.suptitle(f"model THD, tt, code {code}")
-    caption(fig, CAPTION)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
-    fig.savefig(doc / "model_thd.png", dpi=90)
-    plt.close(fig)
+    save(fig, doc / "model_thd.png")
 
     # ---- noise spectra, four corners
     lines.append("")
@@ -123,10 +128,7 @@ def main():
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7)
     ax.set_title("model output noise density (differential)")
-    caption(fig, CAPTION)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
-    fig.savefig(doc / "model_noise.png", dpi=90)
-    plt.close(fig)
+    save(fig, doc / "model_noise.png")
 
     # ---- fc against code, four corners
     lines.append("")
@@ -152,10 +154,7 @@ def main():
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7)
     ax.set_title("model fc against code (dots: transistors at the trimmed code)")
-    caption(fig, CAPTION)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
-    fig.savefig(doc / "model_fc_code.png", dpi=90)
-    plt.close(fig)
+    save(fig, doc / "model_fc_code.png")
 
     # ---- THD over mismatch, tt
     avt = kit_avt()
@@ -184,10 +183,7 @@ def main():
     for a in ax:
         a.set_ylabel("samples")
     fig.suptitle(f"model THD over {SAMPLES} VT mismatch samples, tt, code {code}, 300 mVpp, 10 kHz")
-    caption(fig, CAPTION)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
-    fig.savefig(doc / "model_thd_mismatch.png", dpi=90)
-    plt.close(fig)
+    save(fig, doc / "model_thd_mismatch.png")
 
     out.mkdir(parents=True, exist_ok=True)
     (out / "records.txt").write_text("\n".join(lines) + "\n")
