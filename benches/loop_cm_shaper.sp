@@ -19,14 +19,14 @@
 Vdd vdd 0 {vdd}
 Vhi hi 0 {vdd}
 
-* One copy of the channel around core copy N at code C (trim pins all 0 or all 1).
-.subckt lcm_ch1 T VDD
+* One copy of the channel around a core at code C (trim pins all 0 or all 1): every block but the core,
+* whose nets are the ports; each copy's core (shaper_core_lb1 or _lb2) is instantiated beside it.
+.subckt lcm_ch T VDD tp tn outp outn v1p v1n x y vcm ibs
 Ib 0 ibias dc 5u
 Rb ibias 0 1G
 Xbias ibias vcm ibt ibs ibp istr VDD 0 bias
 Cpd inn inp 10p
 Xtia inp inn tp tn vcm ibt VDD 0 tia
-Xsh tp tn outp outn v1p v1n x y vcm ibs VDD 0 shaper_core_lb1
 Xdac T T T T T T x y vcm istr VDD 0 trim_dac
 Xtp 0 0 0 0 0 0 0 0 0 0 0 inp inn outp outn tp tn v1p v1n y tout ibp VDD 0 test_path
 Clp outp 0 2p
@@ -38,30 +38,16 @@ Cwtp tp 0 0.1p
 Cwtn tn 0 0.1p
 Cwx x 0 0.1p
 Cwy y 0 0.1p
-.ends lcm_ch1
-.subckt lcm_ch2 T VDD
-Ib 0 ibias dc 5u
-Rb ibias 0 1G
-Xbias ibias vcm ibt ibs ibp istr VDD 0 bias
-Cpd inn inp 10p
-Xtia inp inn tp tn vcm ibt VDD 0 tia
-Xsh tp tn outp outn v1p v1n x y vcm ibs VDD 0 shaper_core_lb2
-Xdac T T T T T T x y vcm istr VDD 0 trim_dac
-Xtp 0 0 0 0 0 0 0 0 0 0 0 inp inn outp outn tp tn v1p v1n y tout ibp VDD 0 test_path
-Clp outp 0 2p
-Cln outn 0 2p
-Cto tout 0 10p
-Rto tout 0 1Meg
-Cwv vcm 0 0.2p
-Cwtp tp 0 0.1p
-Cwtn tn 0 0.1p
-Cwx x 0 0.1p
-Cwy y 0 0.1p
-.ends lcm_ch2
-Xa0 0 vdd lcm_ch1
-Xa63 hi vdd lcm_ch1
-Xb0 0 vdd lcm_ch2
-Xb63 hi vdd lcm_ch2
+.ends lcm_ch
+* a: loop 1 broken (core copy lb1); b: loop 2 (lb2); at codes 0 and 63
+Xa0 0 vdd tpa0 tna0 opa0 ona0 v1pa0 v1na0 xa0 ya0 vcma0 ibsa0 lcm_ch
+Xsa0 tpa0 tna0 opa0 ona0 v1pa0 v1na0 xa0 ya0 vcma0 ibsa0 vdd 0 shaper_core_lb1
+Xa63 hi vdd tpa63 tna63 opa63 ona63 v1pa63 v1na63 xa63 ya63 vcma63 ibsa63 lcm_ch
+Xsa63 tpa63 tna63 opa63 ona63 v1pa63 v1na63 xa63 ya63 vcma63 ibsa63 vdd 0 shaper_core_lb1
+Xb0 0 vdd tpb0 tnb0 opb0 onb0 v1pb0 v1nb0 xb0 yb0 vcmb0 ibsb0 lcm_ch
+Xsb0 tpb0 tnb0 opb0 onb0 v1pb0 v1nb0 xb0 yb0 vcmb0 ibsb0 vdd 0 shaper_core_lb2
+Xb63 hi vdd tpb63 tnb63 opb63 onb63 v1pb63 v1nb63 xb63 yb63 vcmb63 ibsb63 lcm_ch
+Xsb63 tpb63 tnb63 opb63 onb63 v1pb63 v1nb63 xb63 yb63 vcmb63 ibsb63 vdd 0 shaper_core_lb2
 
 .control
 set num_threads=1
@@ -70,26 +56,26 @@ alterparam lb_i = 0
 reset
 ac dec 20 10 1g
 set lbp1 = $curplot
-let a0v1 = v(xa0.xsh.xcm1.vp__lb)
-let a0i1 = i(v.xa0.xsh.xcm1.vlb)
-let a63v1 = v(xa63.xsh.xcm1.vp__lb)
-let a63i1 = i(v.xa63.xsh.xcm1.vlb)
-let b0v1 = v(xb0.xsh.xcm2.vp__lb)
-let b0i1 = i(v.xb0.xsh.xcm2.vlb)
-let b63v1 = v(xb63.xsh.xcm2.vp__lb)
-let b63i1 = i(v.xb63.xsh.xcm2.vlb)
+let a0v1 = v(xsa0.xcm1.vp__lb)
+let a0i1 = i(v.xsa0.xcm1.vlb)
+let a63v1 = v(xsa63.xcm1.vp__lb)
+let a63i1 = i(v.xsa63.xcm1.vlb)
+let b0v1 = v(xsb0.xcm2.vp__lb)
+let b0i1 = i(v.xsb0.xcm2.vlb)
+let b63v1 = v(xsb63.xcm2.vp__lb)
+let b63i1 = i(v.xsb63.xcm2.vlb)
 alterparam lb_v = 0
 alterparam lb_i = 1
 reset
 ac dec 20 10 1g
-let a0v2 = v(xa0.xsh.xcm1.vp__lb)
-let a0i2 = i(v.xa0.xsh.xcm1.vlb)
-let a63v2 = v(xa63.xsh.xcm1.vp__lb)
-let a63i2 = i(v.xa63.xsh.xcm1.vlb)
-let b0v2 = v(xb0.xsh.xcm2.vp__lb)
-let b0i2 = i(v.xb0.xsh.xcm2.vlb)
-let b63v2 = v(xb63.xsh.xcm2.vp__lb)
-let b63i2 = i(v.xb63.xsh.xcm2.vlb)
+let a0v2 = v(xsa0.xcm1.vp__lb)
+let a0i2 = i(v.xsa0.xcm1.vlb)
+let a63v2 = v(xsa63.xcm1.vp__lb)
+let a63i2 = i(v.xsa63.xcm1.vlb)
+let b0v2 = v(xsb0.xcm2.vp__lb)
+let b0i2 = i(v.xsb0.xcm2.vlb)
+let b63v2 = v(xsb63.xcm2.vp__lb)
+let b63i2 = i(v.xsb63.xcm2.vlb)
 let ta0 = -1/(1 - 1/(2*({$lbp1}.a0i1*a0v2 - {$lbp1}.a0v1*a0i2) + {$lbp1}.a0v1 + a0i2))
 let ta63 = -1/(1 - 1/(2*({$lbp1}.a63i1*a63v2 - {$lbp1}.a63v1*a63i2) + {$lbp1}.a63v1 + a63i2))
 let tb0 = -1/(1 - 1/(2*({$lbp1}.b0i1*b0v2 - {$lbp1}.b0v1*b0i2) + {$lbp1}.b0v1 + b0i2))
