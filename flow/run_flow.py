@@ -45,7 +45,7 @@ def one(pattern: str, text: str, what: str) -> str:
 
 def main() -> None:
     flow_home = os.environ.get("FLOW_HOME") or die("FLOW_HOME is not set")
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk_root = os.environ.get("PDK_ROOT") or die("PDK_ROOT is not set")
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow") / "orfs"
     if work.exists():
         shutil.rmtree(work)
