@@ -516,6 +516,15 @@ unless said.
    inoise_total.m.xdut.xsh apart: in_pa 373.9 pA, split_sum_pct 99.97 (extracted), 378.9 pA and 99.998
    (`--schematic`).
 
+10. **LVS failed when RZ1 and a second zero, RZ2, were first drawn** (make all, signoff extract: "27 nets
+   in the layout, 26 in the schematic; unmatched ... cap_mim_m3_1 bottom plate ... res_high_po end"). Cause:
+   the script put inner nets' trunks left and right in turn, so M2 got a trunk on the right while the
+   capacitor arrays bring their gnd net out on their left edge: C2's bottom plates and RZ2 stayed apart.
+   Fix: every inner net's trunk on the left (layout/shaper_core.tcl); LVS then matched. RZ2 was later
+   dropped (it took 4 deg from pm1). RZ1 is drawn 1.41 um wide: the resistor block's ring tap at x = -1.27
+   um lands on the 1.41 um finger's guard ring (-1.355..-1.185 um in the generator's cell), not on the
+   0.69 um one's (-0.995..-0.825 um), read from the generated cells, not run as a case.
+
 ## The model (python/atalaia_ppg/model.py, benches/model.py)
 
 1. **The square law with theta missed the quad's transconductance by 17-33 %** (benches/model.py's fit on
