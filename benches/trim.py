@@ -25,9 +25,7 @@ Exits non-zero when a simulation or a reading fails.
 """
 from __future__ import annotations
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -35,6 +33,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from atalaia_ppg import spi, step, trim  # noqa: E402
+from atalaia_ppg.decks import env, head, inline, run  # noqa: E402
 from atalaia_ppg.records import RecordError, printed_figures, read_wrdata  # noqa: E402
 
 DIV = 1
@@ -42,56 +41,13 @@ HALF_S = (DIV + 1) * 16e-6
 PRE_S, TAIL_S, WIN_S = 8e-6, 5e-6, 30e-6
 
 
-def env(name):
-    val = os.environ.get(name)
-    if not val:
-        sys.exit(f"trim: {name} is not set (run by signoff)")
-    return val
-
-
-def supplied() -> set[str]:
-    """The subcircuits that signoff supplies in $SIGNOFF_NETLIST (the drawn core extracted, the rest as
-    their schematics), in lower case."""
-    text = Path(env("SIGNOFF_NETLIST")).read_text()
-    return {m.lower() for m in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
-
-
-def inline(path: Path) -> str:
-    """The text of a deck fragment with its project .include lines expanded (ngspice in the run folder
-    would not find them) and $ROOT set for d_cosim. A fragment's include of a generated cell netlist
-    (build/netlist/CELL.spice) is dropped where signoff supplies CELL, as signoff does for plain decks,
-    so the deck simulates the supplied view (the extracted shaper_core) and no second definition."""
-    out = []
-    for line in path.read_text().splitlines():
-        m = re.match(r"\.include\s+(\S+)\s*$", line.strip())
-        cell = re.fullmatch(r"build/netlist/(\w+)\.spice", m.group(1)) if m else None
-        if cell and cell.group(1).lower() in supplied():
-            out.append(f"* {line.strip()}: supplied by signoff")
-        elif m and not m.group(1).startswith("/"):
-            out.append(inline(ROOT / m.group(1)))
-        else:
-            out.append(line.replace("$ROOT", str(ROOT)))
-    return "\n".join(out)
-
-
 def deck_head(title: str, code: int, logic: str = "spice/test_ctrl_cosim.spice") -> str:
+    """The deck's head (decks.head) and the channel's fixture at this code, with the controller `logic`."""
     fixture = "\n".join(inline(ROOT / f) for f in ("benches/inc/channel.inc", "benches/inc/clock.inc", logic))
     fixture, n = re.subn(r"^\.param code=\d+", f".param code={code}", fixture, flags=re.M)
     if n != 1:
         sys.exit("trim: the fixture's code parameter was not found")
-    return "\n".join([title, f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}",
-                      fixture])
-
-
-def run(deck: str, name: str, workdir: Path) -> str:
-    path = workdir / f"{name}.sp"
-    path.write_text(deck)
-    res = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, capture_output=True, text=True)
-    (workdir / f"{name}.log").write_text(res.stdout + res.stderr)
-    if res.returncode != 0 or re.search(r"^Error|fatal error|simulation\(s\) aborted", res.stdout + res.stderr,
-                                        flags=re.M | re.I):
-        sys.exit(f"trim: ngspice failed on {name} (see {workdir / (name + '.log')})")
-    return res.stdout
+    return "\n".join([head(title), fixture])
 
 
 def step_deck(code: int, vdd: float) -> tuple[str, float]:
@@ -185,13 +141,17 @@ def ac_cutoffs(code: int, workdir: Path, name: str, logic: str, nodes: dict) -> 
 
 
 def main():
+    try:
+        measure()
+    except RecordError as err:
+        sys.exit(f"trim: {err}")
+
+
+def measure():
     workdir = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
     log: list = []
-    try:
-        res = trim.find_code(lambda c: read_step(c, vdd, workdir, log), max_reads=5)
-    except RecordError as err:
-        sys.exit(f"trim: {err}")
+    res = trim.find_code(lambda c: read_step(c, vdd, workdir, log), max_reads=5)
     fc_ac = ac_cutoffs(res.code, workdir, "ac", "spice/test_ctrl_cosim.spice",
                        {"fcac_hz": "v(outp) - v(outn)"})["fcac_hz"]
     se = ac_cutoffs(res.code, workdir, "ac_tout", "benches/inc/logic_test_outp.inc",

@@ -32,8 +32,10 @@ def supplied() -> set[str]:
 
 
 def inline(path: Path) -> str:
-    """A deck fragment with its project .include lines expanded; an include of a generated cell netlist
-    (build/netlist/CELL.spice) is dropped where signoff supplies CELL (as benches/trim.py does)."""
+    """A deck fragment with its project .include lines expanded (ngspice in the run folder would not find
+    them) and $ROOT set for d_cosim. An include of a generated cell netlist (build/netlist/CELL.spice) is
+    dropped where signoff supplies CELL, as signoff does for plain decks, so the deck simulates the
+    supplied view (the extracted shaper_core) and no second definition."""
     cells = supplied()
     out = []
     for line in path.read_text().splitlines():
