@@ -6,7 +6,7 @@ export PDK_ROOT
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc
 NETDIR  := build/netlist
 # Leaf blocks: each schematic's netlist holds its own subcircuit only.
-LEAVES  := tia gm_cell cmfb_shaper trim_dac bias test_path
+LEAVES  := tia gm_cell cmfb_shaper trim_string xy_follower bias test_path
 # Hierarchical blocks: the netlist keeps only the top subcircuit; its leaves come from their own files.
 HIER    := shaper_core
 
@@ -34,14 +34,14 @@ netlists: $(NETLISTS)
 # Loop-broken copies for the loop benches (bench-side only; the product netlists are untouched).
 LOOPS := $(NETDIR)/tia_lb.spice $(NETDIR)/tia_cmlb.spice
 LOOPS += $(NETDIR)/cmfb_shaper_lb.spice $(NETDIR)/shaper_core_lb1.spice $(NETDIR)/shaper_core_lb2.spice
-LOOPS += $(NETDIR)/trim_dac_lbx.spice $(NETDIR)/trim_dac_lby.spice
+LOOPS += $(NETDIR)/xy_follower_lbx.spice $(NETDIR)/xy_follower_lby.spice
 loops: $(LOOPS)
 
-# trim_dac: each flipped follower's loop broken at its shunt device's gate (DX at MSX, DY at MSY).
-$(NETDIR)/trim_dac_lbx.spice: $(NETDIR)/trim_dac.spice tools/break_loop.py
-	python3 tools/break_loop.py $< trim_dac DX XMSX trim_dac_lbx > $@
-$(NETDIR)/trim_dac_lby.spice: $(NETDIR)/trim_dac.spice tools/break_loop.py
-	python3 tools/break_loop.py $< trim_dac DY XMSY,XSWY trim_dac_lby > $@
+# xy_follower: each flipped follower's loop broken at its shunt device's gate (DX at MSX, DY at MSY).
+$(NETDIR)/xy_follower_lbx.spice: $(NETDIR)/xy_follower.spice tools/break_loop.py
+	python3 tools/break_loop.py $< xy_follower DX XMSX xy_follower_lbx > $@
+$(NETDIR)/xy_follower_lby.spice: $(NETDIR)/xy_follower.spice tools/break_loop.py
+	python3 tools/break_loop.py $< xy_follower DY XMSY,XSWY xy_follower_lby > $@
 
 # shaper: one CMFB's input broken, VP at its sense device MA1 and VN at MB1 (the bench drives the two
 # probes in phase: the common-mode loop), so that every CM path of cmfb_shaper is inside the loop: the

@@ -1,5 +1,5 @@
 * bias_block: bias alone. IBIAS from a bench 5 uA source (1 GOhm), IB_* into NMOS diodes like the blocks',
-* ISTR into trim_dac's input diode copy. Supply ramps 0 -> vdd in 20 us (start-up from zero state).
+* ISTR into trim_string's input diode copy. Supply ramps 0 -> vdd in 20 us (start-up from zero state).
 * Prints vcm_v, ib_*_ua, istr_ua, i_ua (all VDD current), i_own_ua (without the 15 uA delivered to blocks),
 * and the constant-gm reference's operating point: ref_ua (MR1's current), vov_mr1_mv (MR1's VGS - VT),
 * vsd_mp4_mv (the room left to MP4, VDD - VGS(MR1)), vsd_mp5_mv (MP5's diode VSG), vds_mr2_mv (MR2's VDS).
@@ -13,7 +13,7 @@ Rbias ibias 0 1G
 * ---- device under test
 Xb ibias vcm ib_tia ib_sh ib_tp istr vdd 0 bias
 
-* ---- loads: each block's 5 uA NMOS diode, trim_dac's ISTR diode; ammeters in series
+* ---- loads: each block's 5 uA NMOS diode, trim_string's ISTR diode; ammeters in series
 Vm1 ib_tia l1 0
 Vm2 ib_sh l2 0
 Vm3 ib_tp l3 0

@@ -29,7 +29,7 @@ let vq_g2 = @m.xdut.xsh.xg2.xm1.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xdut.xsh.
 let tvc = (v(trim0) + 2 * v(trim1) + 4 * v(trim2) + 8 * v(trim3) + 16 * v(trim4) + 32 * v(trim5)) / v(vdd)
 let tcode = tvc[length(tvc) - 1]
 echo "trim_code = $&tcode"
-linearize v(vdd) v(outp) v(outn) v(xdut.vcm) v(xdut.x) v(xdut.y) v(xdut.v1p) v(xdut.xdac.dy) i(vdd) vq_gin vq_gfb vq_gq vq_g2
+linearize v(vdd) v(outp) v(outn) v(xdut.vcm) v(xdut.x) v(xdut.y) v(xdut.v1p) v(xdut.xfol.dy) i(vdd) vq_gin vq_gfb vq_gq vq_g2
 let vd = v(outp) - v(outn)
 let tw = time[3000,4999]
 let wd = vd[3000,4999]
@@ -57,7 +57,7 @@ let vov1_gq = mean(vq_gq[3000,4999]) * 1e3
 let vov1_g2 = mean(vq_g2[3000,4999]) * 1e3
 let v1w = v(xdut.v1p)
 let vds_ysh = vy * 1e3
-let dyw = v(xdut.xdac.dy)
+let dyw = v(xdut.xfol.dy)
 let vgs_ysh = mean(dyw[3000,4999])
 let head1 = (mean(vdw[3000,4999]) - vecmax(v1w[3000,4999])) * 1e3
 echo "zt_kohm = $&zt"

@@ -1,4 +1,4 @@
-* dac_block: trim_dac fed by bias (ISTR, VCM), the quads modelled by one stand-in device per node.
+* dac_block: trim_string and xy_follower fed by bias (ISTR, VCM), the quads modelled by one stand-in device per node.
 * Stand-in quads: the quads' device (nfet_01v8_lvt, L = 16, 2.15 um fingers), 52 fingers a node (the
 * X-side and the Y-side devices of gin, gfb, g2 at 6 fingers and gq at 8: 2 x 26), gate and drain at VCM,
 * source on X (MQX) or on Y (MQY), so each carries beta (VCM - Vnode - VT)^2 like the real quads at
@@ -26,7 +26,8 @@ Rt5 thi t5 100
 
 * ---- device under test
 Xb ibias vcm ib_tia ib_sh ib_tp istr vdd 0 bias
-Xd t0 t1 t2 t3 t4 t5 x y vcm istr vddd 0 trim_dac
+Xs t0 t1 t2 t3 t4 t5 yg vcm istr vddd 0 trim_string
+Xd t5 yg x y vcm vddd 0 xy_follower
 
 * ---- loads: IB outputs into diodes; quads stand-in
 Xl1 ib_tia ib_tia 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=5 ad=1.45 as=1.74 pd=12.9 ps=15.5
@@ -42,9 +43,9 @@ CY y 0 8p
 
 .control
 set num_threads=1
-save v(vcm) v(x) v(y) v(xd.yg) v(xd.dy) i(vddd) i(vmx) i(vmy) @m.xmqx.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xmqx.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xd.xmo.msky130_fd_pr__nfet_01v8_lvt[id] v(xd.su) @m.xd.xmix.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xd.xmix.msky130_fd_pr__nfet_01v8_lvt[vth] v(xd.tap0) v(xd.tap1) v(xd.tap2) v(xd.tap3) v(xd.tap4) v(xd.tap5) v(xd.tap6) v(xd.tap7) v(xd.tap8) v(xd.tap9) v(xd.tap10) v(xd.tap11) v(xd.tap12) v(xd.tap13) v(xd.tap14) v(xd.tap15) v(xd.tap16) v(xd.tap17) v(xd.tap18) v(xd.tap19) v(xd.tap20) v(xd.tap21) v(xd.tap22) v(xd.tap23) v(xd.tap24) v(xd.tap25) v(xd.tap26) v(xd.tap27) v(xd.tap28) v(xd.tap29) v(xd.tap30) v(xd.tap31) v(xd.tap32) v(xd.tap33) v(xd.tap34) v(xd.tap35) v(xd.tap36) v(xd.tap37) v(xd.tap38) v(xd.tap39) v(xd.tap40) v(xd.tap41) v(xd.tap42) v(xd.tap43) v(xd.tap44) v(xd.tap45) v(xd.tap46) v(xd.tap47) v(xd.tap48) v(xd.tap49) v(xd.tap50) v(xd.tap51) v(xd.tap52) v(xd.tap53) v(xd.tap54) v(xd.tap55) v(xd.tap56) v(xd.tap57) v(xd.tap58) v(xd.tap59) v(xd.tap60) v(xd.tap61) v(xd.tap62) v(xd.tap63)
+save v(vcm) v(x) v(y) v(yg) v(xd.dy) i(vddd) i(vmx) i(vmy) @m.xmqx.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xmqx.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xd.xmo.msky130_fd_pr__nfet_01v8_lvt[id] v(xd.su) @m.xd.xmix.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xd.xmix.msky130_fd_pr__nfet_01v8_lvt[vth] v(xs.tap0) v(xs.tap1) v(xs.tap2) v(xs.tap3) v(xs.tap4) v(xs.tap5) v(xs.tap6) v(xs.tap7) v(xs.tap8) v(xs.tap9) v(xs.tap10) v(xs.tap11) v(xs.tap12) v(xs.tap13) v(xs.tap14) v(xs.tap15) v(xs.tap16) v(xs.tap17) v(xs.tap18) v(xs.tap19) v(xs.tap20) v(xs.tap21) v(xs.tap22) v(xs.tap23) v(xs.tap24) v(xs.tap25) v(xs.tap26) v(xs.tap27) v(xs.tap28) v(xs.tap29) v(xs.tap30) v(xs.tap31) v(xs.tap32) v(xs.tap33) v(xs.tap34) v(xs.tap35) v(xs.tap36) v(xs.tap37) v(xs.tap38) v(xs.tap39) v(xs.tap40) v(xs.tap41) v(xs.tap42) v(xs.tap43) v(xs.tap44) v(xs.tap45) v(xs.tap46) v(xs.tap47) v(xs.tap48) v(xs.tap49) v(xs.tap50) v(xs.tap51) v(xs.tap52) v(xs.tap53) v(xs.tap54) v(xs.tap55) v(xs.tap56) v(xs.tap57) v(xs.tap58) v(xs.tap59) v(xs.tap60) v(xs.tap61) v(xs.tap62) v(xs.tap63)
 tran 50n 350u
-let vc = v(vcm) - v(xd.yg)
+let vc = v(vcm) - v(yg)
 let vxy = v(x) - v(y)
 meas tran vc0 find vc at=145u
 meas tran vc63 find vc at=245u
@@ -85,8 +86,8 @@ let rmax = 0
 let k = 1
 while k < 64
   let km = k - 1
-  let a = vcmv[it] - v(xd.tap{$&k})[it]
-  let b = vcmv[it] - v(xd.tap{$&km})[it]
+  let a = vcmv[it] - v(xs.tap{$&k})[it]
+  let b = vcmv[it] - v(xs.tap{$&km})[it]
   let rr = a / b
   if rr < rmin
     let rmin = rr

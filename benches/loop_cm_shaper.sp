@@ -27,7 +27,8 @@ Rb ibias 0 1G
 Xbias ibias vcm ibt ibs ibp istr VDD 0 bias
 Cpd inn inp 10p
 Xtia inp inn tp tn vcm ibt VDD 0 tia
-Xdac T T T T T T x y vcm istr VDD 0 trim_dac
+Xstr T T T T T T yg vcm istr VDD 0 trim_string
+Xfol T yg x y vcm VDD 0 xy_follower
 Xtp 0 0 0 0 0 0 0 0 0 0 0 inp inn outp outn tp tn v1p v1n y tout ibp VDD 0 test_path
 Clp outp 0 2p
 Cln outn 0 2p

@@ -1,15 +1,15 @@
-* loop_fvf: loop gain of trim_dac's flipped voltage followers (X and Y) at codes 0 and 63 (review case 3).
+* loop_fvf: loop gain of xy_follower's flipped voltage followers (X and Y) at codes 0 and 63 (review case 3).
 * Each follower's loop is broken at its shunt's gate (DX at MSX; DY at MSY and at the switch SWY into
 * MSY2's gate) with the double-injection probe of tools/break_loop.py, in bench-side copies of the
 * generated netlist:
-*   python3 tools/break_loop.py build/netlist/trim_dac.spice trim_dac DX XMSX trim_dac_lbx > build/netlist/trim_dac_lbx.spice
-*   python3 tools/break_loop.py build/netlist/trim_dac.spice trim_dac DY XMSY,XSWY trim_dac_lby > build/netlist/trim_dac_lby.spice
+*   python3 tools/break_loop.py build/netlist/xy_follower.spice xy_follower DX XMSX xy_follower_lbx > build/netlist/xy_follower_lbx.spice
+*   python3 tools/break_loop.py build/netlist/xy_follower.spice xy_follower DY XMSY,XSWY xy_follower_lby > build/netlist/xy_follower_lby.spice
 * Four copies, each with its own bias (ISTR, VCM, IB_SH) and its own shaper_core as the load: the real quads'
 * current, source conductance and capacitance at that code. The core is the drawn one: signoff puts its
 * extraction (signoff/atalaia.toml, shaper_core's `extracted`) in place of the schematic, so X and Y carry the
 * extracted wiring, not the schematic's estimate.
-.include build/netlist/trim_dac_lbx.spice
-.include build/netlist/trim_dac_lby.spice
+.include build/netlist/xy_follower_lbx.spice
+.include build/netlist/xy_follower_lby.spice
 .param lb_v=0 lb_i=0 lb_s=-1
 
 Vdd vdd0 0 {vdd}
@@ -19,16 +19,20 @@ Vhi hi 0 {vdd}
 * x0: X loop, code 0; x63: X loop, code 63; y0, y63: Y loop
 Ibx0 0 ibx0 5u
 Xbx0 ibx0 vcmx0 ibax0 ibbx0 ibcx0 istrx0 vdd 0 bias
-Xdx0 0 0 0 0 0 0 xx0 yx0 vcmx0 istrx0 vdd 0 trim_dac_lbx
+Xtx0 0 0 0 0 0 0 ygx0 vcmx0 istrx0 vdd 0 trim_string
+Xdx0 0 ygx0 xx0 yx0 vcmx0 vdd 0 xy_follower_lbx
 Ibx63 0 ibx63 5u
 Xbx63 ibx63 vcmx63 ibax63 ibbx63 ibcx63 istrx63 vdd 0 bias
-Xdx63 hi hi hi hi hi hi xx63 yx63 vcmx63 istrx63 vdd 0 trim_dac_lbx
+Xtx63 hi hi hi hi hi hi ygx63 vcmx63 istrx63 vdd 0 trim_string
+Xdx63 hi ygx63 xx63 yx63 vcmx63 vdd 0 xy_follower_lbx
 Iby0 0 iby0 5u
 Xby0 iby0 vcmy0 ibay0 ibby0 ibcy0 istry0 vdd 0 bias
-Xdy0 0 0 0 0 0 0 xy0 yy0 vcmy0 istry0 vdd 0 trim_dac_lby
+Xty0 0 0 0 0 0 0 ygy0 vcmy0 istry0 vdd 0 trim_string
+Xdy0 0 ygy0 xy0 yy0 vcmy0 vdd 0 xy_follower_lby
 Iby63 0 iby63 5u
 Xby63 iby63 vcmy63 ibay63 ibby63 ibcy63 istry63 vdd 0 bias
-Xdy63 hi hi hi hi hi hi xy63 yy63 vcmy63 istry63 vdd 0 trim_dac_lby
+Xty63 hi hi hi hi hi hi ygy63 vcmy63 istry63 vdd 0 trim_string
+Xdy63 hi ygy63 xy63 yy63 vcmy63 vdd 0 xy_follower_lby
 
 * The real load: each copy's own shaper_core (all four quads on X and Y, with the drawn core's wiring),
 * biased from that copy's bias block (IB_SH), inputs at VCM (the tia's output common mode), 2 pF a side on
@@ -55,7 +59,7 @@ Xl4 ibay63 ibay63 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=5 ad=1.45 as=1.74 pd=12
 .control
 set num_threads=1
 op
-let istr_x0_ua = @m.xdx0.xmd.msky130_fd_pr__nfet_01v8[id]*1e6
+let istr_x0_ua = @m.xtx0.xmd.msky130_fd_pr__nfet_01v8[id]*1e6
 let vdsx0 = v(xdx0.dx) - v(xx0)
 let vdsy0 = v(xdy0.dy) - v(yy0)
 let vdsy63 = v(xdy63.dy) - v(yy63)

@@ -4,7 +4,7 @@
 
 1. bias's constant-gm reference: MR1 (diode) -> MR2 with RS -> MP5 (diode) -> MP4 -> MR1; broken at
    MR2's gate (NA).
-2. trim_dac's constant-overdrive cell: MO -> PO (diode) -> PR -> MR (diode) -> MO; broken at MO's gate (GO).
+2. xy_follower's constant-overdrive cell: MO -> PO (diode) -> PR -> MR (diode) -> MO; broken at MO's gate (GO).
 Both are positive-feedback loops with a stable zero-current state removed by a start-up path: the working
 point is stable when the loop gain stays below one at every frequency (no unity crossing, so there is
 no phase margin to read); their margin is how far below one the gain's peak stays.
@@ -56,7 +56,7 @@ Xl1 ia1 ia1 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=5 ad=1.45 as=1.74 pd=12.9 ps=
 Xl2 ib1s ib1s 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=5 ad=1.45 as=1.74 pd=12.9 ps=15.5
 Xl3 ic1 ic1 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=5 ad=1.45 as=1.74 pd=12.9 ps=15.5
 Xl4 istr1 istr1 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 2: trim_dac with its cell's loop broken, fed by a whole bias; code 0; the quads by the stand-ins of
+* 2: trim_string and xy_follower with the cell's loop broken, fed by a whole bias; code 0; the quads by the stand-ins of
 * dac_block (the quads' device, 52 fingers a node, gate at VCM, drain at a buffered copy of VCM) and 8 pF
 * a node
 Ib2 0 ib2 5u
@@ -64,7 +64,8 @@ Xb2 ib2 vcm2 ia2 ib2s ic2 istr2 vdd 0 bias
 Xl5 ia2 ia2 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=5 ad=1.45 as=1.74 pd=12.9 ps=15.5
 Xl6 ib2s ib2s 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=5 ad=1.45 as=1.74 pd=12.9 ps=15.5
 Xl7 ic2 ic2 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=5 ad=1.45 as=1.74 pd=12.9 ps=15.5
-Xd2 0 0 0 0 0 0 x2 y2 vcm2 istr2 vdd 0 trim_dac_lbo
+Xs2 0 0 0 0 0 0 yg2 vcm2 istr2 vdd 0 trim_string
+Xd2 0 yg2 x2 y2 vcm2 vdd 0 xy_follower_lbo
 Eq vq2 0 vcm2 0 1
 XMQX vq2 vcm2 x2 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=111.8 nf=52 ad=16.24 as=16.86 pd=141.88 ps=147.29
 XMQY vq2 vcm2 y2 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=111.8 nf=52 ad=16.24 as=16.86 pd=141.88 ps=147.29
@@ -119,8 +120,8 @@ echo "t_peak_db = $&t_peak_db"
 def main():
     workdir = Path(env("SIGNOFF_DIR"))
     netlist = env("SIGNOFF_NETLIST")
-    copies = broken(netlist, "bias", "NA", "XMR2", "bias_lb") + broken(netlist, "trim_dac", "GO", "XMO",
-                                                                        "trim_dac_lbo")
+    copies = broken(netlist, "bias", "NA", "XMR2", "bias_lb") + broken(netlist, "xy_follower", "GO", "XMO",
+                                                                        "xy_follower_lbo")
     (workdir / "loop_ref_copies.spice").write_text(copies)
     deck = DECK.format(header=env("SIGNOFF_HEADER"), netlist=netlist,
                        copies=f".include {workdir / 'loop_ref_copies.spice'}")

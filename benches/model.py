@@ -4,7 +4,7 @@
 One corner per call (a command bench). In $SIGNOFF_DIR, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
   1. channel: the whole channel (benches/inc/channel.inc, as the ac bench) with the trim search
      (benches/inc/trim_search.inc): the trimmed code and the transistors' AC cutoff at it;
-  2. dac: bias and trim_dac with the quads' stand-in loads (as benches/dac_block.sp), one operating point
+  2. dac: bias, trim_string and xy_follower with the quads' stand-in loads (as benches/dac_block.sp), one operating point
      a code, 0..63: VX, VY and VCM per code;
   3. quad_dc: one gm_cell (nf = 6) swept device by device: with INN at 0 V (M3, M4 off) INP sweeps and
      OUTP's current is M1's alone (source X), OUTN's M2's (source Y); then INP at 0 V and INN sweeps (M3,
@@ -80,7 +80,7 @@ def run_channel(workdir: Path) -> dict:
 
 
 # ---- 2. the DAC over the codes -------------------------------------------------------------------------
-DAC_FIXTURE = """* bias and trim_dac as benches/dac_block.sp: the quads' stand-in devices on X and Y (52 fingers a node)
+DAC_FIXTURE = """* bias, trim_string and xy_follower as benches/dac_block.sp: the quads' stand-in devices on X and Y (52 fingers a node)
 .param code=0
 Vdd vdd 0 {vdd}
 Ibias 0 ibias 5u
@@ -92,7 +92,8 @@ VT3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 VT4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 VT5 t5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 Xb ibias vcm ib_tia ib_sh ib_tp istr vdd 0 bias
-Xd t0 t1 t2 t3 t4 t5 x y vcm istr vdd 0 trim_dac
+Xs t0 t1 t2 t3 t4 t5 yg vcm istr vdd 0 trim_string
+Xf t5 yg x y vcm vdd 0 xy_follower
 Xl1 ib_tia ib_tia 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=5 ad=1.45 as=1.74 pd=12.9 ps=15.5
 Xl2 ib_sh ib_sh 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=5 ad=1.45 as=1.74 pd=12.9 ps=15.5
 Xl3 ib_tp ib_tp 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=5 ad=1.45 as=1.74 pd=12.9 ps=15.5
@@ -103,7 +104,7 @@ XMQY vq vcm y 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=111.8 nf=52 ad=16.24 as=16.86
 
 
 def run_dac(workdir: Path) -> dict:
-    lines = [decks.head("model: trim_dac and bias, operating point per code"), DAC_FIXTURE, ".control",
+    lines = [decks.head("model: trim_string, xy_follower and bias, operating point per code"), DAC_FIXTURE, ".control",
              "set num_threads=1", "let k = 0", "while k < 64", "alterparam code = $&k", "reset", "op",
              'echo "dac_$&k = $&v(x) $&v(y) $&v(vcm)"', "let k = k + 1", "end", ".endc", ".end"]
     out = decks.run("\n".join(lines) + "\n", "dac", workdir)

@@ -27,7 +27,7 @@ echo "in_pa = $&in_t"
 * ---- per-block split of in_pa: ngspice's own per-device integrated input noise (inoise_total.<device>,
 * from the summary point of the same run), summed in power per instance group. The named groups are
 * the shaper's quads, loads and CMFBs, the tia's transistors and Rf; in_rest_pa is what they leave of
-* in_pa (bias, trim_dac, test path, logic and bench sources), and split_sum_pct the named groups'
+* in_pa (bias, trim_string, xy_follower, test path, logic and bench sources), and split_sum_pct the named groups'
 * share of in_pa^2 in percent: it shows that nothing that matters is left unnamed.
 set dp = inoise_total.m.xdut
 * the shaper's devices are named below its instance (xg2.xm1...), not as xsh.xg2.xm1...: signoff turns a

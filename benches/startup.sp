@@ -8,7 +8,7 @@ startup: the whole channel from a supply ramp, and from a latched start, at code
 * run (250 us). cm_err_mv is judged on its own (row startup_cm, 50 mV).
 * Reference run (ref0, code 0): the supply is on and the two self-biased loops start in their zero-current
 * state, which a ramp from 0 V does not test (there the PMOS gates start at 0 V, on): bias's constant-gm
-* reference with NB (its PMOS gates) at vdd and NA (its NMOS diode) at 0, trim_dac's constant-overdrive
+* reference with NB (its PMOS gates) at vdd and NA (its NMOS diode) at 0, xy_follower's constant-overdrive
 * cell with DO at vdd and GO at 0; every other node at 0. Each start-up path must pull its loop out. The
 * run also counts as not started if MR1 or MO ends below 0.1 uA (ref_i_ua, ovd_i_ua: their currents at
 * 250 us).
@@ -21,7 +21,7 @@ startup: the whole channel from a supply ramp, and from a latched start, at code
 .include benches/inc/logic_in_reset.inc
 .ic v(outp)={v2ic*vdd} v(outn)={v2ic*vdd} v(xdut.v1p)={v1ic} v(xdut.v1n)={v1ic}
 .param nbic=0
-.ic v(xdut.xbias.nb)={nbic*vdd} v(xdut.xbias.na)=0 v(xdut.xdac.do)={nbic*vdd} v(xdut.xdac.go)=0
+.ic v(xdut.xbias.nb)={nbic*vdd} v(xdut.xbias.na)=0 v(xdut.xfol.do)={nbic*vdd} v(xdut.xfol.go)=0
 .control
 set num_threads=1
 set worst = 0
@@ -62,12 +62,12 @@ foreach kind 0 1 2
     end
     reset
     * reset drops the device vectors from the save list: saved again before each run
-    save all @m.xdut.xbias.xmr1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xdac.xmo.msky130_fd_pr__nfet_01v8_lvt[id]
+    save all @m.xdut.xbias.xmr1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xfol.xmo.msky130_fd_pr__nfet_01v8_lvt[id]
     tran 50n 250u 0 50n uic
     if $kind = 2
       * meas reads the saved vectors; a let on @...[id] reads only the device's present value, a scalar
       meas tran irw find @m.xdut.xbias.xmr1.msky130_fd_pr__nfet_01v8_lvt[id] at=249u
-      meas tran iow find @m.xdut.xdac.xmo.msky130_fd_pr__nfet_01v8_lvt[id] at=249u
+      meas tran iow find @m.xdut.xfol.xmo.msky130_fd_pr__nfet_01v8_lvt[id] at=249u
       let iref = irw * 1e6
       let iovd = iow * 1e6
       set iref = $&iref

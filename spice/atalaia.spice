@@ -17,8 +17,9 @@
 Xbias IBIAS VCM IB_TIA IB_SH IB_TP ISTR VDD VSS bias
 Xtia  INP INN TP TN VCM IB_TIA VDD VSS tia
 Xsh   TP TN OUTP OUTN V1P V1N X Y VCM IB_SH VDD VSS shaper_core
-* TRIM pins are static logic levels into the DAC's predecode gates (CMOS gate inputs only).
-Xdac  TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 X Y VCM ISTR VDD VSS trim_dac
+* TRIM pins are static logic levels into the string's predecode gates (CMOS gate inputs only).
+Xstr  TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 YG VCM ISTR VDD VSS trim_string
+Xfol  TRIM5 YG X Y VCM VDD VSS xy_follower
 Xlog  CLK RSTN SCLK SDI SCSN SDO DP DN DEN BEN S1 S2 S3 S4 S5 S6 S7 VDD VSS atalaia_logic
 Xtp   DP DN DEN BEN S1 S2 S3 S4 S5 S6 S7 INP INN OUTP OUTN TP TN V1P V1N Y TOUT IB_TP VDD VSS test_path
 * Estimated wire loads of the nets that run between blocks (not yet drawn): about 0.15 fF/um of metal 2
@@ -29,6 +30,7 @@ CwTP   TP     VSS 0.1p
 CwTN   TN     VSS 0.1p
 CwX    X      VSS 0.1p
 CwY    Y      VSS 0.1p
+CwYG   YG     VSS 0.1p
 CwIBT  IB_TIA VSS 0.1p
 CwIBS  IB_SH  VSS 0.1p
 CwIBP  IB_TP  VSS 0.1p

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -100 -20 100 -20 100 140 -100 140 -100 -20 {}
+P 4 5 -100 -20 100 -20 100 120 -100 120 -100 -20 {}
 L 7 -120 0 -100 0 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=T0 dir=in}
 T {T0} -95 -6 0 0 0.2 0.2 {}
@@ -27,22 +27,19 @@ L 7 -120 100 -100 100 {}
 B 5 -122.5 97.5 -117.5 102.5 {name=T5 dir=in}
 T {T5} -95 94 0 0 0.2 0.2 {}
 L 7 100 0 120 0 {}
-B 5 117.5 -2.5 122.5 2.5 {name=X dir=inout}
-T {X} 95 -6 0 1 0.2 0.2 {}
+B 5 117.5 -2.5 122.5 2.5 {name=YG dir=out}
+T {YG} 95 -6 0 1 0.2 0.2 {}
 L 7 100 20 120 20 {}
-B 5 117.5 17.5 122.5 22.5 {name=Y dir=inout}
-T {Y} 95 14 0 1 0.2 0.2 {}
+B 5 117.5 17.5 122.5 22.5 {name=VCM dir=in}
+T {VCM} 95 14 0 1 0.2 0.2 {}
 L 7 100 40 120 40 {}
-B 5 117.5 37.5 122.5 42.5 {name=VCM dir=in}
-T {VCM} 95 34 0 1 0.2 0.2 {}
+B 5 117.5 37.5 122.5 42.5 {name=ISTR dir=in}
+T {ISTR} 95 34 0 1 0.2 0.2 {}
 L 7 100 60 120 60 {}
-B 5 117.5 57.5 122.5 62.5 {name=ISTR dir=in}
-T {ISTR} 95 54 0 1 0.2 0.2 {}
+B 5 117.5 57.5 122.5 62.5 {name=VDD dir=inout}
+T {VDD} 95 54 0 1 0.2 0.2 {}
 L 7 100 80 120 80 {}
-B 5 117.5 77.5 122.5 82.5 {name=VDD dir=inout}
-T {VDD} 95 74 0 1 0.2 0.2 {}
-L 7 100 100 120 100 {}
-B 5 117.5 97.5 122.5 102.5 {name=VSS dir=inout}
-T {VSS} 95 94 0 1 0.2 0.2 {}
-T {@symname} -100 145 0 0 0.3 0.3 {}
+B 5 117.5 77.5 122.5 82.5 {name=VSS dir=inout}
+T {VSS} 95 74 0 1 0.2 0.2 {}
+T {@symname} -100 125 0 0 0.3 0.3 {}
 T {@name} -100 -45 0 0 0.3 0.3 {}
