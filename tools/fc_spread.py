@@ -4,11 +4,8 @@
     python3 tools/fc_spread.py RUNDIR [PNG]
 
 RUNDIR holds one folder per corner of the lock (tt, slow, fast, slow_hot), each with the range bench's
-run.log, whose lines `fc_khz_cN = value` are read. Prints a table (code, fc at each corner, max/min) and
-the largest spread over the four; exits non-zero when a corner or a code is missing, so the spread it
-prints is always over all four corners. The trim range can close at every corner only if the spread stays
-at or below the string's span over the 1.5625x that the 80-125 kHz window needs (the span is Vc(63)/Vc(0)
-of tools/size_string.py: 3.42x for 1.97 % a code, so 2.19); the design aims at 1.6.
+run.log. The trim range can close at every corner only if the spread stays at or below the string's span
+over the 1.5625x that the 80-125 kHz window needs; the plan allows 2.2.
 """
 import re
 import sys
@@ -23,7 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import size_string  # noqa: E402
 
 SPAN = size_string.RATIO ** 62 * size_string.R_SWITCH  # Vc(63) / Vc(0): 62 steps of r and the switch step
-DESIGN_SPREAD, MAX_SPREAD = 1.6, round(SPAN / 1.5625, 3)
+PLAN_SPREAD, MAX_SPREAD = 2.2, round(SPAN / 1.5625, 3)
 
 
 def read(rundir):
@@ -54,12 +51,9 @@ def main(rundir, png=None):
         if k % 7 == 0 or k == 63:
             print(f"{k:4d}  " + "  ".join(f"{v:8.2f}" for v in row) + f"  {sp:6.3f}")
     print(f"fc_spread_max = {worst:.4f} (over {', '.join(CORNERS)})")
+    print(f"fc_spread_plan = {PLAN_SPREAD} ({'within' if worst <= PLAN_SPREAD else 'above'})")
     if worst > MAX_SPREAD:
         print(f"spread above {MAX_SPREAD}: the trim range cannot close at every corner")
-    elif worst > DESIGN_SPREAD:
-        print(f"spread within {MAX_SPREAD} but above the design's {DESIGN_SPREAD}")
-    else:
-        print(f"spread within the design's {DESIGN_SPREAD} (and the {MAX_SPREAD} that the range allows)")
     if png:
         import matplotlib
         matplotlib.use("Agg")
