@@ -1,8 +1,4 @@
-* bias_block: bias alone. IBIAS from a bench 5 uA source (1 GOhm), IB_* into NMOS diodes like the blocks',
-* ISTR into trim_string's input diode copy. Supply ramps 0 -> vdd in 20 us (start-up from zero state).
-* Prints vcm_v, ib_*_ua, istr_ua, i_ua (all VDD current), i_own_ua (without the 15 uA delivered to blocks),
-* and the constant-gm reference's operating point: ref_ua (MR1's current), vov_mr1_mv (MR1's VGS - VT),
-* vsd_mp4_mv (the room left to MP4, VDD - VGS(MR1)), vsd_mp5_mv (MP5's diode VSG), vds_mr2_mv (MR2's VDS).
+bias_block: bias alone from a supply ramp, each output into a diode like its block's
 
 * ---- sources
 Vdd vdd0 0 pwl(0 0 20u {vdd})

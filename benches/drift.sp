@@ -1,9 +1,4 @@
 drift: cutoff at the bench's temperature after a single trim at 27 C (whole channel, AC)
-* The code is found at 27 C (AC search at this corner's process and supply), then the cutoff is swept
-* at the bench's temperature (the row runs at -40 C and 85 C).
-* Figures: fc_err_pct (cutoff against the 100 kHz target), fc_khz, fc_shift_pct (against the cutoff
-* that the same code gave at 27 C), and the fixed-code reading, apart from any trim: fc32_shift_pct (the
-* cutoff at code 32 at the bench's temperature against the cutoff at code 32 at 27 C), fc32_khz, fc32_27_khz.
 .include benches/inc/channel.inc
 .include benches/inc/clock.inc
 .include benches/inc/idle_pins.inc

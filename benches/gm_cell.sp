@@ -1,5 +1,4 @@
-* gm_cell bench: one Oki quad with ideal loads (outputs held at VCM), and with its cmfb_shaper load for noise.
-* Prints gm_us, gm_lin_err_pct, hd3_db, vov1_v, xi, i_ua. Models, vdd and temp come from signoff sim.
+gm_cell: one Oki quad with its outputs held at VCM, and with its cmfb_shaper load for noise
 
 * ---- supplies and references (bench-side ideal sources) -------------------------------
 .param vcm_r=0.68 vc_nom=0.2 vov1_set=0.13

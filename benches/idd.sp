@@ -1,6 +1,6 @@
-idd: supply current of the whole channel at the code that trims this corner, from a transient
-* Normal mode (RSTN low, test buffer off), no photocurrent; the code is found first (AC search), then a
-* 150 us transient from the operating point: the mean supply current over its last 50 us.
+idd: supply current of the whole channel at the trimmed code, from a transient
+* Taken from a transient after the operating point, not from op: a failed operating point silently
+* becomes a transient one.
 .include benches/inc/channel.inc
 .include benches/inc/clock.inc
 .include benches/inc/idle_pins.inc

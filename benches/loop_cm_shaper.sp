@@ -1,17 +1,7 @@
-* loop_cm_shaper bench: each CM loop of the shaper broken at its CMFB's input (VP at the sense device MA1,
-* VN at MB1, the two probes in phase: lb_s = +1, the common-mode loop), every other loop closed, so that
-* the loads (through CMG), the booster (through DK and J) and the pull-downs (through K) are all inside the
-* loop. Double injection (tools/break_loop.py). Prints pm1_deg, pm2_deg (the lesser of codes 0 and 63),
-* each code's margin and crossover, and the loop gain at 10 Hz.
-* Each copy is the channel in normal mode around one loop-broken core: its own bias (VCM, IB_SH, ISTR),
-* the tia with the photodiode's 10 pF (its CM loop closed, driving the shaper's inputs), the trim DAC at
-* code 0 or 63 (X and Y held by the real flipped followers, whose output impedance is inside the CM loop:
-* a CM move of V1 or OUT moves the quads' current into X and Y), the test path off (its controls at 0, as
-* test_ctrl's reset state gives; mux followers on the nodes), the next stage's 2 pF and the tester's
-* 10 pF || 1 MOhm on TOUT, and the top level's estimated wire loads.
-* Needs build/netlist/{cmfb_shaper_lb,shaper_core_lb1,shaper_core_lb2}.spice (made by the Makefile); the two
-* core copies are the drawn core's (build/layout/shaper_core.pex.spice: the extracted wiring on the
-* schematic's hierarchy), each with one CMFB's loop broken.
+loop_cm_shaper: each common-mode loop of the shaper, broken at its CMFB's input, inside a copy of the channel
+* Each copy is the channel in normal mode around one loop-broken core (build/netlist/shaper_core_lbN.spice,
+* made by the Makefile from the drawn core's extraction), at code 0 or 63. The X and Y followers' output
+* impedance is inside the CM loop: a CM move of V1 or OUT moves the quads' current into X and Y.
 .include build/netlist/cmfb_shaper_lb.spice
 .include build/netlist/shaper_core_lb1.spice
 .include build/netlist/shaper_core_lb2.spice

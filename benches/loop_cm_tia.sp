@@ -1,8 +1,4 @@
-* loop_cm_tia: common-mode loop gain of the tia (general feedback theorem, double injection)
-* The CMFB loop is broken at its output net CMC (the sink gates MN1, MN2 on the probe side) in
-* build/netlist/tia_cmlb.spice, made by tools/break_loop.py; the differential loop stays closed.
-* Load as in tia_block: photodiode 10 pF between the inputs, the shaper's gin quad (gm_cell) + 2 pF per side.
-* Prints pm_deg, ugf_mhz, gm_db (gain margin, if the phase reaches -180 deg), t_dc_db.
+loop_cm_tia: common-mode loop gain of the tia (double injection at its CMFB output CMC)
 .include build/netlist/tia_cmlb.spice
 .param lb_v=0 lb_i=0 lb_s=-1
 

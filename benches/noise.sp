@@ -1,17 +1,6 @@
 noise: input-referred noise of the whole channel, 1 to 100 kHz, 10 pF photodiode, at the trimmed code
-* The code is the one the production trim would set: found at 27 C at this corner's process and supply
-* (AC search), then .noise at the bench's temperature (the row runs at 85 C). The photodiode current
-* source is the input; the output is V(OUTP)-V(OUTN). Default sparse solver (KLU breaks .noise).
-* Each figure is printed as soon as it is computed: a later .noise makes a new current plot.
-* Figures: in_pa (integrated input-referred current noise, pA rms), in_10k_fa (density at 10 kHz,
-* fA/rtHz), in_10_100k_pa (10 Hz to 100 kHz, for the datasheet), and the same over the tia output alone, in_tia_pa (noise of everything up to TP/TN,
-* referred by the tia's own transimpedance): their difference is the shaper's and the DAC's share.
-* The 1-100 kHz run also keeps its per-device summary (pts_per_summary 1), and the split of in_pa per
-* instance group is printed from it, each referred to the input like in_pa: in_g2_pa, in_gq_pa,
-* in_gin_pa, in_gfb_pa (the quads), in_int1_loads_pa, in_int2_loads_pa (the PMOS loads of cm1, cm2),
-* in_cmfb_pa (the rest of both cmfb_shaper), in_ota_pa (the tia's transistors), in_rf_pa (its Rf),
-* in_rest_pa and split_sum_pct (see there). The 10 Hz-100 kHz run also writes its input-referred density
-* to noise_density.txt in the run folder (for the datasheet's curve).
+* Default sparse solver: KLU breaks .noise.
+* Each figure is printed as soon as it is computed, because a later .noise makes a new current plot.
 .include benches/inc/channel.inc
 .include benches/inc/clock.inc
 .include benches/inc/idle_pins.inc

@@ -1,9 +1,6 @@
 response: the whole channel's transimpedance |Zt| against frequency at trim codes 0, 16, 32, 48 and 63 (AC)
-* The datasheet's curve (doc/response_codes.png, tools/curves.py response); no row reads this bench.
-* With the photodiode source at ac 1 A, |V(OUTP) - V(OUTN)| is |Zt| in Ohm. Each code's curve is written
-* by wrdata to response_cN.txt in the run folder (frequency, |Zt|), and its passband and cutoff printed:
-* zt_kohm_cN (at 1 kHz) and fc_khz_cN (-3 dB from the 1 kHz level).
-* Memory: only the two outputs are saved, and each code's AC plot is destroyed once written (as range).
+* Only the two outputs are saved, and each code's AC plot is destroyed once written (64 plots of every node
+* took about 4 GB in the range bench).
 .include benches/inc/channel.inc
 .include benches/inc/clock.inc
 .include benches/inc/idle_pins.inc

@@ -1,5 +1,4 @@
-* shaper_block bench: shaper_core with ideal X/Y at nominal Vc, driven from TP/TN through 2 x 1 kOhm,
-* outputs loaded 2 pF a side. Prints fc_khz, q, g_db, a_int, i_ua, thd_db and the start-up cases.
+shaper_block: shaper_core at nominal Vc, driven from TP/TN through 2 x 1 kOhm
 .include build/netlist/shaper_core.spice
 
 * ---- supplies and references (bench-side ideal sources) ----------------------------

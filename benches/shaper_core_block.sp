@@ -1,11 +1,6 @@
-* shaper_core_block bench: the drawn shaper_core (extracted, C only, in signoff/shaper_core.toml) beside
-* its schematic with the schematic's estimated wire loads (shaper_core_sch, a renamed copy made by
-* `make layout`), both at a nominal Vc of 0.2 V, X and Y held by sources at the blocks' own ports, inputs
-* TP/TN driven around VCM through 1 kOhm a side (the tia's output), outputs loaded 2 pF a side. AC only:
-* prints each biquad's DC gain, cutoff and Q, and fc_shift_pct, how far the drawn wiring moves the cutoff
-* from the schematic's. A third copy, shaper_core_ann (layout/annotate.py's netlist: the schematic's
-* hierarchy with the extraction's capacitors, renamed by `make layout`), is the one the channel's benches
-* simulate; fc_ann_pct is how far its cutoff lies from the extracted core's.
+shaper_core_block: the drawn shaper core's extraction beside its schematic, AC at Vc 0.2 V
+* shaper_core_ann is layout/annotate.py's netlist (the schematic's hierarchy with the extraction's
+* capacitors), the one the channel's benches simulate.
 .include build/netlist/shaper_core.spice
 .include build/layout/shaper_core_sch.spice
 .include build/layout/shaper_core_ann.spice

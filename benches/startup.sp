@@ -1,20 +1,8 @@
-startup: the whole channel from a supply ramp, and from a latched start, at codes 0 and 63
-* Ramp runs: the supply rises from 0 to vdd in 10 us with every node at 0 (uic). Latched runs (second
-* review, case 1): the supply is on and the first integrator's nodes start at 0.2 V, the second's (OUTP,
-* OUTN) at vdd, the state in which the loads could hold int2 at the rail. Each run lasts 250 us.
-* settle = the time after the ramp's end (after 0 for a latched run) when both outputs stay within 5 mV
-* of their values at 250 us; a run whose final output common mode is more than 150 mV from VCM has not
-* reached the working state (the latched state leaves it about 0.5 V away), and its settle is the whole
-* run (250 us). cm_err_mv is judged on its own (row startup_cm, 50 mV).
-* Reference run (ref0, code 0): the supply is on and the two self-biased loops start in their zero-current
-* state, which a ramp from 0 V does not test (there the PMOS gates start at 0 V, on): bias's constant-gm
-* reference with NB (its PMOS gates) at vdd and NA (its NMOS diode) at 0, xy_follower's constant-overdrive
-* cell with DO at vdd and GO at 0; every other node at 0. Each start-up path must pull its loop out. The
-* run also counts as not started if MR1 or MO ends below 0.1 uA (ref_i_ua, ovd_i_ua: their currents at
-* 250 us).
-* Figures: settle_us (the worst of the five runs), settle_us_ramp0, settle_us_ramp63,
-* settle_us_latch0, settle_us_latch63, settle_us_ref0, ref_i_ua, ovd_i_ua, cm_err_mv (the worst |final
-* output CM - VCM|).
+startup: the whole channel from a supply ramp, from a latched start and from the loops' zero state
+* A run whose final output common mode is more than 150 mV from VCM has not left the latched state (about
+* 0.5 V away), and its settle is the whole run.
+* The reference run starts bias's constant-gm reference and xy_follower's constant-overdrive cell in their
+* zero-current state (NB and DO at vdd, NA and GO at 0), which a ramp from 0 V does not test.
 .include benches/inc/channel.inc
 .include benches/inc/clock_held.inc
 .include benches/inc/idle_pins.inc

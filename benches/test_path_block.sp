@@ -1,10 +1,6 @@
-* test_path_block: test_path alone. IB from an ideal 5 uA source (stands for bias). Observed nodes held by
-* bench sources through 1 kOhm: OUTP..V1N at VCM = 0.68 VDD, Y at 0.35 V. The tia stand-in: INP and INN held
-* at VCM by ideal sources (the tia's virtual grounds), its differential output taken as
-* 100 kOhm x (I into INP - I into INN) = 2 Rf x the differential input current (Zt = 200 kOhm).
-* TOUT load: 10 pF || 1 MOhm. Logic from ideal sources, 10 ns edges through 100 Ohm.
-* ac first (DC levels: BEN = 1, S1 = 1): buffer bandwidth from OUTP to TOUT.
-* tran: 0-20 us all off; 20-60 us DEN = 1, DP/DN swap at 40 us; 60-95 us BEN = 1, S1..S7 5 us each; 95-100 us off.
+test_path_block: test_path alone, buffer bandwidth (AC), then the drivers and each mux node (transient)
+* INP and INN are held at VCM by ideal sources standing for the tia's virtual grounds, and the tia's output
+* is taken as 2 Rf times the differential input current.
 .param vcmv = {0.68*vdd}
 
 * ---- supply and bias

@@ -1,18 +1,4 @@
-// test_ctrl: the test-mode register and step timer of atalaia-ppg.
-//
-// Serial interface: SDI shifts in on SCLK rising while SCSN is low, MSB first; the 12-bit word is
-// latched on SCSN rising. SDO is the shift register's MSB, so the next frame shifts out the word last
-// written (read-back) while the new one shifts in.
-// Word (MSB first): TEST_EN, BUF_EN, STEP_EN, POL, SEL[2:0], DIV[4:0].
-//   SEL: 0 none, 1 OUTP, 2 OUTN, 3 TP, 4 TN, 5 V1P, 6 V1N, 7 Y node.
-//   The step's half period is (DIV + 1) x 16 CLK cycles; POL chooses which input gets the rising edge.
-// RSTN low (asynchronous) or TEST_EN = 0: normal mode, step drivers, mux and buffer off.
-// Reset: RSTN clears every register at once and its release passes two CLK flip-flops, so a tester waits
-// two CLK cycles after RSTN rises before the first SCLK edge. The CLK flip-flops of that synchroniser also
-// clear on each CLK edge while RSTN is low, and every output is gated by RSTN: a reset held low from
-// power-up (a level with no falling edge, which an event simulator never sees) still clears the chip.
-// DIV and POL are meant to change only while the step is off: they are read in the CLK domain
-// without a synchroniser, while the run enable passes two flip-flops.
+// Test-mode register, step timer and mux select of one atalaia-ppg channel.
 `timescale 1ns / 1ps
 module test_ctrl (
     input  logic       clk,     // bench clock, 1 MHz
@@ -27,7 +13,10 @@ module test_ctrl (
     output logic       ben,     // mux and buffer enabled
     output logic [6:0] sel      // one-hot mux select: bit 0 OUTP ... bit 6 Y
 );
-    // Reset synchroniser: asserted with RSTN, released on the second CLK rising edge after it.
+    // RESET
+    // Asserted with RSTN and released on the second CLK edge, so a frame may start two CLK cycles after
+    // RSTN rises. The flip-flops also clear on each CLK edge while RSTN is low, and every output is gated
+    // by RSTN, because a reset held low from power-up gives an event simulator no falling edge.
     logic [1:0] rst_sync;
     wire        rst_n = rst_sync[1];
 
@@ -35,6 +24,8 @@ module test_ctrl (
         if (!rstn) rst_sync <= '0;
         else       rst_sync <= {rst_sync[0], 1'b1};
 
+    // SERIAL REGISTER
+    // SDO is the shift register's MSB, so a frame reads back the word last written.
     logic [11:0] shift_q;
     logic [11:0] word_q;
 
@@ -55,7 +46,9 @@ module test_ctrl (
     wire [2:0] sel_code = word_q[7:5];
     wire [4:0] div     = word_q[4:0];
 
-    // Step timer in the CLK domain.
+    // STEP TIMER
+    // Only the run enable crosses into CLK through two flip-flops. DIV and POL are read without a
+    // synchroniser, so a tester changes them only while the step is off.
     logic [1:0] run_sync;
     logic [8:0] count;      // counts CLK cycles of one half period, up to 32 x 16 - 1
     logic       step_q;
@@ -79,6 +72,7 @@ module test_ctrl (
             count <= count + 9'd1;
         end
 
+    // OUTPUTS
     // Every output is 0 in normal mode: d_cosim starts its outputs at 0 and the drivers stay off.
     assign den = rstn & test_en & step_en;
     assign ben = rstn & test_en & buf_en;

@@ -1,17 +1,3 @@
-* atalaia: photodiode receive channel for PPG / pulse oximetry, SKY130 1.8 V (hand-written top level).
-*
-* Signal path: photodiode (between INP and INN) -> tia (200 kOhm differential) -> shaper_core (100 kHz
-* second-order gm-C low-pass, Oki quads on the shared X/Y nodes) -> OUTP/OUTN.
-* trim_dac sets Vc = VX - VY from TRIM5..TRIM0; bias makes VCM, the 5 uA block currents and the
-* constant-gm string current. test_ctrl (SystemVerilog, run by Icarus through d_cosim) drives the test
-* path: step drivers into INP/INN, the follower mux and the TOUT buffer.
-* The leaf blocks' subcircuits come from their schematics (build/netlist/*.spice, made by `make netlists`);
-* a deck that uses this file supplies them, and `.include`s build/netlist/shaper_core.spice, the logic
-* block atalaia_logic (spice/atalaia_logic.spice) and its controller (spice/test_ctrl_cosim.spice: test_ctrl
-* through d_cosim).
-*
-* No bridge drives an analog node directly: see spice/atalaia_logic.spice.
-
 .subckt atalaia VDD VSS INP INN OUTP OUTN IBIAS CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + SCLK SDI SCSN SDO RSTN TOUT
 Xbias IBIAS VCM IB_TIA IB_SH IB_TP ISTR VDD VSS bias

@@ -1,9 +1,5 @@
-* atalaia_logic: the test-mode logic of atalaia (hand-written SPICE around the RTL).
-* The pins reach the controller, and its outputs reach the test path, only through kit inverters:
-* pin -> two inverters -> test_ctrl_cosim -> two inverters -> block input. No bridge drives an analog node
-* directly. The controller itself, test_ctrl through d_cosim, is the subcircuit test_ctrl_cosim
-* (spice/test_ctrl_cosim.spice); the pin buffers (atalaia_buf) are in spice/atalaia.spice.
-
+* No bridge drives an analog node: every pin reaches test_ctrl_cosim, and every controller output reaches
+* the test path, through two kit inverters.
 .subckt atalaia_logic CLK RSTN SCLK SDI SCSN SDO DP DN DEN BEN S1 S2 S3 S4 S5 S6 S7 VDD VSS
 XbC CLK  aclk  VDD VSS atalaia_buf
 XbR RSTN arstn VDD VSS atalaia_buf

@@ -1,7 +1,3 @@
-* test_ctrl_cosim: the test controller of atalaia_logic, test_ctrl (rtl/test_ctrl.sv, compiled by
-* `make rtl` into build/rtl/test_ctrl.vvp), run in Icarus through ngspice's d_cosim.
-* adc_bridge at half the supply -> d_cosim -> dac_bridge (2 ns edges); its ports are the analog nodes
-* between atalaia_logic's pin buffers and output buffers, referred to ground.
 * Icarus's libvvp runs once per ngspice process: only the first analysis of a deck sees the controller
 * (later ones warn and hold its outputs at 0), so a deck that uses this file runs one transient. Decks that
 * need several analyses in normal mode use the bench stand-in benches/inc/logic_in_reset.inc instead.

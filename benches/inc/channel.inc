@@ -1,11 +1,3 @@
-* Test fixture of the whole channel (included by the channel benches).
-* Photodiode: current source and 10 pF between INP and INN. Bench bias: 5 uA into IBIAS with 1 GOhm.
-* Logic pins through 50 Ohm with 5 ns edges; RSTN low (normal mode) unless a bench drives it. CLK is the
-* deck's choice too: benches/inc/clock.inc (the 1 MHz test clock) or benches/inc/clock_held.inc.
-* Loads: the next stage's 2 pF on each output; the tester's 10 pF || 1 MOhm on TOUT.
-* Trim pins follow the parameter `code` (alterparam code = N, then reset).
-* The test controller inside atalaia_logic is the deck's choice: spice/test_ctrl_cosim.spice (test_ctrl in
-* Icarus, one transient a deck) or benches/inc/logic_in_reset.inc (held in reset, any analyses).
 .include spice/atalaia.spice
 .include build/netlist/shaper_core.spice
 .include spice/atalaia_logic.spice

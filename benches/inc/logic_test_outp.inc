@@ -1,8 +1,5 @@
-* The test controller held in test mode with the buffer on and OUTP selected, the step drivers off, for
-* the trim bench's AC reading at TOUT (bench-side stand-in, not the product). The real controller runs
-* once per ngspice process (spice/test_ctrl_cosim.spice), so this AC deck replaces it alone: its outputs
-* are held at the levels that a latched word TEST_EN = BUF_EN = 1, STEP_EN = 0, SEL = 1 (OUTP) gives,
-* through the same output buffers of atalaia_logic as the product.
+* Bench-side stand-in, not the product: test_ctrl_cosim alone replaced by the outputs of a latched word
+* TEST_EN = BUF_EN = 1, STEP_EN = 0, SEL = 1 (OUTP), for the trim bench's AC reading at TOUT.
 .subckt test_ctrl_cosim aclk arstn asclk asdi ascsn asdo adp adn aden aben as1 as2 as3 as4 as5 as6 as7
 Vsdo asdo 0 0
 Vdp  adp  0 0

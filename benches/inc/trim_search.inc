@@ -1,11 +1,6 @@
-* Control lines (inlined into a .control block): find the code that trims this corner to 100 kHz.
-* fc rises with the code, and |H(100 kHz)| / |H(1 kHz)| >= 1/sqrt(2) exactly when fc >= 100 kHz, so a
-* binary search on that ratio (an AC run of three points: 1, 50.5 and 100 kHz) finds the first code at or above 100 kHz; of it and the code below, the
-* one whose swept cutoff lies closer to 100 kHz (in log) is kept. Leaves the parameter `code` set,
-* the variables trim_code and trim_fc (Hz), and prints trim_code and trim_fc_khz.
-* Needs the fixture's photodiode source with `ac {iac}`; sets iac = 1 and leaves it so.
-* The search runs at the temperature in the variable trim_temp when a bench sets it (the production trim
-* is at 27 C), else at the bench's own; bench_temp keeps the bench's, for the lines after the search.
+* Binary search for the first code whose |H(100 kHz)| / |H(1 kHz)| reaches 1/sqrt(2) (fc rises with the
+* code), then of it and the code below the one whose swept cutoff lies closer to 100 kHz in log.
+* Runs at the variable trim_temp when a bench sets it (the production trim is at 27 C).
 set bench_temp = $temp
 if $?trim_temp eq 0
   set trim_temp = $temp
