@@ -1,13 +1,12 @@
 """Write doc/design_review.rst, the project's review table, from the runs that cover each case.
 
-    python3 tools/review_table.py build/signoff/atalaia build/blocks > doc/design_review.rst
+    python3 tools/review_table.py CI_RUN BLOCKS [CROSSINGS RANGE_MISMATCH] > doc/design_review.rst
 
-Each case of the reviews (DR1-DR9, the second review's S1-S5, R1-R5) and each part built last (P1-P3) is
-written below with its failing case, severity, fix and the figures that answer it; the figures are read from
-the run logs that signoff left: the CI run's spec/BENCH/CORNER/run.log, or command.log for a command bench
-(first argument), and `make blocks`' BENCH/spec/BENCH/CORNER/run.log (second argument), with
-atalaia_ppg.records.printed_figures. A figure that a run does not print is shown as
-"not printed"; a corner that the run did not reach, as "not run". Nothing here judges a figure.
+CI_RUN is a signoff run's folder (build/signoff/atalaia), BLOCKS the folder of `make blocks`, CROSSINGS the
+folder of `make crossings` and RANGE_MISMATCH that of `make range-mismatch`. Figures are read from the logs
+that signoff left with atalaia_ppg.records.printed_figures; a figure that a run does not print is shown as
+"not printed", a corner that the run did not reach as "not run", and a case whose part comes later as
+"not yet run". Nothing here judges a figure.
 """
 import sys
 from pathlib import Path
@@ -35,8 +34,8 @@ CASES = [
      [("ci", "range", [("step_max_pct", "largest step %"), ("fc_lo_khz", "lowest fc kHz"),
                        ("fc_hi_khz", "highest fc kHz")])]),
     ("DR4", "Noise and current budgets could not close together (fast, 85 C).", "high",
-     "Budget re-summed at fast; three recorded attempts (notes/failures.md, Noise: three attempts); the row "
-     "stays pending with its best figure if they miss.",
+     "Budget re-summed at fast; three recorded attempts (notes/noise/attempt-1.md to attempt-3.md); the row "
+     "stands unmet with its best figure, recorded as out of reach.",
      [("ci", "noise", [("in_pa", "input noise pA"), ("in_tia_pa", "tia alone pA")]),
       ("blocks", "gm_cell", [("xi", "xi of one quad with loads")]),
       ("ci", "idd", [("idd_ua", "idd uA")])]),
@@ -86,8 +85,8 @@ CASES = [
      [("ci", "trim", [("fc_step_khz", "step fc at TOUT kHz"), ("test_err_pct", "test-mode error %")])]),
     ("R1", "The three lock corners hid the cutoff's temperature drift: top code 81.2 kHz at slow_hot.", "high",
      "Fourth lock corner slow_hot; Vc from a strong-inversion constant-gm reference of the quads' device, the "
-     "string in n+ diffusion against its res_high_po (notes/failures.md); fc per code still spreads 2.0x (plan: 1.6x, "
-     "pending), the trim rows hold by the wider string.",
+     "string in n+ diffusion against its res_high_po (notes/failures.md); fc per code spreads 2.0x (the plan, "
+     "revised, allows 2.2x), the trim rows hold by the wider string.",
      [("ci", "range", [("fc_lo_khz", "lowest fc kHz"), ("fc_hi_khz", "highest fc kHz")]),
       ("ci", "drift", [("fc32_shift_pct", "fc at code 32, shift from 27 C %"),
                        ("fc_err_pct", "fc after the 27 C trim, error %")])]),
@@ -100,9 +99,9 @@ CASES = [
      "Vov1 held flat by a constant-overdrive bias of the followers; trimmed Vc near 0.18 V at tt; the Y "
      "shunt sized for the whole Y current at VDS about 0.15 V at slow_hot, split in two (the wide part for codes "
      "32-63) so that the Y input stays saturated at fast, code 0; RCY damps the Y loop.",
-     [("blocks", "dac_block", [("vov1_63_mv", "Vov1 mV, code 63"), ("vds_ysh63_mv", "Y shunt VDS mV")])]),
+     [("blocks", "follower_block", [("vov1_63_mv", "Vov1 mV, code 63"), ("vds_ysh63_mv", "Y shunt VDS mV, code 63")])]),
     ("R4", "The noise budget cannot close with the levers in the order given.", "high",
-     "Levers re-ordered by what they buy at equal current; three recorded attempts (notes/failures.md).",
+     "Levers re-ordered by what they buy at equal current; three recorded attempts (notes/noise/).",
      [("ci", "noise", [("in_pa", "input noise pA")]), ("ci", "idd", [("idd_ua", "idd uA")])]),
     ("R5", "The integrator gain does not cause the +2.51 % test-mode error at fast.", "medium",
      "The step and AC read at OUTP - OUTN and at TOUT found leaking lvt mux select switches; regular-VT "
@@ -129,14 +128,58 @@ CASES = [
      [("one", "flow", [("route_violations", "violations after routing"), ("setup_slow_ns", "setup slack slow ns"),
                        ("hold_slow_ns", "hold slack slow ns"), ("setup_fast_ns", "setup slack fast ns"),
                        ("hold_fast_ns", "hold slack fast ns")])]),
+    ("R6", "Sensing after the shaper hides the error in overload: an uncancelled 10 uA step rails the tia and "
+     "the shaper's output loses its sign.", "high",
+     "The canceller's servo senses TP - TN; alc_settle also bounds the output CM after the step.",
+     [("later", "alc_settle", [("", "the ambient-light canceller comes later")])]),
+    ("R7", "A linear servo cannot slew to 10 uA in 1 ms (about 1.7 ms from the bottom clamp).", "high",
+     "A boost that adds current into C_s only while abs(TP - TN) exceeds about 50 mV; the bottom clamp stated "
+     "as a current.",
+     [("later", "alc_settle", [("", "the ambient-light canceller comes later")])]),
+    ("R8", "The canceller's noise budget does not close (one V-I in both paths, the servo OTA's own noise).",
+     "high",
+     "Two equal V-Is from V_s, one sinking from INP, one feeding a PMOS mirror into INN; G_s and C_s about "
+     "five times larger; paths within 2.5 %.",
+     [("later", "alc_noise_ratio", [("", "the ambient-light canceller comes later")])]),
+    ("R9", "The dual step trim does not fit in CI (four times the single trim, 14 runs).", "medium",
+     "The dual step trim once in CI at tt; dual_fc elsewhere from AC cutoffs; the step trim at every corner a "
+     "make target.",
+     [("later", "dual_fc", [("", "the second channel comes later")])]),
+    ("R10", "The Y shunt's VDS at code 63 is set by the follower: at ff, 1.62 V, 85 C, VY was 34 mV.", "high",
+     "Vc capped near 0.45 V at the string's top; the followers sized for attempt 3's quad current and 10 % "
+     "more.",
+     [("blocks", "follower_block", [("vds_sh_min_mv", "least shunt VDS mV, codes 55-63")]),
+      ("crossings", "follower_block", [("vds_sh_min_mv", "least shunt VDS mV, codes 55-63")]),
+      ("crossings", "string_block", [("vc63_mv", "Vc at code 63 mV")])]),
+    ("N1", "The trim range does not survive mismatch: one-finger string mirrors, about 3 % sigma in Vc.",
+     "high",
+     "The string's mirrors multi-finger, common-centroid with dummies, sized for under 1 % sigma in Vc; the "
+     "range recentred.",
+     [("mismatch", "range", [("fc_lo_khz", "lowest fc kHz"), ("fc_hi_khz", "highest fc kHz"),
+                             ("step_max_pct", "largest step %")])]),
+    ("N2", "Gain fails at two crossings (ss and ff, -40 C, low R and C: about 154 and 160 kOhm).", "high",
+     "The channel's Zt centred at tt near 198-199 kOhm (Rf longer); ac and chain join the crossing benches.",
+     [("ci", "ac", [("zt_kohm", "Zt kOhm")]), ("crossings", "ac", [("zt_kohm", "Zt kOhm")])]),
+    ("N3", "The load mirror's reference MPD is drawn outside its array (a 1 % ratio error moves fc at "
+     "slow_hot's top code about 0.17 kHz).", "medium",
+     "MPD inside the load array with dummies on both sides, in the redrawn core.",
+     [("later", "shaper_core", [("", "the redrawn core comes with the noise carried to its bound")])]),
+    ("N4", "The reference's start-up run does not start from a real zero state (VCM at 0 under uic).",
+     "medium",
+     "The reference run holds VCM at its working value at t = 0.",
+     [("later", "startup", [("", "mended with the canceller's start-up runs")])]),
+    ("N5", "range.sp can print a stale cutoff: a failed meas keeps the previous code's value.", "medium",
+     "Each code's meas is checked; the number of codes without a cutoff is printed and bound to zero.",
+     [("ci", "range", [("fc_missing", "codes without a cutoff")])]),
 ]
 
 
 def figures(root, source, bench, corner):
     """The figures of one bench at one corner; a bench run at set temperatures (noise at 85 C, drift at
     -40 and 85 C) has a folder a temperature, CORNER_temp_T: each figure then lists its values by T."""
-    base = Path(root["blocks"]) / bench / "spec" / bench if source == "blocks" else \
-        Path(root["ci"]) / "spec" / bench
+    base = {"blocks": Path(root["blocks"]) / bench / "spec" / bench,
+            "crossings": Path(root["crossings"] or "") / bench / "spec" / bench,
+            "ci": Path(root["ci"]) / "spec" / bench, "one": Path(root["ci"]) / "spec" / bench}[source]
     for name in ("run.log", "command.log"):     # a deck's log, or a command bench's (trim, model, logic)
         log = base / corner / name
         if log.exists():
@@ -152,35 +195,62 @@ def figures(root, source, bench, corner):
             for n in names}
 
 
+def sampled(root, bench, corner, name):
+    """The least and greatest of one figure over a corner's mismatch samples (CORNER_sample_N folders)."""
+    logs = sorted((Path(root["mismatch"] or "") / "spec" / bench).glob(f"{corner}_sample_*/run.log"))
+    if not logs:
+        return "not run"
+    vals = [f[name] for f in (printed_figures(p.read_text()) for p in logs) if name in f]
+    if len(vals) < len(logs):
+        return f"not printed in {len(logs) - len(vals)} of {len(logs)} samples"
+    return f"{min(vals):.4g} .. {max(vals):.4g} ({len(vals)} samples)"
+
+
 def cell(text):
     return text.replace("\n", " ")
 
 
-def main(ci_dir, blocks_dir):
-    root = {"ci": ci_dir, "blocks": blocks_dir}
+CROSSINGS = ["ff_cold", "ff_lowv_hot", "ss_cold_lowrc", "ff_hot_highrc"]
+
+
+def values(root, source, bench, name):
+    """One cell a lock corner; the crossings' four corners fill the same four cells, each named."""
+    if source == "later":
+        return ["not yet run"] * len(CORNERS)
+    if source == "mismatch":
+        return [sampled(root, bench, c, name) for c in CORNERS]
+    vals = []
+    for c, x in zip(CORNERS, CROSSINGS):
+        corner = x if source == "crossings" else c
+        if source == "one" and c != "tt":
+            vals.append("one run (tt)")
+            continue
+        f = figures(root, source, bench, corner)
+        if f is None:
+            text = "not run"
+        elif name not in f:
+            text = "not printed"
+        else:
+            text = f[name] if isinstance(f[name], str) else f"{f[name]:.4g}"
+        vals.append(f"{x}: {text}" if source == "crossings" else text)
+    return vals
+
+
+def main(ci_dir, blocks_dir, crossings_dir=None, mismatch_dir=None):
+    root = {"ci": ci_dir, "blocks": blocks_dir, "crossings": crossings_dir, "mismatch": mismatch_dir}
     out = [".. list-table::", "   :header-rows: 1", "   :widths: 5 20 6 20 17 8 8 8 8", "",
            "   * - id", "     - failing case", "     - severity", "     - fix, or the reason for none",
            "     - run and figure"] + [f"     - {c}" for c in CORNERS]
+    where = {"blocks": "blocks", "ci": "CI", "one": "CI", "crossings": "crossings",
+             "mismatch": "range over mismatch", "later": "not yet run"}
     for cid, case, sev, fix, runs in CASES:
         first = True
         for source, bench, figs in runs:
             for name, label in figs:
-                vals = []
-                for c in CORNERS:
-                    if source == "one" and c != "tt":
-                        vals.append("one run (tt)")
-                        continue
-                    f = figures(root, source, bench, c)
-                    if f is None:
-                        vals.append("not run")
-                    elif name not in f:
-                        vals.append("not printed")
-                    else:
-                        vals.append(f[name] if isinstance(f[name], str) else f"{f[name]:.4g}")
-                where = "blocks" if source == "blocks" else "CI"
+                run = f"{bench}: {label}" if source == "later" else f"{bench} ({where[source]}): {label}"
                 out += [f"   * - {cid if first else ''}", f"     - {cell(case) if first else ''}",
                         f"     - {sev if first else ''}", f"     - {cell(fix) if first else ''}",
-                        f"     - {bench} ({where}): {label}"] + [f"     - {v}" for v in vals]
+                        f"     - {run}"] + [f"     - {v}" for v in values(root, source, bench, name)]
                 first = False
     print(HEAD.rstrip("\n"))
     print()
@@ -194,7 +264,8 @@ Design review table
 .. This file is generated by tools/review_table.py from the run logs; edit that script, not this file.
 
 The project's review table: the plan's first review (DR1-DR9), the second review's five cases (S1-S5),
-the review of the revision after the first cut (R1-R5), and the parts built last (P1-P3). Each case gives the failing case as it stood, its
+the review of the revision after the first cut (R1-R5), the parts built last (P1-P3), the review of the
+second revision (R6-R10) and the netlist read of the first release (N1-N5). Each case gives the failing case as it stood, its
 severity, the fix (or the reason for none) and the runs that cover it, with their figures at the lock's four
 corners (tt: tt, 1.8 V, 27 C; slow: ss, 1.62 V, -40 C, high R and C; fast: ff, 1.98 V, 85 C, low R and C;
 slow_hot: ss, 1.62 V, 85 C, high R and C). Limits and whether a row is met are in the README's results
@@ -207,10 +278,13 @@ of the specification built last (P1-P3), with the runs that answer it. Benches t
 
 Runs: "CI" is the sign-off run named in the README's results section (`signoff run
 signoff/atalaia.toml`: schematic, or the extracted shaper core for the rows that signoff reads on it);
-"blocks" is `make blocks` (block benches that no row uses, schematic, run outside CI) of the same circuits.
+"blocks" is `make blocks` (block benches that no row uses, schematic, run outside CI) of the same circuits;
+"crossings" is `make crossings`, whose four corners (ff_cold, ff_lowv_hot, ss_cold_lowrc, ff_hot_highrc)
+fill the four columns, each named; "range over mismatch" is `make range-mismatch` (10 samples at fast and
+slow_hot). "not yet run" marks a case whose part comes with later work.
 """
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    if len(sys.argv) not in (3, 5):
         sys.exit(__doc__)
     main(*sys.argv[1:])
