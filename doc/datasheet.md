@@ -6,7 +6,7 @@ trimmed to 100 kHz by a 6-bit code, and a test mode through which a production t
 
 Every figure on this page names the run that made it and its view: **schematic** (every block simulated
 from its schematic), **extracted core** (the drawn shaper core's C-only extraction in place of its
-schematic, the other blocks schematic: the tia, bias, trim_dac, test_path and the logic are not drawn) or
+schematic, the other blocks schematic: the tia, bias, trim_string, xy_follower, test_path and the logic are not drawn) or
 **model** (the Python model, `python/atalaia_ppg/model.py`, fitted on block runs at the same corner). The
 runs:
 
@@ -45,7 +45,7 @@ source-follower buffer to TOUT) is driven by a serial test register in synthesis
                     ^ VCM                ^ X, Y (Vc = VX - VY)    | OUTP/N TP/N V1P/N Y
  IBIAS --> bias ----+--------------------+                         v
            (VCM, 5 uA mirrors, constant-gm string current)   test_path: follower per node -> buffer -> TOUT
- TRIM5..0 --> trim_dac (64-tap constant-ratio string, one-hot taps, flipped followers on X, Y)
+ TRIM5..0 --> trim_string (64-tap constant-ratio string, one-hot taps) --> YG --> xy_follower (flipped followers on X, Y)
  CLK RSTN SCLK SDI SCSN --> test_ctrl (SystemVerilog) --> step drivers, mux select, buffer enable; SDO
 ```
 
@@ -408,7 +408,7 @@ interleaved inside a ring of dummy units, the PMOS load pairs interdigitated, gu
 1.41 x 24 um) from the joined bottom plates of C1's grounded units to VSS, a zero for int1's common mode
 only. Area 0.417 mm2; extracted wiring 6.38 pF in 154 capacitors. DRC (Magic's full rules and the kit's
 KLayout deck), LVS and C-only extraction: `signoff run signoff/shaper_core.toml`, SIGNOFF PASS in the CI
-run (doc/shaper_core.md has its figures). Picture made by `make layout-png`. The tia, bias, trim_dac,
+run (doc/shaper_core.md has its figures). Picture made by `make layout-png`. The tia, bias, trim_string, xy_follower,
 test_path and the logic are not drawn.
 
 ## Open
@@ -420,4 +420,4 @@ test_path and the logic are not drawn.
   linearity in Vc, a quad's xi, the drift at a fixed code, gin's Vov1 at slow): in the pending list.
 - The model's THD (pessimistic), its fc per code away from the trimmed code and its noise at fast (The
   model).
-- The tia, bias, trim_dac, test_path and the logic are not drawn; the logic is routed alone, not placed.
+- The tia, bias, trim_string, xy_follower, test_path and the logic are not drawn; the logic is routed alone, not placed.

@@ -52,7 +52,7 @@ series (notes/failures.md, int1's CM loop in the channel).
 bench that instantiates shaper_core simulates the annotated extraction in place of the schematic, with no
 estimated wire loads; each run's `cells.spice` starts with "shaper_core, extracted by the project". The
 loop-broken copies of loop_cm_shaper are made from the same netlist. signoff still calls these rows "on
-the schematic", since the tia, bias, trim_dac and test_path are not drawn; `tools/results_table.py` adds
+the schematic", since the tia, bias, trim_string, xy_follower and test_path are not drawn; `tools/results_table.py` adds
 "(shaper_core extracted)" to the netlist column where every run of the row's bench held the extraction.
 
 Runs of `signoff sim signoff/atalaia.toml BENCH --corner C` on main's final tree (08:00 UTC: quads nf
