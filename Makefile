@@ -81,7 +81,7 @@ test: all
 
 # The block benches that no row of the specification uses, at the four corners (outside CI): each bench's
 # line of figures a corner in build/blocks/BENCH.log; a bench that fails to run makes the target fail.
-BLOCKS := tia_block gm_cell shaper_block dac_block bias_block test_path_block
+BLOCKS := tia_block gm_cell shaper_block follower_block bias_block test_path_block
 blocks: all
 	@mkdir -p build/blocks
 	failed=""; for b in $(BLOCKS); do \

@@ -61,8 +61,8 @@ set num_threads=1
 op
 let istr_x0_ua = @m.xtx0.xmd.msky130_fd_pr__nfet_01v8[id]*1e6
 let vdsx0 = v(xdx0.dx) - v(xx0)
-let vdsy0 = v(xdy0.dy) - v(yy0)
-let vdsy63 = v(xdy63.dy) - v(yy63)
+let vdsy0 = v(xdy0.dyi) - v(yy0)
+let vdsy63 = v(xdy63.dyi) - v(yy63)
 echo "op_vds_in_x0_v = $&vdsx0"
 echo "op_vds_in_y0_v = $&vdsy0"
 echo "op_vds_in_y63_v = $&vdsy63"

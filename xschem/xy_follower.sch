@@ -76,9 +76,9 @@ T {X follower bias, 4 fingers of PO: 4 I(MO), about 2.8 uA at tt} 3280 340 0 0 0
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=PFY L=4 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 520 0 0 {name=l42 sig_type=std_logic lab=DO}
-C {lab_pin.sym} 20 550 0 0 {name=l43 sig_type=std_logic lab=DY}
+C {lab_pin.sym} 20 550 0 0 {name=l43 sig_type=std_logic lab=DYI}
 C {lab_pin.sym} 20 520 0 0 {name=l44 sig_type=std_logic lab=VDD}
-T {Y follower bias, same as PFX} 40 560 0 0 0.18 0.18 {}
+T {Y follower bias, same as PFX; PFS adds the level shift's current} 40 560 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 520 0 0 {name=MIX L=16 W=15.05 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 490 0 0 {name=l45 sig_type=std_logic lab=DX}
 C {lab_pin.sym} 340 520 0 0 {name=l46 sig_type=std_logic lab=VCM}
@@ -92,23 +92,23 @@ C {lab_pin.sym} 740 550 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 520 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {X shunt, regular VT, W/L = 0.67 (W 1, L 1.5): its VGS sets MIX's VDS = DX - VX. At W/L 2 MIX had VDS 0.154 V at VDSAT 0.173 V at fast, code 63 (the X current is least there); now 0.200 / 0.169 V, and PFX keeps VSD 0.26 V (VDSAT 0.19 V) at slow, code 0, where DX is highest (W/L 0.5: PFX in triode, X loop gain below 0 dB at slow)} 760 560 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 520 0 0 {name=MIY L=16 W=15.05 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1100 490 0 0 {name=l53 sig_type=std_logic lab=DY}
+C {lab_pin.sym} 1100 490 0 0 {name=l53 sig_type=std_logic lab=DYI}
 C {lab_pin.sym} 1060 520 0 0 {name=l54 sig_type=std_logic lab=YG}
 C {lab_pin.sym} 1100 550 0 0 {name=l55 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1100 520 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {Y input: matched to MIX (same device, W, L, nf, current)} 1120 560 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 520 0 0 {name=MSY L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Y input: matched to MIX (same device, W, L, nf, current). Offset from the kit's mismatch model (sw_mm_vth0 of nfet_01v8_lvt, A_VT = 5.456 mV um): W L = 15.05 x 16 = 240.8 um2, sigma(VT) = 5.456 / sqrt(240.8) = 0.35 mV a device, 0.50 mV for MIY against MIX} 1120 560 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 520 0 0 {name=MSY L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 490 0 0 {name=l57 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1420 520 0 0 {name=l58 sig_type=std_logic lab=DY}
 C {lab_pin.sym} 1460 550 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 520 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {Y shunt, always on, W/L = 20: at codes 0-31 its higher VGS holds MIY's VDS at 0.25 V (VDSAT 0.17 V) at fast, code 0; at slow_hot, code 31 (VY 0.30 V) it stays saturated (VDSAT 0.20 V)} 1480 560 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 520 0 0 {name=MSY2 L=0.5 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Y shunt, always on, W/L = 80: its gate DY sits a level shift (RLS) below DYI, so MIY's VDS is VGS(MSY) + I(KS) RLS - VY and the shunt can be wide. With 62 stand-in fingers and Vc at 0.45 V it sinks 0.27 mA at VDS 0.105 V at ff, 1.62 V, 85 C, code 63} 1480 560 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 520 0 0 {name=MSY2 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 490 0 0 {name=l61 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1780 520 0 0 {name=l62 sig_type=std_logic lab=GY2}
 C {lab_pin.sym} 1820 550 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 520 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {Y shunt, codes 32-63 (gate switched to DY by T5): with MSY W/L = 80, as the one shunt was, so at code 63, slow_hot, VY = VDS = 175 mV against VDSAT 137 mV} 1840 560 0 0 0.18 0.18 {}
+T {Y shunt, codes 32-63 (gate switched to DY by T5), W/L = 40: half of MSY, so DY falls only about 40 mV at the switch and VY's error steps 0.3 mV into code 32 (5.4 mV with W/L 20 and 60 and no level shift at ff, 1.98 V, 85 C, high R and C, where MIY left saturation)} 1840 560 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2160 520 0 0 {name=SWY L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 490 0 0 {name=l65 sig_type=std_logic lab=GY2}
 C {lab_pin.sym} 2140 520 0 0 {name=l66 sig_type=std_logic lab=T5}
@@ -128,9 +128,30 @@ T {~7 pF MIM: dominant pole at DX; loop_fvf with the real shaper_core as load} 2
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3240 520 0 0 {name=CCY model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3240 490 0 0 {name=l75 sig_type=std_logic lab=DYR}
 C {lab_pin.sym} 3240 550 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {~20 pF MIM: dominant pole at DY; code 0 (least Y current) sets it} 3280 560 0 0 0.18 0.18 {}
+T {~20 pF MIM: dominant pole at DYI; code 0 (least Y current) sets it} 3280 560 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 740 0 0 {name=RCY L=50 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 710 0 0 {name=l77 sig_type=std_logic lab=DY}
+C {lab_pin.sym} 0 710 0 0 {name=l77 sig_type=std_logic lab=DYI}
 C {lab_pin.sym} 0 770 0 0 {name=l78 sig_type=std_logic lab=DYR}
 C {lab_pin.sym} -20 740 0 0 {name=l79 sig_type=std_logic lab=VSS}
-T {about 11.9 kOhm (res_high_po_1p41, L = 50) in series with CCY: a zero near 1 MHz and, above it, a resistive DY, so the Y follower's output conductance gains gm(MSY) gm(MIY) RCY there. Without it the Y loop crossed 0 dB on a resonance near 0.9 MHz of X, V1's common mode and its CMFB (loop_fvf tt: pm_y0 28 deg); bigger CCY only moved the crossing below it (140 x 140 um)} 40 780 0 0 0.18 0.18 {}
+T {about 11.9 kOhm (res_high_po_1p41, L = 50) in series with CCY: a zero near 1 MHz and, above it, a resistive DYI, so the Y follower's output conductance gains gm(MSY) gm(MIY) RCY there. Without it the Y loop crossed 0 dB on a resonance near 0.9 MHz of X, V1's common mode and its CMFB (loop_fvf tt: pm_y0 28 deg); bigger CCY only moved the crossing below it (140 x 140 um)} 40 780 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 740 0 0 {name=PFS L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 710 0 0 {name=l80 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 340 740 0 0 {name=l81 sig_type=std_logic lab=DO}
+C {lab_pin.sym} 380 770 0 0 {name=l82 sig_type=std_logic lab=DYI}
+C {lab_pin.sym} 380 740 0 0 {name=l83 sig_type=std_logic lab=VDD}
+T {the level shift's current into DYI: one PO unit (W/L 0.5) at L = 8 for 4x PO's gate area, so KS and PFS cancel and MIY keeps MIX's current} 400 780 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 740 0 0 {name=RLS L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 720 710 0 0 {name=l84 sig_type=std_logic lab=DYI}
+C {lab_pin.sym} 720 770 0 0 {name=l85 sig_type=std_logic lab=DY}
+C {lab_pin.sym} 700 740 0 0 {name=l86 sig_type=std_logic lab=VSS}
+T {level shift DYI -> DY, about 400 kOhm (res_high_po_0p35, L = 400) at I(KS): 0.26 V at tt, 0.2-0.38 V over the corners. It holds MIY at least 0.12 V above VDSAT at every code (fast and ff, 1.98 V, 85 C, high R and C, code 0 are the least) while PFY keeps 0.19 V at ff, 1.62 V, 85 C, code 63} 760 780 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 740 0 0 {name=CB model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1080 710 0 0 {name=l87 sig_type=std_logic lab=DYI}
+C {lab_pin.sym} 1080 770 0 0 {name=l88 sig_type=std_logic lab=DY}
+T {~2 pF MIM across RLS: above 0.2 MHz DY follows DYI, so RLS and the shunts' gate capacitance add no pole inside the Y loop} 1120 780 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 740 0 0 {name=KS L=16 W=2.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1460 710 0 0 {name=l89 sig_type=std_logic lab=DY}
+C {lab_pin.sym} 1420 740 0 0 {name=l90 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 1460 770 0 0 {name=l91 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1460 740 0 0 {name=l92 sig_type=std_logic lab=VSS}
+T {copy of MO: the level shift's current, about 0.66 uA at tt} 1480 780 0 0 0.18 0.18 {}
