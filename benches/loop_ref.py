@@ -57,7 +57,7 @@ Xl2 ib1s ib1s 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=5 ad=1.45 as=1.74 pd=12.9 p
 Xl3 ic1 ic1 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=5 ad=1.45 as=1.74 pd=12.9 ps=15.5
 Xl4 istr1 istr1 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 2: trim_string and xy_follower with the cell's loop broken, fed by a whole bias; code 0; the quads by the stand-ins of
-* dac_block (the quads' device, 52 fingers a node, gate at VCM, drain at a buffered copy of VCM) and 8 pF
+* follower_block (the quads' device, 62 fingers a node, gate at VCM, drain at a buffered copy of VCM) and 9.5 pF
 * a node
 Ib2 0 ib2 5u
 Xb2 ib2 vcm2 ia2 ib2s ic2 istr2 vdd 0 bias
@@ -67,10 +67,10 @@ Xl7 ic2 ic2 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=5 ad=1.45 as=1.74 pd=12.9 ps=
 Xs2 0 0 0 0 0 0 yg2 vcm2 istr2 vdd 0 trim_string
 Xd2 0 yg2 x2 y2 vcm2 vdd 0 xy_follower_lbo
 Eq vq2 0 vcm2 0 1
-XMQX vq2 vcm2 x2 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=111.8 nf=52 ad=16.24 as=16.86 pd=141.88 ps=147.29
-XMQY vq2 vcm2 y2 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=111.8 nf=52 ad=16.24 as=16.86 pd=141.88 ps=147.29
-CX x2 0 8p
-CY y2 0 8p
+XMQX vq2 vcm2 x2 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=133.3 nf=62 ad=19.36 as=20.10 pd=169.17 ps=175.62
+XMQY vq2 vcm2 y2 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=133.3 nf=62 ad=19.36 as=20.10 pd=169.17 ps=175.62
+CX x2 0 9.5p
+CY y2 0 9.5p
 .control
 set num_threads=1
 op
