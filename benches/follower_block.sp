@@ -119,6 +119,7 @@ meas tran msx63 find satix at=149.5u
 meas tran mdy63 find vdsiy at=149.5u
 meas tran msy63 find satiy at=149.5u
 meas tran dy63 find v(xd.dy) at=149.5u
+meas tran dyi63 find v(xd.dyi) at=149.5u
 meas tran idd avg i(vddd) from=60u to=99u
 
 * settling: last time the error exceeds 0.5 mV after 0 -> 63 (100 us) and after 31 -> 32 (175 us)
@@ -188,6 +189,7 @@ let vx32_mv = vx32 * 1000
 let vov1_63_mv = vov1 * 1000
 let vov_in_63_mv = vovin * 1000
 let vds_miy63_mv = mdy63 * 1000
+let vshift63_mv = (dyi63 - dy63) * 1000
 let vdsat_miy63_mv = msy63 * 1000
 let vds_mix63_mv = mdx63 * 1000
 let vdsat_mix63_mv = msx63 * 1000
@@ -240,6 +242,7 @@ echo "sat_miy0_mv = $&sat_miy0_mv"
 echo "sat_miy31_mv = $&sat_miy31_mv"
 echo "sat_miy32_mv = $&sat_miy32_mv"
 echo "vgs_ysh63_v = $&dy63"
+echo "vshift63_mv = $&vshift63_mv"
 echo "vov1_63_mv = $&vov1_63_mv"
 echo "vov_in_63_mv = $&vov_in_63_mv"
 echo "vy31_mv = $&vy31_mv"

@@ -72,7 +72,7 @@ C {lab_pin.sym} 3260 270 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3220 300 0 0 {name=l38 sig_type=std_logic lab=DO}
 C {lab_pin.sym} 3260 330 0 0 {name=l39 sig_type=std_logic lab=DX}
 C {lab_pin.sym} 3260 300 0 0 {name=l40 sig_type=std_logic lab=VDD}
-T {X follower bias, 4 fingers of PO: 4 I(MO), about 2.8 uA at tt} 3280 340 0 0 0.18 0.18 {}
+T {X follower bias, 4 fingers of PO: 4 I(MO), about 2.7 uA at tt. Its mismatch to PFY moves Vc more than the inputs do: A_VT 10.89 mV um (pfet_01v8_lvt), W L = 32 um2, sigma(VT) 1.9 mV, gm/I 7.9 /V, so 1.5 % in current and 1.3 mV in MIX's VGS (I/gm of MIX 83 mV). L = 16 units (0.32 mV) left the cell off at slow: DO then carries about 11 pF} 3280 340 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=PFY L=4 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 520 0 0 {name=l42 sig_type=std_logic lab=DO}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 1820 490 0 0 {name=l61 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1780 520 0 0 {name=l62 sig_type=std_logic lab=GY2}
 C {lab_pin.sym} 1820 550 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 520 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {Y shunt, codes 32-63 (gate switched to DY by T5), W/L = 40: half of MSY, so DY falls only about 40 mV at the switch and VY's error steps 0.3 mV into code 32 (5.4 mV with W/L 20 and 60 and no level shift at ff, 1.98 V, 85 C, high R and C, where MIY left saturation)} 1840 560 0 0 0.18 0.18 {}
+T {Y shunt, codes 32-63 (gate switched to DY by T5), W/L = 40: half of MSY, so DY falls only about 25 mV at the switch and VY's error steps 0.3 mV into code 32 (5.4 mV with W/L 20 and 60 and no level shift at ff, 1.98 V, 85 C, high R and C, where MIY left saturation)} 1840 560 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2160 520 0 0 {name=SWY L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 490 0 0 {name=l65 sig_type=std_logic lab=GY2}
 C {lab_pin.sym} 2140 520 0 0 {name=l66 sig_type=std_logic lab=T5}
@@ -139,12 +139,12 @@ C {lab_pin.sym} 380 710 0 0 {name=l80 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 340 740 0 0 {name=l81 sig_type=std_logic lab=DO}
 C {lab_pin.sym} 380 770 0 0 {name=l82 sig_type=std_logic lab=DYI}
 C {lab_pin.sym} 380 740 0 0 {name=l83 sig_type=std_logic lab=VDD}
-T {the level shift's current into DYI: one PO unit (W/L 0.5) at L = 8 for 4x PO's gate area, so KS and PFS cancel and MIY keeps MIX's current} 400 780 0 0 0.18 0.18 {}
+T {the level shift's current into DYI: one PO unit (W/L 0.5) at L = 8 for 4x PO's gate area, so KS and PFS cancel and MIY keeps MIX's current. Their mismatch adds 0.33 (PFS) and 0.18 mV (KS) in VY at one sigma} 400 780 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 720 740 0 0 {name=RLS L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 710 0 0 {name=l84 sig_type=std_logic lab=DYI}
 C {lab_pin.sym} 720 770 0 0 {name=l85 sig_type=std_logic lab=DY}
 C {lab_pin.sym} 700 740 0 0 {name=l86 sig_type=std_logic lab=VSS}
-T {level shift DYI -> DY, about 400 kOhm (res_high_po_0p35, L = 400) at I(KS): 0.26 V at tt, 0.2-0.38 V over the corners. It holds MIY at least 0.12 V above VDSAT at every code (fast and ff, 1.98 V, 85 C, high R and C, code 0 are the least) while PFY keeps 0.19 V at ff, 1.62 V, 85 C, code 63} 760 780 0 0 0.18 0.18 {}
+T {level shift DYI -> DY, about 400 kOhm (res_high_po_0p35, L = 400) at I(KS): 0.26 V at tt, 0.18-0.38 V over the corners and crossings. It holds MIY at least 0.13 V above VDSAT at every code (fast and ff, 1.98 V, 85 C, high R and C, code 0 are the least) while PFY keeps 0.19 V at ff, 1.62 V, 85 C, code 63} 760 780 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 740 0 0 {name=CB model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1080 710 0 0 {name=l87 sig_type=std_logic lab=DYI}
 C {lab_pin.sym} 1080 770 0 0 {name=l88 sig_type=std_logic lab=DY}

@@ -469,6 +469,46 @@ unless said.
     signoff/atalaia.toml thd --corner tt --samples 10`, extracted core, commit e876fb6): -48.93 dB worst
     (sample 10, code 29), -51.56 (sample 5, code 28), the others -55.0 to -66.5 dB: thd_mismatch met.
 
+## Blocks: xy_follower
+
+Runs are `signoff sim crossings/crossings.toml follower_block --corner C` (schematic, the quads as
+62-finger stand-ins, 9.5 pF a node) unless said. Hand decks are copies of those runs' run.sp with
+signoff's start-up file beside them, solved by `op` at codes 0, 31, 32 and 63.
+
+1. **Y input out of saturation at ff, 1.98 V, 85 C, high R and C; the step into code 32 at 3.96 %**
+   (range at ff_hot_highrc, trim_step at most 2 %). follower_block on the split as it was (MSY W/L 20, MSY2
+   W/L 60): MIY's VDS - VDSAT -22.6 mV at code 0 and -5.5 mV at code 32, and the Y error (what the
+   stand-in Y pair sees against Vov1 + Vc) steps 5.39 mV from code 31 to 32, against 1.07-1.66 mV at the
+   lock corners. Cause: VY is highest there (VCM 1.35 V, Vc small at high R), and the shunt's gate, which
+   is also MIY's drain, sits only about 0.15 V above VY. A narrower shunt (hand deck, MSY W/L 4-16 and MSY2
+   16-60) kept MIY saturated at ff_hot_highrc but put PFY out of saturation at ff, 1.62 V, 85 C, codes
+   31 and 63, and the step stayed 2.7-4.8 mV, because it follows DY's fall at the switch through MIY's
+   output conductance (gds/gm about 1/130 to 1/160 at L = 16, at any VDS), not only through saturation.
+   An nfet_01v8_lvt source follower as level shift between MIY's drain and the shunt gates gave 0.5-0.7 V
+   of shift and left PFY in triode at slow. Fix: MIY's drain (DYI) and the shunt gates (DY) split by
+   RLS (res_high_po_0p35, 400 kOhm) carrying a copy of MO's current (KS, supplied into DYI by PFS), CB
+   (2 pF) across it; MSY W/L 80, MSY2 W/L 40, so DY falls about 25 mV at the switch. follower_block:
+   Y error step 0.26-0.33 mV at tt, slow, fast, slow_hot and the three ff crossings; MIY at least 136 mV
+   above VDSAT at every code (fast and ff_hot_highrc, code 0, are the least); the level shift 184-375 mV.
+   loop_fvf (signoff/atalaia.toml) pm_min 86.1 / 79.2 / 88.1 / 87.6 deg at tt / slow / fast / slow_hot;
+   the Y loop's crossing rose from about 1 MHz to 1.3-5.9 MHz with the wider shunt.
+2. **Shunt VDS 37.5 mV at ff, 1.62 V, 85 C, code 63 (open until the string's cap lands).** The follower
+   sets VY = VCM - VT - Vov1 - Vc, and the string gives Vc 534.5 mV there. With YG driven from VCM - 0.45 V
+   through one tap switch (pfet_01v8_lvt W 0.55, L 0.35), hand deck at ff_lowv_hot: VY 104.9 mV (113.2 mV
+   at 0.44 V), the shunts sink 270 uA, PFY 449 mV and MIY 679 mV above VDSAT. Vov1 is held at 0.13-0.15 V
+   on purpose, so the follower has no other lever: the 0.1 V bar needs Vc at code 63 at most about 0.45 V
+   at that crossing. Without the cap the 0 -> 63 settling there is 32.5 us (the shunt in deep triode).
+3. **The followers' offset is set by PFX and PFY, not by the inputs.** From the kit's mismatch model
+   (sw_mm_vth0: 5.456 mV um for nfet_01v8_lvt, 10.89 mV um for pfet_01v8_lvt): MIX and MIY, 240.8 um2
+   each, 0.35 mV a device; PFX and PFY (4 fingers of 2/4 um, 32 um2) 1.9 mV in VT, 1.5 % in current at
+   gm/I 7.9 /V, 1.3 mV in the input's VGS. Vc of one channel then varies about 1.9 mV at one sigma, two
+   channels about 2.7 mV, against about 1 mV intended. Tried: every PMOS of the cell and the followers as
+   one L = 16, W = 8 unit (PO, PR, PFX, PFY, PFS; W L 512 um2 for PFX and PFY, 0.32 mV): Vov1 and the
+   margins unchanged (hand deck), loop_fvf pm_min 78.8-88.5 deg, but follower_block at slow left the
+   constant-overdrive cell off (MO at 25 nA falling, SU held low: MK1's pull-up, gate at VCM, gives
+   16 nA at ss, -40 C against MK2's leak once GO drifts to 0.45 V; DO carries about 11 pF of gates).
+   Reverted; open: a start-up that does not rely on MK1 at ss, -40 C, then the L = 16 units.
+
 ## Layout: shaper_core drawn (layout/shaper_core.tcl)
 
 1. **Drawn cutoff 6.3 % off the schematic's** (shaper_core_block, tt, extracted core against the schematic
