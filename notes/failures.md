@@ -508,6 +508,17 @@ signoff's start-up file beside them, solved by `op` at codes 0, 31, 32 and 63.
    constant-overdrive cell off (MO at 25 nA falling, SU held low: MK1's pull-up, gate at VCM, gives
    16 nA at ss, -40 C against MK2's leak once GO drifts to 0.45 V; DO carries about 11 pF of gates).
    Reverted; open: a start-up that does not rely on MK1 at ss, -40 C, then the L = 16 units.
+4. **trim_high missed at slow_hot after entry 1: 124.12 kHz (at least 125; 125.3 before).** range
+   (signoff/atalaia.toml, schematic, string unchanged): tt 53.46-177.7, slow 41.11-133.7, fast
+   75.41-244.8, slow_hot 38.26-124.12 kHz; step_max 1.91-1.97 %, the step into code 32 1.36-1.50 %
+   (1.39 % at ff_hot_highrc, where step_max is now 1.94 %). Cause: with MIY's drain 0.2-0.4 V higher, the
+   Y pair's overdrive follows the tap difference more closely. follower_block, Y error at code 63 at
+   slow_hot: 1.1 mV against 5.4 mV before (MIY's VDS then 0.4 V lower and its VGS higher through its
+   output conductance), so Vc at the top code lost about 1.2 %, and trim_high's margin at slow_hot was
+   0.26 %. Not mended in the follower with a deliberate offset: the string's top (being recentred with
+   its cap) must give slow_hot about 0.8 % more Vc at code 63. The shortened step at code 32 (R_SWITCH
+   1.0129) now covers only 0.07-0.21 % of the follower's, so it can be lengthened to about 1.0175, which
+   also adds about 0.45 % above code 31.
 
 ## Layout: shaper_core drawn (layout/shaper_core.tcl)
 
