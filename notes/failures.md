@@ -492,6 +492,9 @@ signoff's start-up file beside them, solved by `op` at codes 0, 31, 32 and 63.
    above VDSAT at every code (fast and ff_hot_highrc, code 0, are the least); the level shift 184-375 mV.
    loop_fvf (signoff/atalaia.toml) pm_min 86.1 / 79.2 / 88.1 / 87.6 deg at tt / slow / fast / slow_hot;
    the Y loop's crossing rose from about 1 MHz to 1.3-5.9 MHz with the wider shunt.
+   loop_ref t_peak_db -3.86 / -4.21 / -3.61 / -3.66 dB; startup settle_us 10.05 / 15.7 / 6.05 / 15.15 us
+   (7.65 / 9.2 / 5.75 / 12.35 before), cm_err_mv 34.7 / 23.8 / 38.0 / 45.3; chain tt zt_kohm 189.88,
+   i_ua 244.03.
 2. **Shunt VDS 37.5 mV at ff, 1.62 V, 85 C, code 63 (open until the string's cap lands).** The follower
    sets VY = VCM - VT - Vov1 - Vc, and the string gives Vc 534.5 mV there. With YG driven from VCM - 0.45 V
    through one tap switch (pfet_01v8_lvt W 0.55, L 0.35), hand deck at ff_lowv_hot: VY 104.9 mV (113.2 mV
