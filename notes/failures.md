@@ -469,6 +469,60 @@ unless said.
     signoff/atalaia.toml thd --corner tt --samples 10`, extracted core, commit e876fb6): -48.93 dB worst
     (sample 10, code 29), -51.56 (sample 5, code 28), the others -55.0 to -66.5 dB: thd_mismatch met.
 
+## Blocks: xy_follower
+
+Runs are `signoff sim crossings/crossings.toml follower_block --corner C` (schematic, the quads as
+62-finger stand-ins, 9.5 pF a node) unless said. Hand decks are copies of those runs' run.sp with
+signoff's start-up file beside them, solved by `op` at codes 0, 31, 32 and 63.
+
+1. **Y input out of saturation at ff, 1.98 V, 85 C, high R and C; the step into code 32 at 3.96 %**
+   (range at ff_hot_highrc, trim_step at most 2 %). follower_block on the split as it was (MSY W/L 20, MSY2
+   W/L 60): MIY's VDS - VDSAT -22.6 mV at code 0 and -5.5 mV at code 32, and the Y error (what the
+   stand-in Y pair sees against Vov1 + Vc) steps 5.39 mV from code 31 to 32, against 1.07-1.66 mV at the
+   lock corners. Cause: VY is highest there (VCM 1.35 V, Vc small at high R), and the shunt's gate, which
+   is also MIY's drain, sits only about 0.15 V above VY. A narrower shunt (hand deck, MSY W/L 4-16 and MSY2
+   16-60) kept MIY saturated at ff_hot_highrc but put PFY out of saturation at ff, 1.62 V, 85 C, codes
+   31 and 63, and the step stayed 2.7-4.8 mV, because it follows DY's fall at the switch through MIY's
+   output conductance (gds/gm about 1/130 to 1/160 at L = 16, at any VDS), not only through saturation.
+   An nfet_01v8_lvt source follower as level shift between MIY's drain and the shunt gates gave 0.5-0.7 V
+   of shift and left PFY in triode at slow. Fix: MIY's drain (DYI) and the shunt gates (DY) split by
+   RLS (res_high_po_0p35, 400 kOhm) carrying a copy of MO's current (KS, supplied into DYI by PFS), CB
+   (2 pF) across it; MSY W/L 80, MSY2 W/L 40, so DY falls about 25 mV at the switch. follower_block:
+   Y error step 0.26-0.33 mV at tt, slow, fast, slow_hot and the three ff crossings; MIY at least 136 mV
+   above VDSAT at every code (fast and ff_hot_highrc, code 0, are the least); the level shift 184-375 mV.
+   loop_fvf (signoff/atalaia.toml) pm_min 86.1 / 79.2 / 88.1 / 87.6 deg at tt / slow / fast / slow_hot;
+   the Y loop's crossing rose from about 1 MHz to 1.3-5.9 MHz with the wider shunt.
+   loop_ref t_peak_db -3.86 / -4.21 / -3.61 / -3.66 dB; startup settle_us 10.05 / 15.7 / 6.05 / 15.15 us
+   (7.65 / 9.2 / 5.75 / 12.35 before), cm_err_mv 34.7 / 23.8 / 38.0 / 45.3; chain tt zt_kohm 189.88,
+   i_ua 244.03.
+2. **Shunt VDS 37.5 mV at ff, 1.62 V, 85 C, code 63 (open until the string's cap lands).** The follower
+   sets VY = VCM - VT - Vov1 - Vc, and the string gives Vc 534.5 mV there. With YG driven from VCM - 0.45 V
+   through one tap switch (pfet_01v8_lvt W 0.55, L 0.35), hand deck at ff_lowv_hot: VY 104.9 mV (113.2 mV
+   at 0.44 V), the shunts sink 270 uA, PFY 449 mV and MIY 679 mV above VDSAT. Vov1 is held at 0.13-0.15 V
+   on purpose, so the follower has no other lever: the 0.1 V bar needs Vc at code 63 at most about 0.45 V
+   at that crossing. Without the cap the 0 -> 63 settling there is 32.5 us (the shunt in deep triode).
+3. **The followers' offset is set by PFX and PFY, not by the inputs.** From the kit's mismatch model
+   (sw_mm_vth0: 5.456 mV um for nfet_01v8_lvt, 10.89 mV um for pfet_01v8_lvt): MIX and MIY, 240.8 um2
+   each, 0.35 mV a device; PFX and PFY (4 fingers of 2/4 um, 32 um2) 1.9 mV in VT, 1.5 % in current at
+   gm/I 7.9 /V, 1.3 mV in the input's VGS. Vc of one channel then varies about 1.9 mV at one sigma, two
+   channels about 2.7 mV, against about 1 mV intended. Tried: every PMOS of the cell and the followers as
+   one L = 16, W = 8 unit (PO, PR, PFX, PFY, PFS; W L 512 um2 for PFX and PFY, 0.32 mV): Vov1 and the
+   margins unchanged (hand deck), loop_fvf pm_min 78.8-88.5 deg, but follower_block at slow left the
+   constant-overdrive cell off (MO at 25 nA falling, SU held low: MK1's pull-up, gate at VCM, gives
+   16 nA at ss, -40 C against MK2's leak once GO drifts to 0.45 V; DO carries about 11 pF of gates).
+   Reverted; open: a start-up that does not rely on MK1 at ss, -40 C, then the L = 16 units.
+4. **trim_high missed at slow_hot after entry 1: 124.12 kHz (at least 125; 125.3 before).** range
+   (signoff/atalaia.toml, schematic, string unchanged): tt 53.46-177.7, slow 41.11-133.7, fast
+   75.41-244.8, slow_hot 38.26-124.12 kHz; step_max 1.91-1.97 %, the step into code 32 1.36-1.50 %
+   (1.39 % at ff_hot_highrc, where step_max is now 1.94 %). Cause: with MIY's drain 0.2-0.4 V higher, the
+   Y pair's overdrive follows the tap difference more closely. follower_block, Y error at code 63 at
+   slow_hot: 1.1 mV against 5.4 mV before (MIY's VDS then 0.4 V lower and its VGS higher through its
+   output conductance), so Vc at the top code lost about 1.2 %, and trim_high's margin at slow_hot was
+   0.26 %. Not mended in the follower with a deliberate offset: the string's top (being recentred with
+   its cap) must give slow_hot about 0.8 % more Vc at code 63. The shortened step at code 32 (R_SWITCH
+   1.0129) now covers only 0.07-0.21 % of the follower's, so it can be lengthened to about 1.0175, which
+   also adds about 0.45 % above code 31.
+
 ## Layout: shaper_core drawn (layout/shaper_core.tcl)
 
 1. **Drawn cutoff 6.3 % off the schematic's** (shaper_core_block, tt, extracted core against the schematic
