@@ -95,7 +95,7 @@ blocks: all
 # crossings/crossings.toml adds to the lock's (ff cold and ff at 1.62 V hot with low R and C, ss cold with
 # low R and C, ff hot with high R and C). Each bench's log (a line of figures a corner) in build/crossings/;
 # a bench that fails to run is named at the end and makes the target fail.
-XCORNERS := ff_cold,ff_lowv_hot,ss_cold_lowrc,ff_hot_highrc
+XCORNERS := ff_cold,ff_lowv_hot,ss_cold_lowrc,ff_hot_highrc,ff_lowv_hot_highrc
 XBENCHES := $(BLOCKS) loop_cm_shaper range
 XJOBS ?= 4
 crossings: all

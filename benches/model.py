@@ -4,7 +4,7 @@
 One corner per call (a command bench). In $SIGNOFF_DIR, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
   1. channel: the whole channel (benches/inc/channel.inc, as the ac bench) with the trim search
      (benches/inc/trim_search.inc): the trimmed code and the transistors' AC cutoff at it;
-  2. dac: bias, trim_string and xy_follower with the quads' stand-in loads (as benches/dac_block.sp), one operating point
+  2. dac: bias, trim_string and xy_follower with the quads' stand-in loads (as benches/follower_block.sp, at the carried core's 52 fingers a node), one operating point
      a code, 0..63: VX, VY and VCM per code;
   3. quad_dc: one gm_cell (nf = 6) swept device by device: with INN at 0 V (M3, M4 off) INP sweeps and
      OUTP's current is M1's alone (source X), OUTN's M2's (source Y); then INP at 0 V and INN sweeps (M3,
@@ -80,7 +80,7 @@ def run_channel(workdir: Path) -> dict:
 
 
 # ---- 2. the DAC over the codes -------------------------------------------------------------------------
-DAC_FIXTURE = """* bias, trim_string and xy_follower as benches/dac_block.sp: the quads' stand-in devices on X and Y (52 fingers a node)
+DAC_FIXTURE = """* bias, trim_string and xy_follower as benches/follower_block.sp: the quads' stand-in devices on X and Y (the carried core's 52 fingers a node)
 .param code=0
 Vdd vdd 0 {vdd}
 Ibias 0 ibias 5u

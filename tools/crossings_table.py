@@ -2,7 +2,7 @@
 
     python3 tools/crossings_table.py build/crossings
 
-For each bench of the crossings (the block benches, loop_cm_shaper and range) and each crossing corner of
+For each bench of the crossings (the block benches, loop_cm_shaper, ac, chain and range) and each crossing corner of
 crossings/crossings.toml, the figures named below, read from BENCH/spec/BENCH/CORNER/run.log with
 atalaia_ppg.records.printed_figures. A corner that has no log is shown as "not run", a figure that the
 log does not hold as "not printed": nothing is left out silently. The rows' verdicts (trim_low, trim_high,
@@ -14,7 +14,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 from atalaia_ppg.records import printed_figures  # noqa: E402
 
-CORNERS = ["ff_cold", "ff_lowv_hot", "ss_cold_lowrc", "ff_hot_highrc"]
+CORNERS = ["ff_cold", "ff_lowv_hot", "ss_cold_lowrc", "ff_hot_highrc", "ff_lowv_hot_highrc"]
 FIGURES = [
     ("tia_block", "zt_kohm", "tia Zt, kOhm"),
     ("tia_block", "bw_mhz", "tia bandwidth, MHz"),
@@ -26,13 +26,18 @@ FIGURES = [
     ("shaper_block", "q", "shaper Q"),
     ("shaper_block", "a_int1", "int1 gain"),
     ("shaper_block", "a_int", "int2 gain"),
-    ("dac_block", "vov1_63_mv", "followers' Vov1 at code 63, mV"),
-    ("dac_block", "vds_ysh63_mv", "Y shunt VDS (VY) at code 63, mV"),
+    ("string_block", "vc63_mv", "Vc at code 63 (tap difference), mV"),
+    ("string_block", "lim_div_pct", "string current diverted by the Vc limiter, %"),
+    ("follower_block", "vov1_63_mv", "followers' Vov1 at code 63, mV"),
+    ("follower_block", "vds_sh_min_mv", "least shunt VDS, codes 55-63, mV (row follower_shunt_vds: at least 100)"),
     ("bias_block", "vcm_v", "VCM, V"),
     ("bias_block", "istr_ua", "string current, uA"),
     ("test_path_block", "buf_bw_mhz", "test buffer bandwidth, MHz"),
     ("loop_cm_shaper", "pm1_deg", "int1's CM loop margin, deg (row pm_cm_shaper1: at least 50)"),
     ("loop_cm_shaper", "pm2_deg", "int2's CM loop margin, deg (row pm_cm_shaper2: at least 50)"),
+    ("ac", "zt_kohm", "channel Zt, kOhm (row gain: 160-240)"),
+    ("ac", "fc_khz", "cutoff at the trimmed code, kHz"),
+    ("chain", "zt_kohm", "channel Zt in transient, kOhm (row function: 160-240)"),
     ("range", "fc_lo_khz", "lowest fc (code 0), kHz (row trim_low: at most 80)"),
     ("range", "fc_hi_khz", "highest fc (code 63), kHz (row trim_high: at least 125)"),
     ("range", "step_max_pct", "largest step, % (row trim_step: at most 2)"),

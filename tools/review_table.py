@@ -210,30 +210,33 @@ def cell(text):
     return text.replace("\n", " ")
 
 
-CROSSINGS = ["ff_cold", "ff_lowv_hot", "ss_cold_lowrc", "ff_hot_highrc"]
+CROSSINGS = ["ff_cold", "ff_lowv_hot", "ss_cold_lowrc", "ff_hot_highrc", "ff_lowv_hot_highrc"]
+
+
+def text_of(root, source, bench, corner, name):
+    f = figures(root, source, bench, corner)
+    if f is None:
+        return "not run"
+    if name not in f:
+        return "not printed"
+    return f[name] if isinstance(f[name], str) else f"{f[name]:.4g}"
 
 
 def values(root, source, bench, name):
-    """One cell a lock corner; the crossings' four corners fill the same four cells, each named."""
+    """One cell a lock corner. The crossings' figures go in the run's own cell, each named, and leave the
+    lock corners' cells empty."""
     if source == "later":
         return ["not yet run"] * len(CORNERS)
     if source == "mismatch":
         return [sampled(root, bench, c, name) for c in CORNERS]
-    vals = []
-    for c, x in zip(CORNERS, CROSSINGS):
-        corner = x if source == "crossings" else c
-        if source == "one" and c != "tt":
-            vals.append("one run (tt)")
-            continue
-        f = figures(root, source, bench, corner)
-        if f is None:
-            text = "not run"
-        elif name not in f:
-            text = "not printed"
-        else:
-            text = f[name] if isinstance(f[name], str) else f"{f[name]:.4g}"
-        vals.append(f"{x}: {text}" if source == "crossings" else text)
-    return vals
+    if source == "crossings":
+        return [""] * len(CORNERS)
+    return ["one run (tt)" if source == "one" and c != "tt" else text_of(root, source, bench, c, name)
+            for c in CORNERS]
+
+
+def crossing_label(root, bench, name):
+    return "; ".join(f"{x} {text_of(root, 'crossings', bench, x, name)}" for x in CROSSINGS)
 
 
 def main(ci_dir, blocks_dir, crossings_dir=None, mismatch_dir=None):
@@ -248,6 +251,8 @@ def main(ci_dir, blocks_dir, crossings_dir=None, mismatch_dir=None):
         for source, bench, figs in runs:
             for name, label in figs:
                 run = f"{bench}: {label}" if source == "later" else f"{bench} ({where[source]}): {label}"
+                if source == "crossings":
+                    run += f" ({crossing_label(root, bench, name)})"
                 out += [f"   * - {cid if first else ''}", f"     - {cell(case) if first else ''}",
                         f"     - {sev if first else ''}", f"     - {cell(fix) if first else ''}",
                         f"     - {run}"] + [f"     - {v}" for v in values(root, source, bench, name)]
@@ -279,8 +284,8 @@ of the specification built last (P1-P3), with the runs that answer it. Benches t
 Runs: "CI" is the sign-off run named in the README's results section (`signoff run
 signoff/atalaia.toml`: schematic, or the extracted shaper core for the rows that signoff reads on it);
 "blocks" is `make blocks` (block benches that no row uses, schematic, run outside CI) of the same circuits;
-"crossings" is `make crossings`, whose four corners (ff_cold, ff_lowv_hot, ss_cold_lowrc, ff_hot_highrc)
-fill the four columns, each named; "range over mismatch" is `make range-mismatch` (10 samples at fast and
+"crossings" is `make crossings`, whose corners (crossings/crossings.toml) are named with their figures in
+the run's own cell; "range over mismatch" is `make range-mismatch` (10 samples at fast and
 slow_hot). "not yet run" marks a case whose part comes with later work.
 """
 
