@@ -138,6 +138,16 @@ Each entry comes from a schematic run of benches/tia_block.sp, loop_tia.sp or lo
    transient). Cost 3.8 uA (tia_block i_ua 55.8 -> 59.6 at tt). Not done: a larger cascode share, which
    would take the rest of the CM error but costs current and PMOS noise.
 
+8. **gain missed at two crossings** (ac, `signoff sim crossings/crossings.toml ac`, schematic blocks,
+   extracted core, commit 3e24f80): the channel's Zt was 152.3 kOhm at ss_cold_lowrc and 157.4 at
+   ff_cold against 160 (tia 162.2 and 168.0, shaper gain 0.939 and 0.937), while tt read 189.5. Cause:
+   Zt was centred on 200 k for the tia alone, and the shaper's gain (0.93-0.95) and the crossings'
+   spread were left out. Over the four corners and four crossings the channel's Zt spans 0.804x
+   (ss_cold_lowrc) to 1.199x (ff_hot_highrc) of tt's, so 160-240 k holds everywhere only for 199.0-200.2 k
+   at tt. Fix: Rf 215.4 -> 226.8 um of res_high_po_0p69 (101.97 -> 107.34 k at tt): ac at tt 199.66 k,
+   crossings 160.52 (ss_cold_lowrc) to 239.38 (ff_hot_highrc), margins 0.3 % at both ends; loop_tia
+   70.8-79.7 deg, loop_cm_tia unchanged, Cf kept.
+
 ## Blocks: gm_cell, cmfb_shaper, shaper_core
 
 Each entry: what failed, the cause, the fix (or why it stays open). Figures are schematic runs of
