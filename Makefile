@@ -90,13 +90,13 @@ blocks: all
 	  grep -E "^$$b " build/blocks/$$b.log || true; done; \
 	if [ -n "$$failed" ]; then echo "blocks: signoff sim failed for:$$failed"; exit 1; fi
 
-# The crossings (outside CI): each block's shortest bench, the shaper's CM loops (loop_cm_shaper) and the
-# range bench at the four corners that
-# crossings/crossings.toml adds to the lock's (ff cold and ff at 1.62 V hot with low R and C, ss cold with
-# low R and C, ff hot with high R and C). Each bench's log (a line of figures a corner) in build/crossings/;
-# a bench that fails to run is named at the end and makes the target fail.
+# The crossings (outside CI): each block's shortest bench, the shaper's CM loops (loop_cm_shaper), the
+# channel's gain and cutoff (ac), its transient with the controller (chain) and the range bench at the four
+# corners that crossings/crossings.toml adds to the lock's (ff cold and ff at 1.62 V hot with low R and C,
+# ss cold with low R and C, ff hot with high R and C). Each bench's log (a line of figures a corner) in
+# build/crossings/; a bench that fails to run is named at the end and makes the target fail.
 XCORNERS := ff_cold,ff_lowv_hot,ss_cold_lowrc,ff_hot_highrc
-XBENCHES := $(BLOCKS) loop_cm_shaper range
+XBENCHES := $(BLOCKS) loop_cm_shaper ac chain range
 XJOBS ?= 4
 crossings: all
 	@mkdir -p build/crossings

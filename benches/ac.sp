@@ -1,7 +1,4 @@
 ac: passband transimpedance, cutoff and Q of the whole channel at the trimmed code; the tia's bandwidth
-* Figures: zt_kohm (|V(OUTP)-V(OUTN)| / Ipd at 1 kHz), fc_khz (-3 dB), q (the shaper alone: its gain at
-* the -90 degree frequency over its DC gain, V(OUT) over V(TP)-V(TN)), tia_zt_kohm and tia_bw_mhz
-* (V(TP)-V(TN) over Ipd: its -3 dB frequency, DR5), shaper_gain (DC gain of the shaper, gin/gfb).
 .include benches/inc/channel.inc
 .include benches/inc/clock.inc
 .include benches/inc/idle_pins.inc

@@ -1,18 +1,7 @@
 chain: the whole channel in one transient, 10 kHz photocurrent in, transimpedance out
-* Every analog block as transistors, and the test controller running in Icarus through d_cosim (RSTN low:
-* normal mode, the state a product is in while it measures). One analysis only: libvvp runs once per
-* ngspice process (spice/test_ctrl_cosim.spice).
-* Code 32, the middle of the trim range: at 10 kHz the shaper's gain moves by less than 0.1 % over the
-* cutoffs that the 64 codes give (48-140 kHz, range bench), so Zt does not need the trimmed code here;
-* the cutoff at the trimmed code is the ac and trim benches' figure.
-* Figures: trim_code (read back from the TRIM pins, printed before the linearised plot hides it),
-* zt_kohm (in-phase part of V(OUTP)-V(OUTN) at 10 kHz over the photocurrent's peak, one period after
-* 150 us), phase_deg, i_ua (mean supply current over that period, test path off), and the operating
-* point of the converter from the same transient (DR1): VCM, VX, VY, Vc, the output common mode, the
-* overdrive (VGS - VT, mean over the period) of each quad's X-side device M1 (vov1_gin ... vov1_g2), and
-* the PMOS loads' headroom (VDD minus the highest node voltage: their |VDS|) at int1 (load1_headroom_mv)
-* and at the outputs, int2 (load_headroom_mv); the Y shunt's VDS (its source is VSS: VDS = VY,
-* vds_ysh_mv) and its gate (vgs_ysh_v) at this code (32); dac_block prints the same at code 63.
+* The test controller runs in Icarus through d_cosim, so the deck holds one analysis only: libvvp runs
+* once per ngspice process. Code 32 stands for the trimmed code, because at 10 kHz the shaper's gain moves
+* by less than 0.1 % over the cutoffs of the 64 codes.
 .include benches/inc/channel.inc
 .include benches/inc/clock.inc
 .include benches/inc/idle_pins.inc
@@ -28,6 +17,7 @@ let vq_gq = @m.xdut.xsh.xgq.xm1.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xdut.xsh.
 let vq_g2 = @m.xdut.xsh.xg2.xm1.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xdut.xsh.xg2.xm1.msky130_fd_pr__nfet_01v8_lvt[vth]
 let tvc = (v(trim0) + 2 * v(trim1) + 4 * v(trim2) + 8 * v(trim3) + 16 * v(trim4) + 32 * v(trim5)) / v(vdd)
 let tcode = tvc[length(tvc) - 1]
+* Printed before linearize, whose plot has no trim pins
 echo "trim_code = $&tcode"
 linearize v(vdd) v(outp) v(outn) v(xdut.vcm) v(xdut.x) v(xdut.y) v(xdut.v1p) v(xdut.xfol.dy) i(vdd) vq_gin vq_gfb vq_gq vq_g2
 let vd = v(outp) - v(outn)

@@ -1,8 +1,5 @@
-* loop_tia: differential loop gain of the tia (general feedback theorem, double injection)
-* The loop is broken at the OTA input gates (M1 on INN, M2 on INP) in build/netlist/tia_lb.spice,
-* made by tools/break_loop.py; lb_s = -1 drives the two probes in antiphase (differential mode).
-* Load as in tia_block: photodiode 10 pF between the inputs, the shaper's gin quad (gm_cell) + 2 pF per side.
-* Prints pm_deg, ugf_mhz, gm_db (gain margin, if the phase reaches -180 deg), t_dc_db.
+loop_tia: differential loop gain of the tia (general feedback theorem, double injection)
+* The loop is broken at the OTA's input gates; lb_s = -1 drives the two probes in antiphase.
 .include build/netlist/tia_lb.spice
 .param lb_v=0 lb_i=0 lb_s=-1
 
@@ -16,8 +13,7 @@ Rib vbs ib 1G
 Ipd inn inp dc 0
 Cpd inn inp 10p
 Xtia inp inn tp tn vcm ib vdd vss tia_lb
-* load: the shaper's gin quad (gm_cell, nf = 5 as in shaper_core) at a typical trim point,
-* VX = VCM - 0.5 V, VY = VX - 0.2 V, its outputs held at VCM; plus 2 pF per side of estimated wiring
+* Load as in tia_block
 Xld tp tn ldp ldn x y vss gm_cell nf=5
 Vx x 0 {0.68*vdd-0.5}
 Vy y 0 {0.68*vdd-0.7}

@@ -1,28 +1,25 @@
-* tia_block: the transimpedance stage alone, loaded by the shaper's input
-* Prints i_ua, vcm_out_v, zt_kohm, bw_mhz, en_nv, in_pa, thd_db.
+tia_block: the transimpedance stage alone, loaded by the shaper's input
 
-*---- supplies and references (bench side)
+* SUPPLIES AND REFERENCES
 Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 Vss vss 0 0
-* VCM from bias's res_high_po divider: Thevenin source, ~50 kOhm
+* VCM as bias's divider gives it, about 50 kOhm
 Vcm0 vcm0 0 {0.68*vdd}
 Rvcm vcm0 vcm 50k
-* IB: 5 uA sourced by bias into the tia's diode; own supply so i(Vdd) is the tia alone
+* IB on its own supply, so that i(Vdd) is the tia alone
 Vbs vbs 0 {vdd}
 Iib vbs ib dc 5u
 Rib vbs ib 1G
 
-*---- photodiode: current pulled out of INN, pushed into INP; 10 pF between the pins
+* PHOTODIODE
 Ipd inn inp dc 0 ac 1 sin(0 {ipk} 10k 200u 0 0)
 Cpd inn inp 10p
 .param ipk=0.375u
-* (ipk is reset from the measured Zt before the transient: 75 mV peak differential)
 
-*---- device under test
+* DEVICE UNDER TEST
 Xtia inp inn tp tn vcm ib vdd vss tia
 
-* load: the shaper's gin quad (gm_cell, nf = 5 as in shaper_core) at a typical trim point,
-* VX = VCM - 0.5 V, VY = VX - 0.2 V, its outputs held at VCM; plus 2 pF per side of estimated wiring
+* Load: the shaper's gin quad at a typical trim point, outputs held at VCM, and 2 pF a side of wiring
 Xld tp tn ldp ldn x y vss gm_cell nf=5
 Vx x 0 {0.68*vdd-0.5}
 Vy y 0 {0.68*vdd-0.7}
@@ -42,11 +39,11 @@ let zt3 = zt1k/sqrt(2)
 meas ac f3db when zt=zt3 fall=1
 let bw_mhz = f3db/1e6
 echo "bw_mhz = $&bw_mhz"
-* THD drive: the photocurrent that gives 150 mVpp differential at this corner's Zt
+* THD drive: 150 mVpp differential at this corner's Zt
 let ipkv = 0.075/zt1k
 alterparam ipk = $&ipkv
 reset
-* start-up from a 10 us supply ramp; idle read at 150-200 us; the 10 kHz sine starts at 200 us
+* Supply ramp 0-10 us, idle read at 150-200 us, the sine from 200 us
 tran 50n 600u 0 50n
 meas tran idd_avg avg i(vdd) from=150u to=200u
 meas tran vtp avg v(tp) from=150u to=200u
@@ -60,7 +57,7 @@ let vd = v(tp)-v(tn)
 let t = time
 let w = 2*pi*10k
 let sel = t ge 400u
-* 2 periods 400-600 us: harmonic k by correlation over whole periods
+* Harmonics over two whole periods
 let n = mean(sel)
 let a1 = 2*mean(sel*vd*cos(w*t))/n
 let b1 = 2*mean(sel*vd*sin(w*t))/n
@@ -74,17 +71,18 @@ let vpp_mv = 2*fund*1e3
 echo "vout_pp_mv = $&vpp_mv"
 echo "thd_db = $&thd"
 * OTA input noise at 10 kHz: the differential output noise with the feedback resistors' share removed,
-* divided by the noise gain |1 + Zf/Zs| (Zf = 2 Rf || Cf/2, Zs = 10 pF + ~1 pF of OTA gates, differential)
+* divided by the noise gain |1 + Zf/Zs| (Zf = 2 Rf || Cf/2, Zs = 10 pF + ~1 pF of OTA gates, differential).
+* Keep the default solver for every .noise: KLU breaks it.
 noise v(tp,tn) ipd lin 1 10k 10k 1
 let vr2 = onoise_r.xtia.xrf1.x0.rbody^2 + onoise_r.xtia.xrf1.x0.rhead^2 + onoise_r.xtia.xrf2.x0.rbody^2 + onoise_r.xtia.xrf2.x0.rhead^2
 let vota = sqrt(onoise_spectrum^2 - vr2)
 let wn = 2*pi*10k
-let ng = sqrt(1 + (wn*200k*11p)^2)
+let ng = sqrt(1 + (wn*215k*11p)^2)
 let en_nv = vota/ng*1e9
 echo "en_nv = $&en_nv"
 let vrf_nv = sqrt(vr2)*1e9
 echo "vout_rf_nv = $&vrf_nv"
-* input noise current 1-100 kHz with 10 pF (default solver); the same from 10 Hz for the datasheet
+* Input noise 1-100 kHz, and from 10 Hz for the datasheet
 noise v(tp,tn) ipd dec 20 1k 100k
 let in_pa = inoise_total*1e12
 echo "in_pa = $&in_pa"
