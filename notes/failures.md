@@ -84,6 +84,17 @@ follow the channel's own.
   variable's name up to the blank, so it looked for a variable `cv.txt`. Fix: the name in braces,
   `response_c{$cv}.txt`, as the noise bench writes `{$ds}.{$d}`; the rerun wrote the five files.
 
+- **The range bench could print a stale cutoff** (found by reading the deck, then shown on a hand copy of
+  the range run at tt, commit de32219, with the sweep of codes 40 and 63 stopped at 60 kHz, below their
+  cutoffs). A failed meas creates no vector, `set fcv = $&fcm` then fails too and fcv keeps the code
+  before's value: the old deck printed fc_khz_c40 = 115.45 and fc_khz_c63 = 176.271 (codes 39's and 62's),
+  step_min_pct 0 and step_max_pct 3.80 (the step into code 41 from the stale value), fc_hi_khz 176.271.
+  Fix: fcm is zeroed in the AC plot before each meas, a code whose fcm stays zero prints no fc_khz_cN and
+  is left out of lo, hi and the steps, and the deck prints fc_missing, bound to zero by the project's row
+  range_codes_read. The same hand copy with the new deck printed "code 40 has no cutoff in the sweep"
+  and the same for 63, fc_missing = 2, fc_hi_khz 176.271 over the codes read, step_max_pct 1.902; the
+  range run at tt printed fc_missing = 0.
+
 ## Blocks: tia
 
 Each entry comes from a schematic run of benches/tia_block.sp, loop_tia.sp or loop_cm_tia.sp.
