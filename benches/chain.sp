@@ -1,7 +1,8 @@
 chain: the whole channel in one transient, 10 kHz photocurrent in, transimpedance out
-* The test controller runs in Icarus through d_cosim, so the deck holds one analysis only: libvvp runs
-* once per ngspice process. Code 32 stands for the trimmed code, because at 10 kHz the shaper's gain moves
-* by less than 0.1 % over the cutoffs of the 64 codes.
+* The test controller runs in Icarus through d_cosim, and libvvp runs once per ngspice process, so the
+* deck holds one analysis and cannot search for the trimmed code: it runs at code 32. The shaper's gain
+* rises with the code (0.922 at code 0 to 0.957 at 63 at ss, -40 C, low R and C), so Zt here can sit
+* about 1 % from the ac bench's at the trimmed code.
 .include benches/inc/channel.inc
 .include benches/inc/clock.inc
 .include benches/inc/idle_pins.inc

@@ -16,24 +16,24 @@ T {tia: fully differential folded-cascode OTA, NMOS lvt input pair, own CMFB to 
 T {TP is the inverting output for INN: V(TP)-V(TN) = +210k x Ipd (Ipd pulled out of INN, pushed into INP)} -600 -360 0 0 0.3 0.3 {}
 T {Current (tt): IB 5 uA into MIB (1.25 uA a finger); tail 32 fingers = 40 uA; PMOS sources 20 fingers = 24 uA a side, 4 uA a side in the cascodes; bias 5 + 2 x 1.25 uA; CMFB 2 x 1.25 + 1.25 uA: 60 uA from VDD} -600 -320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 0 -200 0 0 {name=RF1
-L=226.8
+L=226.3
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 -230 0 0 {name=l1 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 0 -170 0 0 {name=l2 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l3 sig_type=std_logic lab=VSS}
-T {RF1: L=226.8} 40 -220 0 0 0.2 0.2 {}
-T {Rf = 107.3 k at tt: the OTA must source Ipd, which costs Ipd/gm1 (2.2 k x Ipd) at its input, so Zt = 2 (Rf - 1/gm1) = 210 k; with the shaper's gain (0.95) the channel sits at 199.7 k, mid-window: its Zt spans 0.804x to 1.199x of tt's over the corners and crossings, so 199.0-200.2 k at tt keeps 160-240 k; 0.69 um wide for matching} 40 -200 0 0 0.2 0.2 {}
+T {RF1: L=226.3} 40 -220 0 0 0.2 0.2 {}
+T {Rf = 107.1 k at tt: the OTA must source Ipd, which costs Ipd/gm1 (2.2 k x Ipd) at its input, so Zt = 2 (Rf - 1/gm1) = 210 k; with the shaper's gain (0.95) the channel gives 199.2 k, mid-way in the 199.0-199.4 k at tt that keeps ac (0.804x of tt at ss_cold_lowrc) and chain (1.203x at ff_hot_highrc) within 160-240 k at every corner and crossing; 0.69 um wide for matching} 40 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 400 -200 0 0 {name=RF2
-L=226.8
+L=226.3
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 400 -230 0 0 {name=l4 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 400 -170 0 0 {name=l5 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {RF2: L=226.8} 440 -220 0 0 0.2 0.2 {}
+T {RF2: L=226.3} 440 -220 0 0 0.2 0.2 {}
 T {Rf, the other side} 440 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -200 0 0 {name=CF1 model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -230 0 0 {name=l7 sig_type=std_logic lab=INN}

@@ -154,10 +154,16 @@ Each entry comes from a schematic run of benches/tia_block.sp, loop_tia.sp or lo
    ff_cold against 160 (tia 162.2 and 168.0, shaper gain 0.939 and 0.937), while tt read 189.5. Cause:
    Zt was centred on 200 k for the tia alone, and the shaper's gain (0.93-0.95) and the crossings'
    spread were left out. Over the four corners and four crossings the channel's Zt spans 0.804x
-   (ss_cold_lowrc) to 1.199x (ff_hot_highrc) of tt's, so 160-240 k holds everywhere only for 199.0-200.2 k
-   at tt. Fix: Rf 215.4 -> 226.8 um of res_high_po_0p69 (101.97 -> 107.34 k at tt): ac at tt 199.66 k,
-   crossings 160.52 (ss_cold_lowrc) to 239.38 (ff_hot_highrc), margins 0.3 % at both ends; loop_tia
-   70.8-79.7 deg, loop_cm_tia unchanged, Cf kept.
+   (ss_cold_lowrc) to 1.199x (ff_hot_highrc) of tt's. A first fix, Rf 215.4 -> 226.8 um (ac tt 199.66 k,
+   crossings 160.52 to 239.38), put the function row over its bar instead: chain at ff_hot_highrc read
+   240.29 k. The chain runs at code 32 and ac at the trimmed code (43 there), and the shaper's gain rises
+   with the code (ac at ss_cold_lowrc by hand: 0.922 at code 0, 0.939 at 18, 0.948 at 32, 0.957 at 63),
+   besides the two benches' different readings. Both rows hold only for ac at tt within 199.0-199.4 k.
+   Fix: Rf 226.3 um of res_high_po_0p69 (101.97 -> 107.11 k at tt): ac 199.22 k at tt, 160.16 at
+   ss_cold_lowrc and 238.84 at ff_hot_highrc; chain 199.76 at tt, 162.02 and 239.75 at those two
+   crossings. The margin is 0.1 % at both ends, and Rf alone cannot widen the window (a
+   flatter shaper gain over the codes and corners would widen it). loop_tia 70.8-79.7 deg, loop_cm_tia
+   unchanged, Cf kept.
 
 ## Blocks: gm_cell, cmfb_shaper, shaper_core
 
