@@ -84,6 +84,17 @@ follow the channel's own.
   variable's name up to the blank, so it looked for a variable `cv.txt`. Fix: the name in braces,
   `response_c{$cv}.txt`, as the noise bench writes `{$ds}.{$d}`; the rerun wrote the five files.
 
+- **The range bench could print a stale cutoff** (found by reading the deck, then shown on a hand copy of
+  the range run at tt, commit de32219, with the sweep of codes 40 and 63 stopped at 60 kHz, below their
+  cutoffs). A failed meas creates no vector, `set fcv = $&fcm` then fails too and fcv keeps the code
+  before's value: the old deck printed fc_khz_c40 = 115.45 and fc_khz_c63 = 176.271 (codes 39's and 62's),
+  step_min_pct 0 and step_max_pct 3.80 (the step into code 41 from the stale value), fc_hi_khz 176.271.
+  Fix: fcm is zeroed in the AC plot before each meas, a code whose fcm stays zero prints no fc_khz_cN and
+  is left out of lo, hi and the steps, and the deck prints fc_missing, bound to zero by the project's row
+  range_codes_read. The same hand copy with the new deck printed "code 40 has no cutoff in the sweep"
+  and the same for 63, fc_missing = 2, fc_hi_khz 176.271 over the codes read, step_max_pct 1.902; the
+  range run at tt printed fc_missing = 0.
+
 ## Blocks: tia
 
 Each entry comes from a schematic run of benches/tia_block.sp, loop_tia.sp or loop_cm_tia.sp.
@@ -137,6 +148,22 @@ Each entry comes from a schematic run of benches/tia_block.sp, loop_tia.sp or lo
    two samples now sit 28.5 and 32.7 mV low, thd -51.6 and -48.9 dB (the same hand copies, full trim and
    transient). Cost 3.8 uA (tia_block i_ua 55.8 -> 59.6 at tt). Not done: a larger cascode share, which
    would take the rest of the CM error but costs current and PMOS noise.
+
+8. **gain missed at two crossings** (ac, `signoff sim crossings/crossings.toml ac`, schematic blocks,
+   extracted core, commit 3e24f80): the channel's Zt was 152.3 kOhm at ss_cold_lowrc and 157.4 at
+   ff_cold against 160 (tia 162.2 and 168.0, shaper gain 0.939 and 0.937), while tt read 189.5. Cause:
+   Zt was centred on 200 k for the tia alone, and the shaper's gain (0.93-0.95) and the crossings'
+   spread were left out. Over the four corners and four crossings the channel's Zt spans 0.804x
+   (ss_cold_lowrc) to 1.199x (ff_hot_highrc) of tt's. A first fix, Rf 215.4 -> 226.8 um (ac tt 199.66 k,
+   crossings 160.52 to 239.38), put the function row over its bar instead: chain at ff_hot_highrc read
+   240.29 k. The chain runs at code 32 and ac at the trimmed code (43 there), and the shaper's gain rises
+   with the code (ac at ss_cold_lowrc by hand: 0.922 at code 0, 0.939 at 18, 0.948 at 32, 0.957 at 63),
+   besides the two benches' different readings. Both rows hold only for ac at tt within 199.0-199.4 k.
+   Fix: Rf 226.3 um of res_high_po_0p69 (101.97 -> 107.11 k at tt): ac 199.22 k at tt, 160.16 at
+   ss_cold_lowrc and 238.84 at ff_hot_highrc; chain 199.76 at tt, 162.02 and 239.75 at those two
+   crossings. The margin is 0.1 % at both ends, and Rf alone cannot widen the window (a
+   flatter shaper gain over the codes and corners would widen it). loop_tia 70.8-79.7 deg, loop_cm_tia
+   unchanged, Cf kept.
 
 ## Blocks: gm_cell, cmfb_shaper, shaper_core
 
