@@ -35,6 +35,7 @@ netlists: $(NETLISTS)
 LOOPS := $(NETDIR)/tia_lb.spice $(NETDIR)/tia_cmlb.spice
 LOOPS += $(NETDIR)/cmfb_shaper_lb.spice $(NETDIR)/shaper_core_lb1.spice $(NETDIR)/shaper_core_lb2.spice
 LOOPS += $(NETDIR)/xy_follower_lbx.spice $(NETDIR)/xy_follower_lby.spice
+LOOPS += $(NETDIR)/trim_string_lb.spice
 loops: $(LOOPS)
 
 # xy_follower: each flipped follower's loop broken at its shunt device's gate (DX at MSX, DY at MSY).
@@ -42,6 +43,10 @@ $(NETDIR)/xy_follower_lbx.spice: $(NETDIR)/xy_follower.spice tools/break_loop.py
 	python3 tools/break_loop.py $< xy_follower DX XMSX xy_follower_lbx > $@
 $(NETDIR)/xy_follower_lby.spice: $(NETDIR)/xy_follower.spice tools/break_loop.py
 	python3 tools/break_loop.py $< xy_follower DY XMSY,XSWY xy_follower_lby > $@
+
+# trim_string: the Vc limiter's loop broken at the divert device's gate (LC at MLD).
+$(NETDIR)/trim_string_lb.spice: $(NETDIR)/trim_string.spice tools/break_loop.py
+	python3 tools/break_loop.py $< trim_string LC XMLD trim_string_lb > $@
 
 # shaper: one CMFB's input broken, VP at its sense device MA1 and VN at MB1 (the bench drives the two
 # probes in phase: the common-mode loop), so that every CM path of cmfb_shaper is inside the loop: the

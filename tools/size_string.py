@@ -41,8 +41,8 @@ RES = {
 GRID = 0.005
 # The string at tt: ISTR is bias_block's istr_ua (tt, schematic), Vc0 (98 mV) and RATIO (1.97 % a code) span the four corners (range; notes/failures.md).
 ISTR = 1.795e-6
-VC0 = 0.1000
-RATIO = 1.0197
+VC0 = 0.1067
+RATIO = 1.0195
 # The step from tap 31 to tap 32, where trim_dac's second Y shunt (MSY2, gated by T5) comes in: with both
 # shunts VY sits closer to its ideal, so fc stepped 2.49 % at fast and 2.41 % at slow_hot there against
 # 1.92 / 1.88 % beside it (range, schematic, with r 1.0197 throughout), and 0.78 % more at slow; the tap step is 0.68 % shorter.
