@@ -12,7 +12,7 @@ HIER    := shaper_core
 
 NETLISTS := $(LEAVES:%=$(NETDIR)/%.spice) $(HIER:%=$(NETDIR)/%.spice)
 
-.PHONY: all netlists rtl loops run test blocks crossings trim-mismatch curves model-records clean logic flow
+.PHONY: all netlists rtl loops run test blocks crossings trim-mismatch range-mismatch curves model-records clean logic flow
 all: netlists rtl loops
 
 # The test controller for d_cosim (Icarus).
@@ -116,6 +116,20 @@ crossings: all
 trim-mismatch: all
 	signoff sim crossings/crossings.toml trim --corner tt --samples 10 -j $(XJOBS) \
 	  --out build/trim_mismatch | tee build/trim_mismatch.log
+
+# The trim range over 10 fixed-seed mismatch samples at fast and slow_hot (outside CI, about 20 range runs of
+# 3 minutes), then the spread of Vc over 10 samples of string_block at tt: rows trim_low_mismatch,
+# trim_high_mismatch, trim_step_mismatch and vc_mismatch of crossings/crossings.toml, the runs in
+# build/range_mismatch/ and each bench's lines in build/range_mismatch/BENCH.log.
+range-mismatch: all
+	@mkdir -p build/range_mismatch
+	failed=""; \
+	signoff sim crossings/crossings.toml range --corner fast,slow_hot --samples 10 -j 2 \
+	  --out build/range_mismatch/range > build/range_mismatch/range.log 2>&1 || failed="$$failed range"; \
+	signoff sim crossings/crossings.toml string_block --corner tt --samples 10 -j 2 \
+	  --out build/range_mismatch/string_block > build/range_mismatch/string_block.log 2>&1 || failed="$$failed string_block"; \
+	grep -h "^row " build/range_mismatch/range.log build/range_mismatch/string_block.log || true; \
+	if [ -n "$$failed" ]; then echo "range-mismatch: signoff sim failed for:$$failed"; exit 1; fi
 
 # The datasheet's curves (outside CI): each bench runs once into $(CURVES)/BENCH (its printed lines in
 # $(CURVES)/BENCH.log, written when the run ends; remove that log to run it again), then tools/curves.py

@@ -1,4 +1,4 @@
-"""Size trim_dac's constant-ratio n+ diffusion string and print its SPICE lines.
+"""Size trim_string's constant-ratio n+ diffusion string and print its SPICE lines.
 
     python3 tools/size_string.py [--istr 1.727e-6] [--vc0 0.11] [--r 1.017] [--taps 64]
 
@@ -20,8 +20,9 @@ fc ~ Rstr / RS^2 times what is left of beta_quads / beta_ref. With the string an
 runs at Vov 0.5-0.9 V, the quads at 0.1-0.3 V): fc at code 32 +5.5 % at -40 C, -5.6 % at 85 C (drift,
 tt). n+ diffusion's TC1 (+1.42e-3/K) is about 2 x 0.51e-3 + 0.4e-3, which cancels both. Over process
 the string (rdn +-10 %) and RS (+-14 %) move the same way, so fc per code still goes roughly as 1/R.
-ISTR is the tt figure of bias_block (istr_ua), so Vc0 lands on 0.098 V at tt and Vc(32) on 0.18 V,
-near sqrt(2) Vov1, where the quads' G/I is highest. tools/gen_trim_dac.py calls string_lines().
+The string is sized at a fixed ISTR (the first release's tt figure); Vc0 and r are chosen on the range
+bench, so that the trimmed Vc at tt sits near sqrt(2) Vov1, where the quads' G/I is highest.
+tools/gen_trim_string.py calls string_lines().
 """
 import argparse
 
@@ -39,11 +40,15 @@ RES = {
     "2p85": (130.36, 113.56),
 }
 GRID = 0.005
-# The string at tt: ISTR is bias_block's istr_ua (tt, schematic), Vc0 (98 mV) and RATIO (1.97 % a code) span the four corners (range; notes/failures.md).
+# ISTR is the sizing current (the first release's bias_block istr_ua at tt); the degenerated mirrors give
+# 1.736 uA at tt (string_block), so Vc0 is 103 mV there. VC0 is raised 6.7 % over the first release's
+# 0.100 for margin at slow_hot's top code (3 sigma of Vc over mismatch, about 1 % each), which the Vc limiter
+# allows: it holds fast's top code near its knee, so fast's lowest cutoff no longer follows VC0. RATIO
+# 1.0195 (not 1.0197) leaves the step into code 32 at fast 1.97 % against 2 (range, schematic).
 ISTR = 1.795e-6
 VC0 = 0.1067
 RATIO = 1.0195
-# The step from tap 31 to tap 32, where trim_dac's second Y shunt (MSY2, gated by T5) comes in: with both
+# The step from tap 31 to tap 32, where xy_follower's second Y shunt (MSY2, gated by T5) comes in: with both
 # shunts VY sits closer to its ideal, so fc stepped 2.49 % at fast and 2.41 % at slow_hot there against
 # 1.92 / 1.88 % beside it (range, schematic, with r 1.0197 throughout), and 0.78 % more at slow; the tap step is 0.68 % shorter.
 SWITCH_CODE = 32
@@ -63,7 +68,7 @@ def resistance(l_um, width):
 def string_lines(istr, vc0, r, taps=64, top="VCM", prefix="TAP", r_switch=None):
     """The string's SPICE lines (comments, one XRS line a segment, a closing total).
 
-    r_switch, if given, is the ratio of the one step at SWITCH_CODE (tap 31 to tap 32), where trim_dac
+    r_switch, if given, is the ratio of the one step at SWITCH_CODE (tap 31 to tap 32), where xy_follower
     adds its second Y shunt: the follower's VY error falls there, and the tap step is shortened by as
     much so that fc steps evenly (all other steps keep r)."""
     r0 = vc0 / istr
