@@ -120,14 +120,17 @@ trim-mismatch: all
 # The trim range over 10 fixed-seed mismatch samples at fast and slow_hot (outside CI, about 20 range runs of
 # 3 minutes), then the spread of Vc over 10 samples of string_block at tt: rows trim_low_mismatch,
 # trim_high_mismatch, trim_step_mismatch and vc_mismatch of crossings/crossings.toml, the runs in
-# build/range_mismatch/ and each bench's lines in build/range_mismatch/BENCH.log.
+# build/range_mismatch/ and each bench's lines in build/range_mismatch/BENCH.log. string_block's own row
+# pm_lim is read at fast only, so its run at tt always ends not measured and non-zero: that step is judged
+# by the vc_mismatch line alone.
 range-mismatch: all
 	@mkdir -p build/range_mismatch
 	failed=""; \
 	signoff sim crossings/crossings.toml range --corner fast,slow_hot --samples 10 -j 2 \
 	  --out build/range_mismatch/range > build/range_mismatch/range.log 2>&1 || failed="$$failed range"; \
 	signoff sim crossings/crossings.toml string_block --corner tt --samples 10 -j 2 \
-	  --out build/range_mismatch/string_block > build/range_mismatch/string_block.log 2>&1 || failed="$$failed string_block"; \
+	  --out build/range_mismatch/string_block > build/range_mismatch/string_block.log 2>&1 || true; \
+	grep -q "^row vc_mismatch, met" build/range_mismatch/string_block.log || failed="$$failed string_block"; \
 	grep -h "^row " build/range_mismatch/range.log build/range_mismatch/string_block.log || true; \
 	if [ -n "$$failed" ]; then echo "range-mismatch: signoff sim failed for:$$failed"; exit 1; fi
 

@@ -117,15 +117,15 @@ def limiter(sh):
     """The cap on Vc at the string's top: the sense device compares VCM - V(TAP63) with its own
     threshold and, above it, MLD takes current from the ISTR diode, so MB and PTOP fall together."""
     plvt(sh, "MLS", "LC", "TAP63", "VCM", "VDD", 4, 8, 1,
-         "limiter sense, W/L 2: conducts the sink's current at VSG about 0.44 V at ff, 1.62 V, 85 C; "
-         "about 0.6 V at ss, 85 C, where Vc at code 63 is 0.37 V")
+         "limiter sense, W/L 2, body at VDD: conducts the sink's current at VSG 0.43 V at ff, 1.62 V, 85 C "
+         "and 0.46 V at ff, 1.98 V, 85 C (string_block); at ss and tt its threshold is far above Vc at code 63")
     nfet(sh, "MLK", "LC", "ISTR", "VSS", "VSS", 20, 0.5, 1,
          "sink, about ISTR / 10: pulls LC to VSS below the knee, so MLD is off and leaks pA")
     nfet(sh, "MLD", "ISTR", "LC", "LM", "VSS", 10, 1, 1,
          "diverts ISTR from MD; L=10 keeps its gm, and the loop's bandwidth, low")
     nfet(sh, "MLC", "LM", "ISTR", "VSS", "VSS", 20, 4, 2,
-         "caps the diverted current near ISTR / 3, so MD, MLK and the sink always keep current: "
-         "no state with LC high and no current")
+         "caps the diverted current to about a third of ISTR, so MD and the sink MLK always keep current: "
+         "there is no state with LC high and no current")
     sh.cap("CL", "LC", "VSS", 70, 70, "dominant pole of the limiter's loop (about 10 pF)")
 
 
@@ -185,8 +185,10 @@ def main():
             "MLS's threshold: it acts at the fast corners only (Vc at code 63 held near 0.44 V at ff, 1.62 V, 85 C).",
             0.22)
     sh.note(0, -40, "Matching: the mirrors that set Vc (MD:MB here, MP4:MP5 and MP5:MP6 in bias) are multi-finger, "
-            "degenerated and common-centroid with a dummy finger at each end; sigma(Vc) of this block's mirrors "
-            "about 0.24 %, of bias's about 0.6 % (device notes).", 0.22)
+            "degenerated and common-centroid with a dummy finger at each end: sigma(Vc) from this block's mirrors "
+            "about 0.24 %, from bias's about 0.65 % (device notes). Measured over 20 mismatch samples (hand run): "
+            "0.92 % at tt, 1.28 % at slow, most of it from bias's MR1:MR2 (about 0.74 % at tt, 1.03 % at slow).",
+            0.22)
     mirrors(sh)
     limiter(sh)
     decoder(sh)

@@ -41,13 +41,14 @@ RES = {
 }
 GRID = 0.005
 # ISTR is the sizing current (the first release's bias_block istr_ua at tt); the degenerated mirrors give
-# 1.736 uA at tt (string_block), so Vc0 is 103 mV there. VC0 is raised 6.7 % over the first release's
-# 0.100 for margin at slow_hot's top code (3 sigma of Vc over mismatch, about 1 % each), which the Vc limiter
-# allows: it holds fast's top code near its knee, so fast's lowest cutoff no longer follows VC0. RATIO
-# 1.0195 (not 1.0197) leaves the step into code 32 at fast 1.97 % against 2 (range, schematic).
+# 1.736 uA at tt (string_block), so Vc0 is about 108 mV there. VC0 is raised 12 % over the first
+# release's 0.100 for margin at slow_hot's top code over mismatch (sigma of Vc about 1 %), which the Vc
+# limiter allows: it holds fast's top code near its knee, so fast's lowest cutoff no longer follows VC0.
+# RATIO 1.0190 (not 1.0197) is for the step into code 32 at fast, which reached 2.02 % over mismatch with
+# 1.0195 (range-mismatch; notes/failures.md).
 ISTR = 1.795e-6
-VC0 = 0.1067
-RATIO = 1.0195
+VC0 = 0.1122
+RATIO = 1.0190
 # The step from tap 31 to tap 32, where xy_follower's second Y shunt (MSY2, gated by T5) comes in: with both
 # shunts VY sits closer to its ideal, so fc stepped 2.49 % at fast and 2.41 % at slow_hot there against
 # 1.92 / 1.88 % beside it (range, schematic, with r 1.0197 throughout), and 0.78 % more at slow; the tap step is 0.68 % shorter.

@@ -469,6 +469,38 @@ unless said.
     signoff/atalaia.toml thd --corner tt --samples 10`, extracted core, commit e876fb6): -48.93 dB worst
     (sample 10, code 29), -51.56 (sample 5, code 28), the others -55.0 to -66.5 dB: thd_mismatch met.
 
+## Blocks: trim_string
+
+Hand runs are copies of a signoff run's deck with its start-up file, in a scratch folder; the rest are
+`signoff sim` runs, all on the schematic.
+
+1. **The reference stalled with large PMOS mirrors.** MP4 and MP5 in bias at 48/20 um (12 fingers of
+   4 um, 960 um2 each, for 0.1 % of mismatch) held the reference near zero current: Vc at code 63 reached
+   99 % of its final value after 256 us at slow (hand run of bias and the string mirrors; 21 us with the
+   first release's 8/4 um). Cause: the start-up injector MS3 lifts NA and lets MS2 pull SU low before the
+   large gate capacitance on NB has moved, so the loop grows only from its own leakage. 32/20 um took
+   62 us, 16/20 um 29 us. Fix: 20/16 um (10 fingers of 2 um, 320 um2) with 32.5 kOhm of source
+   degeneration, which buys the matching that area no longer can. startup (fast, which also waits for the
+   limiter): 28.5 us, met (at most 100).
+2. **Degeneration left MP6 at the edge of saturation.** With 41.7 kOhm in the PMOS sources and 55.5 kOhm
+   in the NMOS ones, MP6's VDS - VDSAT was 0.04 V and MB's 0.08 V at ff, 1.62 V, 85 C (hand run); both drops
+   grow with the reference current (5.5 uA at fast against 3.5 at tt). Fix: 32.5 kOhm (res_high_po_1p41,
+   L = 140) everywhere: MP6 0.21 V, MB 0.25 V there.
+3. **Operating point failed at ss with the limiter's first sink.** slow_hot hand run: "Transient op failed,
+   timestep too small" with MLK nfet_01v8 0.42/20 um; 0.5/20 um runs. The narrowest bin of that length is
+   avoided.
+4. **The limiter did not act with a small sense device.** Sense W/L 1/4 and 2/4 against the 0.5/20 sink
+   (about ISTR / 10, 0.24 uA) left Vc at code 63 at 0.518 V at ff, 1.62 V, 85 C: the sense never reached the
+   sink's current. W/L 2 (8/4): 0.435 V there, 0.46 V at fast, slow_hot untouched.
+5. **sigma(Vc) stays above 1 % at slow.** Hand runs of bias and trim_string, 20 fixed-seed samples:
+   5.04 % at tt and 7.36 % at slow with the first release's mirrors; 0.92 % at tt and 1.28 % at slow with
+   the new ones. Cause: the constant-gm pair MR1:MR2 itself (0.74 mV of VT mismatch) moves Vc by 1.01 %/mV
+   at tt and 1.40 %/mV at slow (hand runs with a 1 mV source on MR2's gate), so 0.74 % and 1.03 % before
+   any mirror; RS adds about 0.26 %. MR1 and MR2 are not part of this work: open.
+6. **The step into code 32 at fast grew to 1.98 %.** range fast with r 1.0197 and the limiter acting:
+   1.980 % at code 32 against 1.91 % elsewhere (the second Y shunt switches there, and the limiter lowers Vc
+   at fast). Fix: r 1.0195, 1.972 % (range fast); R_SWITCH unchanged.
+
 ## Layout: shaper_core drawn (layout/shaper_core.tcl)
 
 1. **Drawn cutoff 6.3 % off the schematic's** (shaper_core_block, tt, extracted core against the schematic
