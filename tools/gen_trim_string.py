@@ -118,7 +118,7 @@ def limiter(sh):
     threshold and, above it, MLD takes current from the ISTR diode, so MB and PTOP fall together."""
     plvt(sh, "MLS", "LC", "TAP63", "VCM", "VDD", 4, 8, 1,
          "limiter sense, W/L 2, body at VDD: conducts the sink's current at VSG 0.43 V at ff, 1.62 V, 85 C "
-         "and 0.46 V at ff, 1.98 V, 85 C (string_block); at ss and tt its threshold is far above Vc at code 63")
+         "and 0.45 V at ff, 1.98 V, 85 C (string_block); at ss and tt its threshold is far above Vc at code 63")
     nfet(sh, "MLK", "LC", "ISTR", "VSS", "VSS", 20, 0.5, 1,
          "sink, about ISTR / 10: pulls LC to VSS below the knee, so MLD is off and leaks pA")
     nfet(sh, "MLD", "ISTR", "LC", "LM", "VSS", 10, 1, 1,

@@ -500,6 +500,12 @@ Hand runs are copies of a signoff run's deck with its start-up file, in a scratc
 6. **The step into code 32 at fast grew to 1.98 %.** range fast with r 1.0197 and the limiter acting:
    1.980 % at code 32 against 1.91 % elsewhere (the second Y shunt switches there, and the limiter lowers Vc
    at fast). Fix: r 1.0195, 1.972 % (range fast); R_SWITCH unchanged.
+7. **trim_step_mismatch missed with r 1.0195.** `make range-mismatch` (VC0 0.1067, r 1.0195): the step
+   into code 32 at fast reached 2.023 % in sample 2 (1.909-1.995 % in the other nine, 1.972 % without
+   mismatch), and trim_high_mismatch held by 0.07 % (125.09 kHz, slow_hot sample 1, 3.0 % below the
+   nominal 128.95). trim_low_mismatch 63.53-65.69 kHz, met. Cause: the step at code 32 carries the Y
+   followers' shunt switch, whose share moves with their mismatch. Fix: r 1.0190 for step margin and VC0
+   0.1122 for top-code margin at slow_hot; the limiter keeps fast's low end where it was.
 
 ## Layout: shaper_core drawn (layout/shaper_core.tcl)
 
