@@ -506,6 +506,10 @@ Hand runs are copies of a signoff run's deck with its start-up file, in a scratc
    nominal 128.95). trim_low_mismatch 63.53-65.69 kHz, met. Cause: the step at code 32 carries the Y
    followers' shunt switch, whose share moves with their mismatch. Fix: r 1.0190 for step margin and VC0
    0.1122 for top-code margin at slow_hot; the limiter keeps fast's low end where it was.
+   Rerun (range part of `make range-mismatch`, VC0 0.1122, r 1.0190): trim_low_mismatch 64.6-67.3 kHz,
+   trim_high_mismatch 127.45 kHz worst (slow_hot sample 1), met; trim_step_mismatch still missed by
+   0.006 %: 2.006 % at fast sample 2, code 32 (1.956 % without mismatch). Open: the step at code 32
+   follows the followers' shunt switch (R_SWITCH and the second Y shunt belong to the follower).
 
 ## Layout: shaper_core drawn (layout/shaper_core.tcl)
 
