@@ -12,7 +12,7 @@ HIER    := shaper_core
 
 NETLISTS := $(LEAVES:%=$(NETDIR)/%.spice) $(HIER:%=$(NETDIR)/%.spice)
 
-.PHONY: all netlists rtl loops run test blocks crossings trim-mismatch curves model-records clean logic flow
+.PHONY: all netlists rtl loops run test blocks crossings trim-mismatch range-mismatch curves model-records clean logic flow
 all: netlists rtl loops
 
 # The test controller for d_cosim (Icarus).
@@ -35,6 +35,7 @@ netlists: $(NETLISTS)
 LOOPS := $(NETDIR)/tia_lb.spice $(NETDIR)/tia_cmlb.spice
 LOOPS += $(NETDIR)/cmfb_shaper_lb.spice $(NETDIR)/shaper_core_lb1.spice $(NETDIR)/shaper_core_lb2.spice
 LOOPS += $(NETDIR)/xy_follower_lbx.spice $(NETDIR)/xy_follower_lby.spice
+LOOPS += $(NETDIR)/trim_string_lb.spice
 loops: $(LOOPS)
 
 # xy_follower: each flipped follower's loop broken at its shunt device's gate (DX at MSX, DY at MSY).
@@ -42,6 +43,10 @@ $(NETDIR)/xy_follower_lbx.spice: $(NETDIR)/xy_follower.spice tools/break_loop.py
 	python3 tools/break_loop.py $< xy_follower DX XMSX xy_follower_lbx > $@
 $(NETDIR)/xy_follower_lby.spice: $(NETDIR)/xy_follower.spice tools/break_loop.py
 	python3 tools/break_loop.py $< xy_follower DY XMSY,XSWY xy_follower_lby > $@
+
+# trim_string: the Vc limiter's loop broken at the divert device's gate (LC at MLD).
+$(NETDIR)/trim_string_lb.spice: $(NETDIR)/trim_string.spice tools/break_loop.py
+	python3 tools/break_loop.py $< trim_string LC XMLD trim_string_lb > $@
 
 # shaper: one CMFB's input broken, VP at its sense device MA1 and VN at MB1 (the bench drives the two
 # probes in phase: the common-mode loop), so that every CM path of cmfb_shaper is inside the loop: the
@@ -112,6 +117,23 @@ crossings: all
 trim-mismatch: all
 	signoff sim crossings/crossings.toml trim --corner tt --samples 10 -j $(XJOBS) \
 	  --out build/trim_mismatch | tee build/trim_mismatch.log
+
+# The trim range over 10 fixed-seed mismatch samples at fast and slow_hot (outside CI, about 20 range runs of
+# 3 minutes), then the spread of Vc over 10 samples of string_block at tt: rows trim_low_mismatch,
+# trim_high_mismatch, trim_step_mismatch and vc_mismatch of crossings/crossings.toml, the runs in
+# build/range_mismatch/ and each bench's lines in build/range_mismatch/BENCH.log. string_block's own row
+# pm_lim is read at fast only, so its run at tt always ends not measured and non-zero: that step is judged
+# by the vc_mismatch line alone.
+range-mismatch: all
+	@mkdir -p build/range_mismatch
+	failed=""; \
+	signoff sim crossings/crossings.toml range --corner fast,slow_hot --samples 10 -j 2 \
+	  --out build/range_mismatch/range > build/range_mismatch/range.log 2>&1 || failed="$$failed range"; \
+	signoff sim crossings/crossings.toml string_block --corner tt --samples 10 -j 2 \
+	  --out build/range_mismatch/string_block > build/range_mismatch/string_block.log 2>&1 || true; \
+	grep -q "^row vc_mismatch, met" build/range_mismatch/string_block.log || failed="$$failed string_block"; \
+	grep -h "^row " build/range_mismatch/range.log build/range_mismatch/string_block.log || true; \
+	if [ -n "$$failed" ]; then echo "range-mismatch: signoff sim failed for:$$failed"; exit 1; fi
 
 # The datasheet's curves (outside CI): each bench runs once into $(CURVES)/BENCH (its printed lines in
 # $(CURVES)/BENCH.log, written when the run ends; remove that log to run it again), then tools/curves.py
