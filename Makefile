@@ -100,14 +100,14 @@ blocks: all
 # corners that crossings/crossings.toml adds to the lock's (ff cold and ff at 1.62 V hot with low R and C,
 # ss cold with low R and C, ff hot with high R and C, ff at 1.62 V hot with high R and C). Each bench's log
 # (a line of figures a corner) in build/crossings/; a bench that fails to run is named at the end and makes
-# the target fail.
+# the target fail. Rows with mismatch samples are left out here (--samples 0): they have their own targets.
 XCORNERS := ff_cold,ff_lowv_hot,ss_cold_lowrc,ff_hot_highrc,ff_lowv_hot_highrc
 XBENCHES := $(BLOCKS) loop_cm_shaper ac chain range
 XJOBS ?= 4
 crossings: all
 	@mkdir -p build/crossings
 	failed=""; for b in $(XBENCHES); do \
-	  signoff sim crossings/crossings.toml $$b --corner $(XCORNERS) -j $(XJOBS) --out build/crossings/$$b \
+	  signoff sim crossings/crossings.toml $$b --corner $(XCORNERS) --samples 0 -j $(XJOBS) --out build/crossings/$$b \
 	    > build/crossings/$$b.log 2>&1 || failed="$$failed $$b"; \
 	  grep -E "^$$b " build/crossings/$$b.log || true; done; \
 	if [ -n "$$failed" ]; then echo "crossings: signoff sim failed for:$$failed"; exit 1; fi

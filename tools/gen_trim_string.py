@@ -116,9 +116,10 @@ def mirrors(sh):
 def limiter(sh):
     """The cap on Vc at the string's top: the sense device compares VCM - V(TAP63) with its own
     threshold and, above it, MLD takes current from the ISTR diode, so MB and PTOP fall together."""
-    plvt(sh, "MLS", "LC", "TAP63", "VCM", "VDD", 4, 8, 1,
-         "limiter sense, W/L 2, body at VDD: conducts the sink's current at VSG 0.43 V at ff, 1.62 V, 85 C "
-         "and 0.45 V at ff, 1.98 V, 85 C (string_block); at ss and tt its threshold is far above Vc at code 63")
+    plvt(sh, "MLS", "LC", "TAP63", "VCM", "VDD", 4, 11, 2,
+         "limiter sense, W/L 2.75 in 2 fingers, body at VDD: the knee sits lower than W/L 2's, where the Y shunt "
+         "had 94.6 mV at ff, 1.62 V, 85 C (follower_block), and higher than W/L 3.5's, which diverted 31.6 % of "
+         "ISTR there against MLC's cap of about a third; at ss and tt its threshold is far above Vc at code 63")
     nfet(sh, "MLK", "LC", "ISTR", "VSS", "VSS", 20, 0.5, 1,
          "sink, about ISTR / 10: pulls LC to VSS below the knee, so MLD is off and leaks pA")
     nfet(sh, "MLD", "ISTR", "LC", "LM", "VSS", 10, 1, 1,

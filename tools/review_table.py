@@ -150,7 +150,8 @@ CASES = [
      "more.",
      [("blocks", "follower_block", [("vds_sh_min_mv", "least shunt VDS mV, codes 55-63")]),
       ("crossings", "follower_block", [("vds_sh_min_mv", "least shunt VDS mV, codes 55-63")]),
-      ("crossings", "string_block", [("vc63_mv", "Vc at code 63 mV")])]),
+      ("crossings", "follower_block", [("vc63_mv", "Vc at code 63 mV")]),
+      ("ci", "string_block", [("pm_lim_deg", "Vc limiter's margin deg (acts at fast)")])]),
     ("N1", "The trim range does not survive mismatch: one-finger string mirrors, about 3 % sigma in Vc.",
      "high",
      "The string's mirrors multi-finger, common-centroid with dummies, sized for under 1 % sigma in Vc; the "

@@ -49,11 +49,11 @@ GRID = 0.005
 ISTR = 1.795e-6
 VC0 = 0.1122
 RATIO = 1.0190
-# The step from tap 31 to tap 32, where xy_follower's second Y shunt (MSY2, gated by T5) comes in: with both
-# shunts VY sits closer to its ideal, so fc stepped 2.49 % at fast and 2.41 % at slow_hot there against
-# 1.92 / 1.88 % beside it (range, schematic, with r 1.0197 throughout), and 0.78 % more at slow; the tap step is 0.68 % shorter.
+# The step from tap 31 to tap 32, where xy_follower's second Y shunt (MSY2, gated by T5) comes in. With
+# the shunt gates on a level shift below MIY's drain, VY's error moves only 0.07-0.21 % of Vc there
+# (follower_block at the corners and ff crossings), so the tap step is shortened by about as much.
 SWITCH_CODE = 32
-R_SWITCH = 1.0129
+R_SWITCH = 1.0170
 
 
 def length(r_ohm, width):
