@@ -49,7 +49,7 @@ set num_threads=1
 * ---- loop gain of the limiter
 op
 let lim_op_istr_ua = @m.xs2.xmd.msky130_fd_pr__nfet_01v8[id] * 1e6
-let lim_op_vc63_mv = (v(vcm2) - v(xs2.tap63)) * 1000
+let lim_op_vc63_mv = (v(vcm2) - v(yg2)) * 1000
 echo "lim_op_istr_ua = $&lim_op_istr_ua"
 echo "lim_op_vc63_mv = $&lim_op_vc63_mv"
 alterparam lb_v = 1
@@ -81,12 +81,12 @@ alterparam lb_i = 0
 reset
 
 * ---- settled string: every tap, the ratio, ISTR and the limiter's state
-save v(vcm) v(yg) v(xs.lc) i(vmi) @m.xs.xmld.msky130_fd_pr__nfet_01v8[id] v(xs.tap0) v(xs.tap1) v(xs.tap2) v(xs.tap3) v(xs.tap4) v(xs.tap5) v(xs.tap6) v(xs.tap7) v(xs.tap8) v(xs.tap9) v(xs.tap10) v(xs.tap11) v(xs.tap12) v(xs.tap13) v(xs.tap14) v(xs.tap15) v(xs.tap16) v(xs.tap17) v(xs.tap18) v(xs.tap19) v(xs.tap20) v(xs.tap21) v(xs.tap22) v(xs.tap23) v(xs.tap24) v(xs.tap25) v(xs.tap26) v(xs.tap27) v(xs.tap28) v(xs.tap29) v(xs.tap30) v(xs.tap31) v(xs.tap32) v(xs.tap33) v(xs.tap34) v(xs.tap35) v(xs.tap36) v(xs.tap37) v(xs.tap38) v(xs.tap39) v(xs.tap40) v(xs.tap41) v(xs.tap42) v(xs.tap43) v(xs.tap44) v(xs.tap45) v(xs.tap46) v(xs.tap47) v(xs.tap48) v(xs.tap49) v(xs.tap50) v(xs.tap51) v(xs.tap52) v(xs.tap53) v(xs.tap54) v(xs.tap55) v(xs.tap56) v(xs.tap57) v(xs.tap58) v(xs.tap59) v(xs.tap60) v(xs.tap61) v(xs.tap62) v(xs.tap63)
+save v(vcm) v(yg) v(xs.lc) i(vmi) @m.xs.xmld.msky130_fd_pr__pfet_01v8_lvt[id] v(xs.tap0) v(xs.tap1) v(xs.tap2) v(xs.tap3) v(xs.tap4) v(xs.tap5) v(xs.tap6) v(xs.tap7) v(xs.tap8) v(xs.tap9) v(xs.tap10) v(xs.tap11) v(xs.tap12) v(xs.tap13) v(xs.tap14) v(xs.tap15) v(xs.tap16) v(xs.tap17) v(xs.tap18) v(xs.tap19) v(xs.tap20) v(xs.tap21) v(xs.tap22) v(xs.tap23) v(xs.tap24) v(xs.tap25) v(xs.tap26) v(xs.tap27) v(xs.tap28) v(xs.tap29) v(xs.tap30) v(xs.tap31) v(xs.tap32) v(xs.tap33) v(xs.tap34) v(xs.tap35) v(xs.tap36) v(xs.tap37) v(xs.tap38) v(xs.tap39) v(xs.tap40) v(xs.tap41) v(xs.tap42) v(xs.tap43) v(xs.tap44) v(xs.tap45) v(xs.tap46) v(xs.tap47) v(xs.tap48) v(xs.tap49) v(xs.tap50) v(xs.tap51) v(xs.tap52) v(xs.tap53) v(xs.tap54) v(xs.tap55) v(xs.tap56) v(xs.tap57) v(xs.tap58) v(xs.tap59) v(xs.tap60) v(xs.tap61) v(xs.tap62) v(xs.tap63)
 tran 50n 330u
 let vc = v(vcm) - v(yg)
 meas tran istr avg i(vmi) from=140u to=145u
 meas tran lc find v(xs.lc) at=145u
-meas tran idiv find @m.xs.xmld.msky130_fd_pr__nfet_01v8[id] at=145u
+meas tran idiv find @m.xs.xmld.msky130_fd_pr__pfet_01v8_lvt[id] at=145u
 meas tran vyg55 find vc at=169u
 meas tran vyg56 find vc at=189u
 meas tran vyg57 find vc at=209u
@@ -121,12 +121,12 @@ while k < 64
   let k = k + 1
 end
 let istr_ua = istr * 1e6
-let lim_div_pct = idiv / istr * 100
+let lim_feed_pct = abs(idiv) / istr * 100
 echo "ratio_min = $&rmin"
 echo "ratio_max = $&rmax"
 echo "istr_ua = $&istr_ua"
 echo "lim_lc_v = $&lc"
-echo "lim_div_pct = $&lim_div_pct"
+echo "lim_feed_pct = $&lim_feed_pct"
 let vc55_mv = vyg55 * 1000
 echo "vc55_mv = $&vc55_mv"
 let vc56_mv = vyg56 * 1000

@@ -114,20 +114,29 @@ def mirrors(sh):
 
 
 def limiter(sh):
-    """The cap on Vc at the string's top: the sense device compares VCM - V(TAP63) with its own
-    threshold and, above it, MLD takes current from the ISTR diode, so MB and PTOP fall together."""
-    plvt(sh, "MLS", "LC", "TAP63", "VCM", "VDD", 4, 11, 2,
-         "limiter sense, W/L 2.75 in 2 fingers, body at VDD: the knee sits lower than W/L 2's, where the Y shunt "
-         "had 94.6 mV at ff, 1.62 V, 85 C (follower_block), and higher than W/L 3.5's, which diverted 31.6 % of "
-         "ISTR there against MLC's cap of about a third; at ss and tt its threshold is far above Vc at code 63")
-    nfet(sh, "MLK", "LC", "ISTR", "VSS", "VSS", 20, 0.5, 1,
-         "sink, about ISTR / 10: pulls LC to VSS below the knee, so MLD is off and leaks pA")
-    nfet(sh, "MLD", "ISTR", "LC", "LM", "VSS", 10, 1, 1,
-         "diverts ISTR from MD; L=10 keeps its gm, and the loop's bandwidth, low")
-    nfet(sh, "MLC", "LM", "ISTR", "VSS", "VSS", 20, 4, 2,
-         "caps the diverted current to about a third of ISTR, so MD and the sink MLK always keep current: "
-         "there is no state with LC high and no current")
-    sh.cap("CL", "LC", "VSS", 70, 70, "dominant pole of the limiter's loop (about 10 pF)")
+    """The cap on Vc at the selected tap: above the knee MLD feeds current from VCM into YG, which flows
+    through the tap switch and the string below it into MB, so YG rises while VCM's balance holds (the
+    string above the tap carries less by as much as MLD takes from VCM). Codes below the knee see no
+    current, so the trimmed codes keep the string's temperature compensation."""
+    plvt(sh, "MLS", "LN", "YG", "VCM", "VDD", 4, 1.8, 1,
+         "limiter sense, W/L 0.45, body at VDD: carries MLU's current near VSG 0.40 V at ff, 1.62 V, 85 C, about "
+         "15x more than at ss, 85 C; its current goes into LN, not into the string. W/L 0.3 held Vc at 412 mV "
+         "there, about 10 mV of margin for the Y shunt's VDS")
+    nfet(sh, "MLN", "LN", "LN", "VSS", "VSS", 4, 1, 1, "diode of the sense current")
+    nfet(sh, "MLM", "LC", "LN", "VSS", "VSS", 4, 1, 1, "1:1 copy: pulls LC down once the sense current passes MLU's")
+    plvt(sh, "MLU", "LC", "PB", "MU", "VDD", 20, 0.5, 1,
+         "pull-up of LC, two devices of 0.5/20 um in series (the kit bins no longer L), about 1/16 of a PD "
+         "finger (tens of nA): holds LC at VDD and MLD off below the knee")
+    plvt(sh, "MLU2", "MU", "PB", "VDD", "VDD", 20, 0.5, 1)
+    plvt(sh, "MLD", "YG", "LC", "SLD", "VDD", 4, 4, 1,
+         "feeds YG from VCM above the knee (about 0.5 uA at ff, 1.62 V, 85 C, code 63); gate at VDD below it")
+    sh.res("RLD", "VCM", "SLD", 860, "source degeneration of MLD, about 200 kOhm (res_high_po_1p41, L = 860): "
+           "its transconductance at most about 5 uS, so the loop crosses over well below YG's pole (the string "
+           "and the follower's gate); undegenerated, the loop oscillated once the follower loaded YG "
+           "(follower_block, ff, 1.62 V, 85 C: Vc swinging 0.13-0.48 V at code 63)")
+    sh.cap("CL", "LC", "VDD", 70, 70, "dominant pole of the limiter's loop (about 10 pF at LC); to VDD, so that "
+           "LC rises with the supply and MLD starts off (to VSS, LC took about 300 us to charge through MLU and "
+           "MLD pulled Vc down meanwhile)")
 
 
 def decoder(sh):
@@ -181,9 +190,10 @@ def main():
             "the top, so the VCM divider carries no string current.", 0.22)
     sh.note(0, -80, "Tap k = 8 j + i: switch SWk (pfet_01v8_lvt) closes when NAND(A_i, B_j) is low; A from "
             "T2..T0, B from T5..T3; the switches feed only YG, a gate in each channel's xy_follower.", 0.22)
-    sh.note(0, -120, "Vc limiter: MLS (source VCM, gate TAP63) against the sink MLK; above the knee, LC rises and MLD "
-            "diverts ISTR from MD, so MB and PTOP fall together and every code keeps its ratio r. The knee follows "
-            "MLS's threshold: it acts at the fast corners only (Vc at code 63 held near 0.44 V at ff, 1.62 V, 85 C).",
+    sh.note(0, -120, "Vc limiter: MLS (source VCM, gate YG) against MLU through the mirror MLN:MLM; above the knee LC "
+            "falls and MLD feeds YG from VCM, so the selected tap's Vc stops near the knee (about 0.40 V at ff, "
+            "1.62 V, 85 C) and only the top codes of the fast corners flatten. It takes from VCM what the string "
+            "above the tap gives up, so VCM's divider sees no imbalance; MLS draws at most MLU's current from VCM.",
             0.22)
     sh.note(0, -40, "Matching: the mirrors that set Vc (MD:MB here, MP4:MP5 and MP5:MP6 in bias) are multi-finger, "
             "degenerated and common-centroid with a dummy finger at each end: sigma(Vc) from this block's mirrors "

@@ -591,6 +591,30 @@ Hand runs are copies of a signoff run's deck with its start-up file, in a scratc
    trim_high_mismatch 127.45 kHz worst (slow_hot sample 1), met; trim_step_mismatch still missed by
    0.006 %: 2.006 % at fast sample 2, code 32 (1.956 % without mismatch). Open: the step at code 32
    follows the followers' shunt switch (R_SWITCH and the second Y shunt belong to the follower).
+8. **The Y shunt at 94.6 mV at ff, 1.62 V, 85 C once string and follower met.** follower_block at
+   ff_lowv_hot on the merged tree: Vc at code 63 427 mV, VX 453 mV (the level-shifted follower holds VX
+   30 mV lower than the first release's), VY 94.6 mV against the 100 mV the row follower_shunt_vds asks.
+   Fix: the limiter's sense MLS from W/L 2 to 2.75 (two fingers), which moves the knee down: Vc at code 63
+   396 mV, VY 123.5 mV there and 119.0 mV with high R and C; 29.5 % of ISTR diverted at ff_lowv_hot against
+   MLC's cap of about a third. W/L 3.5 gave 384 mV and 134 mV but diverted 31.6 %. slow_hot stays at
+   385.7 mV (limiter off). The same merge let R_SWITCH go from 1.0129 to 1.0170, since the level-shifted
+   shunt gates move VY's error by only 0.07-0.21 % at code 32.
+9. **The global limiter moved fast's cutoff between 27 C and 85 C.** The first full run with the limiter
+   of entries 4-8 (make test on edf1e7b, extracted core) read noise 602.8 pA at fast against 481.2 in the
+   first release: the trim at 27 C chose code 10, and at 85 C the limiter took 29 % of ISTR, which scaled
+   every code's Vc down, so the cutoff at that code fell well below 100 kHz and the input-referred noise,
+   read through |Zt H(f)| up to 100 kHz, rose. A limiter on the string current scales every code, so the
+   temperature compensation of the string (n+ diffusion against bias's res_high_po) is lost wherever it
+   acts. Fix: the limiter acts on the selected tap instead. MLS (source VCM, gate YG) senses Vc, and above
+   the knee MLD feeds YG from VCM through RLD; the current flows through the tap switch and the string
+   below the tap into MB, and VCM's balance holds because the string above the tap gives up what MLD
+   takes. Codes below the knee see no current (slow_hot 9e-11 % of ISTR at code 55, string_block), so
+   only the top codes at the fast corners flatten (ff_lowv_hot: codes 55-63 all at 398 mV).
+   On the way: with CL to VSS, LC charged through MLU for about 300 us after the supply ramp and MLD pulled
+   Vc down meanwhile (slow_hot, code 55: -1.6 %); CL now goes to VDD. Undegenerated, MLD made the loop
+   oscillate once the follower loaded YG (follower_block, ff_lowv_hot, code 63: Vc swinging between 0.13
+   and 0.48 V); RLD (about 200 kOhm) and CL of 10 pF give pm_lim 87.1 deg at ff_lowv_hot and 85.9 deg at
+   fast (string_block), crossover 8 kHz.
 
 ## Layout: shaper_core drawn (layout/shaper_core.tcl)
 
