@@ -41,14 +41,14 @@ RES = {
 }
 GRID = 0.005
 # ISTR is the sizing current (the first release's bias_block istr_ua at tt); the degenerated mirrors give
-# 1.736 uA at tt (string_block), so Vc0 is about 108 mV there. VC0 is raised 12 % over the first
-# release's 0.100 for margin at slow_hot's top code over mismatch (sigma of Vc about 1 %), which the Vc
-# limiter allows: it holds fast's top code near its knee, so fast's lowest cutoff no longer follows VC0.
-# RATIO 1.0190 (not 1.0197) is for the step into code 32 at fast, which reached 2.02 % over mismatch with
-# 1.0195 (range-mismatch; notes/failures.md).
+# 1.736 uA at tt (string_block). VC0 and RATIO centre the range between fast's lowest cutoff (trim_low) and
+# slow_hot's highest (trim_high): with 0.1122 and 1.0190 they read 80.74 and 130.30 kHz once the Vc limiter
+# acted on the selected tap alone (range, extracted core), so fast's code 0 follows VC0 again. RATIO 1.0194
+# widens the span by 2.5 % for margin at both ends; the largest step stays near 1.9 %, since the step into
+# code 32 no longer carries the follower's switch (R_SWITCH below).
 ISTR = 1.795e-6
-VC0 = 0.1122
-RATIO = 1.0190
+VC0 = 0.1081
+RATIO = 1.0194
 # The step from tap 31 to tap 32, where xy_follower's second Y shunt (MSY2, gated by T5) comes in. With
 # the shunt gates on a level shift below MIY's drain, VY's error moves only 0.07-0.21 % of Vc there
 # (follower_block at the corners and ff crossings), so the tap step is shortened by about as much.
