@@ -82,17 +82,36 @@ Test register, 12 bits, MSB first: TEST_EN, BUF_EN, STEP_EN, POL, SEL[2:0] (1 OU
 
 ## Results
 
-Unless a line says otherwise, every figure below comes from the CI run of this release, `.ci/run` on a
-clean clone with an empty HOME (2026-12-25, commit 96508ff, whose circuits, benches and model this release carries;
-1068 s on 8 cores), that is `signoff run signoff/atalaia.toml`, whose bench
+This revision's circuits (commit 091ed62: the split string and followers, the Vc limiter, the matched
+mirrors, the recentred string, Rf 107 kOhm) were run by `.ci/run` on a clean clone with an empty HOME at
+the end of this work; the benches that had finished when this page was written gave, with the shaper core
+extracted (schematic blocks otherwise):
+
+| row | figure (bench.name) | unit | tt | slow | fast | slow_hot |
+|---|---|---|---|---|---|---|
+| gain | ac.zt_kohm | kOhm | 199.1 | 216.9 | 177.9 | 229 |
+| function | chain.zt_kohm | kOhm | 199.7 | 215.3 | 177.8 | 228.9 |
+| cutoff | trim.fc_khz | kHz | not finished | 100 | not finished | 99.59 |
+| test_mode | trim.test_err_pct | % | not finished | -0.1892 | not finished | -0.3248 |
+| trim_low | range.fc_lo_khz | kHz | 55.81 | 43.45 | 77.84 | 40.24 |
+| trim_high | range.fc_hi_khz | kHz | 182.2 | 139.5 | 186.7 | 128.7 |
+| trim_step | range.step_max_pct | % | 1.938 | 1.89 | 1.912 | 1.884 |
+| range_codes_read | range.fc_missing |  | 0 | 0 | 0 | 0 |
+| thd | thd.thd_db | dB | not printed | not printed | not printed | not printed |
+| noise | noise.in_pa | pA rms | not finished | not finished | not finished | not finished |
+
+The full table below is still the first release's CI run (commit 96508ff, Rf 102 kOhm and the single
+trim DAC), not this revision's; the CI run of this revision's landing prints the whole table again
+(`python3 tools/results_table.py build/signoff/atalaia` on its folder). Unless a line says otherwise, the
+rest of this section is that run's: `.ci/run` on a clean clone with an empty HOME (2026-12-25, commit
+96508ff, 1068 s on 8 cores), that is `signoff run signoff/atalaia.toml`, whose bench
 of each row is named in the table. The view: the shaper core is the drawn core's C-only extraction in
 every channel bench ("extracted core" below; signoff's own table says "on the schematic" for every row,
-because the tia, bias, trim_dac and test_path are not drawn, and "(shaper_core extracted)" in the netlist
+because the blocks other than the core are not drawn, and "(shaper_core extracted)" in the netlist
 column says which rows' runs all held the extraction); the block benches are schematic. Corners: tt =
 typical, 1.8 V, 27 C; slow = ss, 1.62 V, -40 C, high R and C; fast = ff, 1.98 V, 85 C, low R and C;
 slow_hot = ss, 1.62 V, 85 C, high R and C. Rows marked pending stand in `signoff/pending` with their
-reason; the status column is signoff's. The table is generated: `python3 tools/results_table.py
-build/signoff/atalaia` on the CI run's folder.
+reason; the status column is signoff's.
 
 | row | limit | unit | figure (bench.name) | tt | slow | fast | slow_hot | netlist | status (signoff) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -146,29 +165,40 @@ core) ends **SIGNOFF PASS** in the same CI run; its figures are in `doc/shaper_c
 
 What is open, in short (each with its figures in `signoff/pending` and its cause in `notes/failures.md`):
 
-- **Noise** misses at every corner (table above). Three recorded attempts (notes/failures.md, "Noise:
-  three attempts") reached 338.3 pA at fast (attempt 3, schematic core) against 250, and the bound with
-  idd at most 280 uA at every corner is about 331 pA at fast: out of reach with the plan's levers. The
-  release carries attempt 1's shaper: attempt 3 broke the trim rows at fast and slow_hot with the wider
-  string. The lock does not carry `out_of_reach` for this row (only the specification's owner adds it),
-  so the release stays SIGNOFF OPEN on it.
-- **The crossings** (below): two range rows miss at two crossing corners, and the Y shunt leaves
-  saturation at a third.
-- **Figures of the plan** that no row binds (plan_* in `signoff/pending`): the fc spread per code, the
-  integrator gain, gm's linearity in Vc, one quad's xi, the drift at a fixed code and Vov1 of gin at slow.
-- **The model** (section "Model"): model_cutoff and model_quad_match met at the four corners; its THD
-  (4.8 dB above the thd bench's at tt: the fitted law overstates a quad's HD3), its fc per code away from
-  the trimmed code (to -6.2 % at fast, code 63) and its noise at fast (5 % below the noise bench's) are
-  open (notes/failures.md, "The model").
+- **Noise** misses at every corner (table above). It is out of reach at fast after three recorded
+  attempts (`notes/noise/attempt-1.md` to `attempt-3.md`), which the lock now names in the row's
+  `out_of_reach`: signoff prints the row as unmet and notes that it may stand. The best attempt, 3,
+  reached 338.3 pA at fast on the schematic core; the bound with idd at tt at most 272 uA is about
+  315 pA there (`notes/noise/bound.md`). The release still carries attempt 1's shaper, which the next
+  piece of work replaces now that the followers carry attempt 3's quad current.
+- **The crossings** (below): trim_low misses at ff, 1.98 V, -40 C, low R and C. The gain window that
+  the crossings leave is met at all five, with about 0.1 % to spare at either end.
+- **Figures of the plan** that no row binds (plan_* in `signoff/pending`): Vov1 at every quad's trough,
+  the two channels' Vc offset (the follower biases, not the inputs) and sigma of Vc at slow (bias's
+  constant-gm pair). The plan figures that left the plan keep their last figures in
+  `notes/plan-figures.md`.
+- **The model** (section "Model"): model_cutoff and model_quad_match met at the four corners; its THD,
+  its fc per code away from the trimmed code and its noise at fast are open (notes/failures.md, "The
+  model"); its long records were not remade for this revision's circuits.
 
-Changed in this release's circuits: **int1's common-mode loop** was found poorly damped through the trim
-DAC's followers once loop_cm_shaper was built around the real channel (pm1 26.5 / 21.9 deg at tt / fast,
-code 0; the bench had held X and Y with ideal sources) and is mended by RZ1, a CM-only zero on int1's
-grounded capacitors (notes/failures.md, "Mended (int1's CM loop in the channel)"): pm1 55.6-68.1 deg,
-pm2 57.6-63.2 deg over the four corners (table). Against the CI run before it (commit cf6be0b), the same
-change moved pm_fvf to 86.1 / 68.9 / 88.2 / 87.5 deg (from 85.2 / 87.9 / 75.8 / 87.5: the followers' load,
-the core, changed), thd_mismatch to -45.42 dB at its worst sample (from -45.65), startup to 7.65-12.35 us
-(from 7.7-12.4) and test_mode by at most 0.001 %; every other row's figure is unchanged.
+Changed in this revision's circuits (notes/failures.md, "Blocks: trim_string" and "Blocks: xy_follower"):
+
+- **trim_dac split** into `trim_string` (shared: the string, its mirrors, the decoder and the tap
+  switches into YG) and `xy_follower` (per channel: the X and Y followers and their constant-overdrive
+  cell).
+- **The string's mirrors** (MD, MB, MPD, PD, PTOP, and MP4-MP6 in bias) are multi-finger, degenerated and
+  common-centroid with dummies, for sigma of Vc about 0.7 % from the mirrors (hand runs).
+- **Vc capped at the selected tap** by a limiter in trim_string: above a knee set by a PMOS sense
+  device's threshold (about 0.40 V at ff, 1.62 V, 85 C, far higher at ss and tt) it feeds YG from VCM,
+  so only the top codes of the fast corners flatten and the trimmed codes keep their temperature
+  compensation. A first limiter on the string current scaled every code at fast and moved fast's cutoff
+  between the 27 C trim and 85 C, which took the noise at fast to 602.8 pA; it was replaced.
+- **The Y follower** drives its shunts from a level shift below the input's drain, so the shunts hold
+  VDS of 123 mV or more at code 63 with attempt 3's quad current and 10 % more (row follower_shunt_vds),
+  and VY's error no longer jumps where the second shunt switches in (the crossing's 3.96 % step is gone).
+- **The string recentred** (Vc0 0.108 V at the sizing current, 1.94 % a code, the step into code 32
+  1.70 %) and **Rf 5 % longer** (107.1 kOhm at tt), which centres the channel's Zt at tt near 199 kOhm
+  for the crossings.
 
 ### Noise split
 
@@ -193,7 +223,7 @@ extracted core, 85 C:
 | tia alone (its own run) | 105.8 | 99.86 | 114.2 | 99.86 |
 | split summed in power, % of total | 99.48 | 99.87 | 97.99 | 99.87 |
 
-The three attempts' splits (schematic core) are in `notes/failures.md`, "Noise: three attempts".
+The three attempts' splits (schematic core) are in `notes/noise/attempt-1.md` to `attempt-3.md`.
 
 ### Cutoff against trim code at the four corners
 
@@ -222,41 +252,59 @@ Temperature (drift bench, tt, extracted core, same CI run): after the 27 C trim 
 
 ### Crossings
 
-`make crossings` (outside CI) runs each block's shortest bench and the range bench at the four corners
-that `crossings/crossings.toml` adds to the lock's; the table is `tools/crossings_table.py` on its logs
-(`make crossings` on commit 4161faa, the circuits of the CI run; block benches schematic, loop_cm_shaper and range with the
-extracted core; loop_cm_shaper run by hand with the same command on a0ecd5f, the same circuits, before it joined
-the target). Failures stand in `signoff/pending`
-(crossing_*):
+`make crossings` (outside CI) runs each block's shortest bench, loop_cm_shaper, ac, chain and the range
+bench at the five corners that `crossings/crossings.toml` adds to the lock's; the table is
+`tools/crossings_table.py` on its logs. The run was `make crossings` on commit 5827200 (the limiter on the
+selected tap, Vc0 0.112 V and 1.90 % a code), and its range bench again on commit 091ed62 (this revision's
+circuits); block benches schematic, the channel benches with the extracted core. Failures stand in
+`signoff/pending` (crossing_*):
 
-| bench | figure | ff_cold | ff_lowv_hot | ss_cold_lowrc | ff_hot_highrc |
-|---|---|---|---|---|---|
-| tia_block | tia Zt, kOhm | 167.8 | 177.2 | 162.2 | 238.7 |
-| tia_block | tia bandwidth, MHz | 1.002 | 0.8963 | 1.023 | 0.5584 |
-| tia_block | tia input noise, pA | 93.84 | 114.9 | 95.49 | 98.04 |
-| gm_cell | one quad's Vov1, V | 0.1321 | 0.1903 | 0.1822 | 0.149 |
-| gm_cell | gm from linear in Vc, % | 3.259 | 3.639 | 2.52 | 5.539 |
-| gm_cell | one quad's HD3, dB | -67.1 | -61.66 | -83.28 | -76 |
-| shaper_block | shaper fc at the nominal Vc, kHz | 219.7 | 102.8 | 201.5 | 86.14 |
-| shaper_block | shaper Q | 0.7619 | 0.7022 | 0.7446 | 0.7415 |
-| shaper_block | int1 gain | 13.18 | 5.029 | 9.935 | 8.677 |
-| shaper_block | int2 gain | 49.36 | 17.92 | 39.91 | 28.68 |
-| dac_block | followers' Vov1 at code 63, mV | 148.9 | 143 | 128 | 148.1 |
-| dac_block | Y shunt VDS (VY) at code 63, mV | 356.2 | 34.21 | 154.6 | 355 |
-| bias_block | VCM, V | 1.346 | 1.102 | 1.102 | 1.346 |
-| bias_block | string current, uA | 1.788 | 2.795 | 1.776 | 1.675 |
-| test_path_block | test buffer bandwidth, MHz | 5.381 | 4.23 | 5.278 | 4.317 |
-| loop_cm_shaper | int1's CM loop margin, deg (row pm_cm_shaper1: at least 50) | 61.46 | 57.61 | 64.2 | 60.99 |
-| loop_cm_shaper | int2's CM loop margin, deg (row pm_cm_shaper2: at least 50) | 54.04 | 58.14 | 53.79 | 61.05 |
-| range | lowest fc (code 0), kHz (row trim_low: at most 80) | 83.75 | 72.35 | 72.33 | 46.42 |
-| range | highest fc (code 63), kHz (row trim_high: at least 125) | 269.2 | 235.2 | 229.4 | 143.1 |
-| range | largest step, % (row trim_step: at most 2) | 1.968 | 1.926 | 1.873 | 3.958 |
+| bench | figure | ff_cold | ff_lowv_hot | ss_cold_lowrc | ff_hot_highrc | ff_lowv_hot_highrc |
+|---|---|---|---|---|---|---|
+| tia_block | tia Zt, kOhm | 176.4 | 186.4 | 170.6 | 251 | 250.8 |
+| tia_block | tia bandwidth, MHz | 0.9598 | 0.8626 | 0.9817 | 0.5321 | 0.5321 |
+| tia_block | tia input noise, pA | 91.33 | 111.8 | 92.92 | 95.52 | 95.68 |
+| gm_cell | one quad's Vov1, V | 0.1321 | 0.1903 | 0.1822 | 0.149 | 0.1903 |
+| gm_cell | gm from linear in Vc, % | 3.259 | 3.639 | 2.52 | 5.539 | 3.639 |
+| gm_cell | one quad's HD3, dB | -67.1 | -61.66 | -83.28 | -76 | -61.66 |
+| shaper_block | shaper fc at the nominal Vc, kHz | 219.7 | 102.8 | 201.5 | 86.14 | 82.91 |
+| shaper_block | shaper Q | 0.7619 | 0.7022 | 0.7446 | 0.7415 | 0.7013 |
+| shaper_block | int1 gain | 13.18 | 5.029 | 9.935 | 8.677 | 5.029 |
+| shaper_block | int2 gain | 49.36 | 17.92 | 39.91 | 28.68 | 17.92 |
+| follower_block | Vc at code 63 (tap difference), mV | 299.9 | 416.9 | 280.7 | 404.3 | 392 |
+| follower_block | followers' Vov1 at code 63, mV | 148.4 | 141.8 | 126.7 | 147.6 | 142.4 |
+| follower_block | least shunt VDS, codes 55-63, mV (row follower_shunt_vds: at least 100) | 355 | 123.4 | 147.2 | 343.7 | 150.3 |
+| bias_block | VCM, V | 1.346 | 1.102 | 1.102 | 1.346 | 1.102 |
+| bias_block | string current, uA | 1.71 | 2.693 | 1.757 | 1.581 | 1.538 |
+| test_path_block | test buffer bandwidth, MHz | 5.381 | 4.23 | 5.278 | 4.317 | 4.23 |
+| loop_cm_shaper | int1's CM loop margin, deg (row pm_cm_shaper1: at least 50) | 67.14 | 63.24 | 69.38 | 66.38 | 69.14 |
+| loop_cm_shaper | int2's CM loop margin, deg (row pm_cm_shaper2: at least 50) | 54.04 | 58.61 | 54.16 | 61.24 | 61.89 |
+| ac | channel Zt, kOhm (row gain: 160-240) | 165.6 | 172.4 | 160 | 238.9 | 232.9 |
+| ac | cutoff at the trimmed code, kHz | 100.5 | 99.22 | 99.78 | 100.4 | 100.8 |
+| chain | channel Zt in transient, kOhm (row function: 160-240) | 168.2 | 173.7 | 162.2 | 239.8 | 231.2 |
+| range | lowest fc (code 0), kHz (row trim_low: at most 80) | 81.33 | 73.8 | 73.14 | 43.82 | 42.03 |
+| range | highest fc (code 63), kHz (row trim_high: at least 125) | 267.7 | 174.7 | 236.6 | 135.5 | 125.9 |
+| range | largest step, % (row trim_step: at most 2) | 1.99 | 1.93 | 1.902 | 1.909 | 1.899 |
 
-Rows at the crossings (signoff's verdicts, `build/crossings/range.log` and `loop_cm_shaper.log`): trim_low, missed on the schematic: 83.7493 kHz (at most 80) at ff_cold; 4 values from 46.417 to 83.749, 1 outside; trim_high, met on the schematic: 143.125 kHz (at least 125) at ff_hot_highrc; 4 values from 143.12 to 269.25; trim_step, missed on the schematic: 3.95838 % (at most 2) at ff_hot_highrc; 4 values from 1.8725 to 3.9584, 1 outside; pm_cm_shaper1 and 2 met (57.61 and 53.79 deg at their worst, ff_lowv_hot and ss_cold_lowrc).
+The gain window holds at every crossing (ac 160.0 to 238.9 kOhm, chain 162.2 to 239.8 kOhm on 5827200),
+with about 0.1 % to spare at ss, -40 C, low R and C (ac) and at ff, 1.98 V, 85 C, high R and C (chain).
+The Y shunt's VDS at code 63 is at least 123 mV at the ff crossings (follower_block), against 34 mV in the
+first release. trim_low misses at ff, 1.98 V, -40 C (81.33 kHz at code 0).
+
+### Range over mismatch
+
+`make range-mismatch` (outside CI): its range step, the range bench over 10 fixed-seed mismatch samples at
+fast and slow_hot (rows trim_low_mismatch, trim_high_mismatch and trim_step_mismatch of
+crossings/crossings.toml, extracted core), was started on commit 091ed62 and had not finished when this
+page was written: its logs are in build/range_mismatch/. On the string before the recentring and the
+limiter's move (VC0 0.1122, 1.90 % a code, the limiter on the string current; notes/failures.md,
+"Blocks: trim_string", entry 7) it met trim_low_mismatch (64.6-67.3 kHz) and trim_high_mismatch (127.45 kHz
+at worst) and missed trim_step_mismatch by 0.006 % (2.006 % at fast, sample 2, code 32, where the
+follower's second shunt then switched in).
 
 ### Trim over mismatch
 
-`make trim-mismatch` (outside CI): the trim bench at tt over 10 fixed-seed mismatch samples
+`make trim-mismatch` (outside CI; not rerun for this revision, so of the first release's circuits): the trim bench at tt over 10 fixed-seed mismatch samples
 (crossings/crossings.toml, rows cutoff_mismatch and test_mode_mismatch; extracted core), run on commit 4161faa (the circuits of the CI run above). All ten samples and the nominal run completed: cutoff after the trim 99.66 to 100.95 kHz (worst sample 2, code 30), test-mode error -0.225 to -0.041 % (worst sample 9, code 33); rows cutoff_mismatch (94-106 kHz) and test_mode_mismatch (+-3 %) met. Per run (code, cutoff kHz, test-mode error %): nominal 31, 99.58, -0.089; sample 1 36, 99.85, -0.096; 2 30, 100.95, -0.155; 3 29, 99.96, -0.093; 4 29, 100.25, -0.140; 5 29, 99.72, -0.151; 6 36, 100.08, -0.199; 7 28, 99.66, -0.041; 8 36, 100.59, -0.185; 9 33, 100.42, -0.225; 10 32, 100.41, -0.093. The samples' draws differ from the run before RZ1 (521dc05: 99.28 to 100.93 kHz, -0.239 to -0.060 %): the added device changes the netlist that the seeds draw over.
 
 ### The drawn core
@@ -458,11 +506,12 @@ extracted): trim_code 31, fc_khz 99.578, test_err_pct -0.089, as before the chan
 ## Design review
 
 `doc/design_review.rst` is the project's review table (generated by `tools/review_table.py` from this
-release's CI run, commit 96508ff, and `make blocks` on commit a0ecd5f, the same circuits): the plan's review
-(DR1-DR9), the second review's five cases, the review of the revision (R1-R5) and the parts built last
-(P1 the model, P2 the logic's bench and reset test, P3 the flow), each with its failing case, severity,
+revision's CI run, `make blocks`, `make crossings` and `make range-mismatch`, each named in the file):
+the plan's review (DR1-DR9), the second review's five cases, the review of the revision (R1-R5), the parts
+built last (P1 the model, P2 the logic's bench and reset test, P3 the flow), the review of the second
+revision (R6-R10) and the netlist read of the first release (N1-N5), each with its failing case, severity,
 fix or the reason for none, and the run that covers it with its figure at each corner. R2 did not hold,
-and says so.
+and says so; R6-R9 and N3-N4 belong to parts that come later and are marked not yet run.
 
 ## Commands
 
@@ -484,8 +533,9 @@ core's DRC, LVS, extraction, layout fault and block rows), then `signoff run sig
 (every bench that a row uses, at the four corners, the mismatch runs, the stretch rows), then prints
 fc(code) at the four corners and their spread (`tools/fc_spread.py`). `.ci/run` installs what is missing,
 calls `make test` and prints its time. Outside CI: `make blocks` (the block benches that no row uses,
-tia_block, gm_cell, shaper_block, dac_block, bias_block, test_path_block, at the four corners),
-`make crossings` (the crossing corners) and `make trim-mismatch` (the trim over 10 mismatch samples);
+tia_block, gm_cell, shaper_block, follower_block, bias_block, test_path_block, at the four corners),
+`make crossings` (the crossing corners), `make trim-mismatch` (the trim over 10 mismatch samples) and
+`make range-mismatch` (the range over 10 mismatch samples at fast and slow_hot);
 `make model-records` (the model bench at the four corners and the model's long records);
 `make layout` draws the core alone, `make layout-png` its picture; `make logic` and `make flow` run the
 test logic's two benches by hand (build/logic, build/flow).

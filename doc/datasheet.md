@@ -21,14 +21,16 @@ runs:
 ## Description
 
 The photodiode (modelled as a current source with 10 pF) sits between INP and INN. A fully differential
-folded-cascode transimpedance stage (tia: NMOS input pair, Rf = 100 kOhm of res_high_po per side, Cf, its
+folded-cascode transimpedance stage (tia: NMOS input pair, Rf = 107 kOhm of res_high_po per side, Cf, its
 own CMFB) holds INP and INN at the common-mode reference VCM and turns the photocurrent into a differential
 voltage. A second-order gm-C low-pass follows (shaper_core), whose four transconductors are Oki square-law
 quads: each quad's differential output current is 2 beta Vc Vin, so every gm, and so the cutoff, scales with
 the control voltage Vc = VX - VY, while the DC gain (gin/gfb) and Q are set by device ratios. All four quads
-share the X and Y nodes, each held by a flipped voltage follower in the trim DAC. The trim DAC is a 64-tap
-constant-ratio resistor string (n+ diffusion, about 1.97 % a code) with one-hot taps decoded from
-TRIM5..TRIM0: a higher code gives a higher cutoff. A bias block sinks the 5 uA IBIAS and makes VCM, the
+share the X and Y nodes, each held by a flipped voltage follower (xy_follower). The trim string
+(trim_string) is a 64-tap constant-ratio resistor string (n+ diffusion, about 1.94 % a code) with one-hot
+taps decoded from TRIM5..TRIM0 into YG, the Y follower's gate: a higher code gives a higher cutoff. A
+limiter caps Vc at the selected tap near 0.40 V at the fast corners (only their top codes flatten), so the
+Y follower keeps its shunt out of triode. A bias block sinks the 5 uA IBIAS and makes VCM, the
 blocks' mirror currents and the string current (a strong-inversion constant-gm reference of the quads'
 device). A test path (two step drivers through Rt into INP and INN, a follower per observable node, a
 source-follower buffer to TOUT) is driven by a serial test register in synthesisable SystemVerilog.
