@@ -10,13 +10,15 @@ schematic, the other blocks schematic: the tia, bias, trim_string, xy_follower, 
 **model** (the Python model, `python/atalaia_ppg/model.py`, fitted on block runs at the same corner). The
 runs:
 
-- **CI run**: the release's CI run, `.ci/run` on a clean clone with an empty HOME (2026-12-25, commit
-  96508ff, whose circuits, benches and model this release carries): `signoff run` on
-  `signoff/shaper_core.toml` (SIGNOFF PASS) and on `signoff/atalaia.toml` (SIGNOFF OPEN, the noise row
-  alone failing).
-- **outside CI, on the same circuits**: `make blocks` on commit a0ecd5f (block benches, schematic),
-  `make curves` on a0ecd5f (response, noise and trim benches for the curves below, extracted core),
-  `make crossings`, `make trim-mismatch` and `make model-records` on 9f7d474 (named where used).
+- **CI run**: the first release's CI run, `.ci/run` on a clean clone with an empty HOME (2026-12-25,
+  commit 96508ff): `signoff run` on `signoff/shaper_core.toml` (SIGNOFF PASS) and on
+  `signoff/atalaia.toml` (SIGNOFF OPEN, the noise row alone failing). Its figures are of the first
+  release's circuits (Rf 102 kOhm, the single trim DAC), not of this revision's (the split string and
+  followers, the Vc limiter, Rf 107 kOhm), whose figures so far are in the README's results section; the
+  tables below are remade from this revision's CI run when it lands.
+- **outside CI, on the first release's circuits**: `make blocks` on commit a0ecd5f (block benches,
+  schematic), `make curves` on a0ecd5f (response, noise and trim benches for the curves below, extracted
+  core), `make crossings`, `make trim-mismatch` and `make model-records` on 9f7d474 (named where used).
 
 ## Description
 
