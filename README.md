@@ -91,14 +91,17 @@ extracted (schematic blocks otherwise):
 |---|---|---|---|---|---|---|
 | gain | ac.zt_kohm | kOhm | 199.1 | 216.9 | 177.9 | 229 |
 | function | chain.zt_kohm | kOhm | 199.7 | 215.3 | 177.8 | 228.9 |
-| cutoff | trim.fc_khz | kHz | not finished | 100 | not finished | 99.59 |
-| test_mode | trim.test_err_pct | % | not finished | -0.1892 | not finished | -0.3248 |
+| cutoff | trim.fc_khz | kHz | 100.9 | 100 | not finished | 99.59 |
+| test_mode | trim.test_err_pct | % | -0.1274 | -0.1892 | not finished | -0.3248 |
 | trim_low | range.fc_lo_khz | kHz | 55.81 | 43.45 | 77.84 | 40.24 |
 | trim_high | range.fc_hi_khz | kHz | 182.2 | 139.5 | 186.7 | 128.7 |
 | trim_step | range.step_max_pct | % | 1.938 | 1.89 | 1.912 | 1.884 |
 | range_codes_read | range.fc_missing |  | 0 | 0 | 0 | 0 |
-| thd | thd.thd_db | dB | not printed | not printed | not printed | not printed |
-| noise | noise.in_pa | pA rms | not finished | not finished | not finished | not finished |
+| noise (85 C) | noise.in_pa | pA rms | 359.1 | 290.1 | 453.3 | 290.1 |
+| pm_tia | loop_tia.pm_deg | deg | 75.7 | 79.67 | 70.76 | 77.9 |
+| pm_cm_tia | loop_cm_tia.pm_deg | deg | 71.47 | 72.78 | 71.98 | 72.2 |
+| pm_cm_shaper1 | loop_cm_shaper.pm1_deg | deg | not finished | not finished | not finished | not finished |
+| pm_cm_shaper2 | loop_cm_shaper.pm2_deg | deg | not finished | not finished | not finished | not finished |
 
 The full table below is still the first release's CI run (commit 96508ff, Rf 102 kOhm and the single
 trim DAC), not this revision's; the CI run of this revision's landing prints the whole table again
