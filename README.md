@@ -82,63 +82,43 @@ Test register, 12 bits, MSB first: TEST_EN, BUF_EN, STEP_EN, POL, SEL[2:0] (1 OU
 
 ## Results
 
-This revision's circuits (commit 091ed62: the split string and followers, the Vc limiter, the matched
-mirrors, the recentred string, Rf 107 kOhm) were run by `.ci/run` on a clean clone with an empty HOME at
-the end of this work; the benches that had finished when this page was written gave, with the shaper core
-extracted (schematic blocks otherwise):
-
-| row | figure (bench.name) | unit | tt | slow | fast | slow_hot |
-|---|---|---|---|---|---|---|
-| gain | ac.zt_kohm | kOhm | 199.1 | 216.9 | 177.9 | 229 |
-| function | chain.zt_kohm | kOhm | 199.7 | 215.3 | 177.8 | 228.9 |
-| cutoff | trim.fc_khz | kHz | 100.9 | 100 | not finished | 99.59 |
-| test_mode | trim.test_err_pct | % | -0.1274 | -0.1892 | not finished | -0.3248 |
-| trim_low | range.fc_lo_khz | kHz | 55.81 | 43.45 | 77.84 | 40.24 |
-| trim_high | range.fc_hi_khz | kHz | 182.2 | 139.5 | 186.7 | 128.7 |
-| trim_step | range.step_max_pct | % | 1.938 | 1.89 | 1.912 | 1.884 |
-| range_codes_read | range.fc_missing |  | 0 | 0 | 0 | 0 |
-| noise (85 C) | noise.in_pa | pA rms | 359.1 | 290.1 | 453.3 | 290.1 |
-| pm_tia | loop_tia.pm_deg | deg | 75.7 | 79.67 | 70.76 | 77.9 |
-| pm_cm_tia | loop_cm_tia.pm_deg | deg | 71.47 | 72.78 | 71.98 | 72.2 |
-| pm_cm_shaper1 | loop_cm_shaper.pm1_deg | deg | not finished | not finished | not finished | not finished |
-| pm_cm_shaper2 | loop_cm_shaper.pm2_deg | deg | not finished | not finished | not finished | not finished |
-
-The full table below is still the first release's CI run (commit 96508ff, Rf 102 kOhm and the single
-trim DAC), not this revision's; the CI run of this revision's landing prints the whole table again
-(`python3 tools/results_table.py build/signoff/atalaia` on its folder). Unless a line says otherwise, the
-rest of this section is that run's: `.ci/run` on a clean clone with an empty HOME (2026-12-25, commit
-96508ff, 1068 s on 8 cores), that is `signoff run signoff/atalaia.toml`, whose bench
-of each row is named in the table. The view: the shaper core is the drawn core's C-only extraction in
-every channel bench ("extracted core" below; signoff's own table says "on the schematic" for every row,
-because the blocks other than the core are not drawn, and "(shaper_core extracted)" in the netlist
-column says which rows' runs all held the extraction); the block benches are schematic. Corners: tt =
-typical, 1.8 V, 27 C; slow = ss, 1.62 V, -40 C, high R and C; fast = ff, 1.98 V, 85 C, low R and C;
-slow_hot = ss, 1.62 V, 85 C, high R and C. Rows marked pending stand in `signoff/pending` with their
-reason; the status column is signoff's.
+Unless a line says otherwise, every figure below comes from the CI run of this revision, `.ci/run` on a
+clean clone with an empty HOME (2026-12-26, commit 091ed62, whose circuits this revision carries; 2013 s
+on 8 cores shared with the range over mismatch and the crossings' range runs), that is `signoff run
+signoff/atalaia.toml`, whose bench of each row is named in the table. It ended SIGNOFF OPEN with the
+noise row alone failing (recorded as out of reach) and the planted faults caught (3 of 3); `signoff run
+signoff/shaper_core.toml` ended SIGNOFF PASS. The view: the shaper core is the drawn core's C-only
+extraction in every channel bench ("extracted core" below; signoff's own table says "on the schematic"
+for every row, because the blocks other than the core are not drawn, and "(shaper_core extracted)" in
+the netlist column says which rows' runs all held the extraction); the block benches are schematic.
+Corners: tt = typical, 1.8 V, 27 C; slow = ss, 1.62 V, -40 C, high R and C; fast = ff, 1.98 V, 85 C, low R
+and C; slow_hot = ss, 1.62 V, 85 C, high R and C. Rows marked pending stand in `signoff/pending` with
+their reason; the status column is signoff's. The table is generated: `python3 tools/results_table.py
+build/signoff/atalaia` on the CI run's folder.
 
 | row | limit | unit | figure (bench.name) | tt | slow | fast | slow_hot | netlist | status (signoff) |
 |---|---|---|---|---|---|---|---|---|---|
-| function_tt | 160 to 240 | kOhm | chain.zt_kohm | 190 |  |  |  | schematic (shaper_core extracted) | met on the schematic |
-| function | 160 to 240 | kOhm | chain.zt_kohm | 190 | 204.9 | 169.1 | 218 | schematic (shaper_core extracted) | met on the schematic |
-| gain | 160 to 240 | kOhm | ac.zt_kohm | 189.5 | 206.3 | 169.2 | 218 | schematic (shaper_core extracted) | met on the schematic |
-| cutoff | 94 to 106 | kHz | trim.fc_khz | 99.58 | 101.1 | 100.2 | 100.4 | schematic (shaper_core extracted) | met on the schematic |
-| trim_low | <= 80 | kHz | range.fc_lo_khz | 55.56 | 44.68 | 77.27 | 39.29 | schematic (shaper_core extracted) | met on the schematic |
-| trim_high | >= 125 | kHz | range.fc_hi_khz | 179.9 | 137.6 | 246.2 | 125.3 | schematic (shaper_core extracted) | met on the schematic |
-| trim_step | <= 2 | % | range.step_max_pct | 1.904 | 1.941 | 1.91 | 1.883 | schematic (shaper_core extracted) | met on the schematic |
-| thd | <= -40 | dB | thd.thd_db | -65.4 | -63.11 | -64.13 | -66.33 | schematic (shaper_core extracted) | met on the schematic |
-| thd_mismatch | <= -40 | dB | thd.thd_db | -68.3 to -45.42 (10 samples) |  |  |  | schematic (shaper_core extracted) | met on the schematic |
-| thd_stretch | <= -46 | dB | thd.thd_db | -65.4 | -63.11 | -64.13 | -66.33 | schematic (shaper_core extracted) | met on the schematic (stretch) |
-| noise | <= 250 | pA rms | noise.in_pa | 377.2 | 307 | 481.2 | 307 | schematic (shaper_core extracted) | missed on the schematic |
-| noise_stretch | <= 200 | pA rms | noise.in_pa | 377.2 | 307 | 481.2 | 307 | schematic (shaper_core extracted) | missed on the schematic (stretch) |
-| test_mode | -3 to 3 | % | trim.test_err_pct | -0.0888 | -0.1532 | 0.018 | -0.2815 | schematic (shaper_core extracted) | met on the schematic |
-| pm_tia | >= 55 | deg | loop_tia.pm_deg | 75.23 | 79.27 | 70.27 | 77.47 | schematic | met on the schematic |
+| function_tt | 160 to 240 | kOhm | chain.zt_kohm | 199.7 |  |  |  | schematic (shaper_core extracted) | met on the schematic |
+| function | 160 to 240 | kOhm | chain.zt_kohm | 199.7 | 215.3 | 177.8 | 228.9 | schematic (shaper_core extracted) | met on the schematic |
+| gain | 160 to 240 | kOhm | ac.zt_kohm | 199.1 | 216.9 | 177.9 | 229 | schematic (shaper_core extracted) | met on the schematic |
+| cutoff | 94 to 106 | kHz | trim.fc_khz | 100.9 | 100 | 99.56 | 99.59 | schematic (shaper_core extracted) | met on the schematic |
+| trim_low | <= 80 | kHz | range.fc_lo_khz | 55.81 | 43.45 | 77.84 | 40.24 | schematic (shaper_core extracted) | met on the schematic |
+| trim_high | >= 125 | kHz | range.fc_hi_khz | 182.2 | 139.5 | 186.7 | 128.7 | schematic (shaper_core extracted) | met on the schematic |
+| trim_step | <= 2 | % | range.step_max_pct | 1.938 | 1.89 | 1.912 | 1.884 | schematic (shaper_core extracted) | met on the schematic |
+| thd | <= -40 | dB | thd.thd_db | -65.71 | -63.51 | -64.36 | -65.7 | schematic (shaper_core extracted) | met on the schematic |
+| thd_mismatch | <= -40 | dB | thd.thd_db | -67.88 to -54.19 (10 samples) |  |  |  | schematic (shaper_core extracted) | met on the schematic |
+| thd_stretch | <= -46 | dB | thd.thd_db | -65.71 | -63.51 | -64.36 | -65.7 | schematic (shaper_core extracted) | met on the schematic (stretch) |
+| noise | <= 250 | pA rms | noise.in_pa | 359.1 | 290.1 | 453.3 | 290.1 | schematic (shaper_core extracted) | missed on the schematic |
+| noise_stretch | <= 200 | pA rms | noise.in_pa | 359.1 | 290.1 | 453.3 | 290.1 | schematic (shaper_core extracted) | missed on the schematic (stretch) |
+| test_mode | -3 to 3 | % | trim.test_err_pct | -0.1274 | -0.1892 | -0.0054 | -0.3248 | schematic (shaper_core extracted) | met on the schematic |
+| pm_tia | >= 55 | deg | loop_tia.pm_deg | 75.7 | 79.67 | 70.76 | 77.9 | schematic | met on the schematic |
 | pm_cm_tia | >= 50 | deg | loop_cm_tia.pm_deg | 71.47 | 72.78 | 71.98 | 72.2 | schematic | met on the schematic |
-| pm_cm_shaper1 | >= 50 | deg | loop_cm_shaper.pm1_deg | 61.6 | 68.13 | 55.58 | 64.27 | schematic | met on the schematic |
-| pm_cm_shaper2 | >= 50 | deg | loop_cm_shaper.pm2_deg | 59.68 | 61.81 | 57.62 | 63.19 | schematic | met on the schematic |
-| idd | <= 280 | uA | idd.idd_ua | 243.4 |  |  |  | schematic (shaper_core extracted) | met on the schematic |
-| startup | <= 100 | us | startup.settle_us | 7.65 | 9.2 | 5.75 | 12.35 | schematic (shaper_core extracted) | met on the schematic |
-| drift | -6 to 6 | % | drift.fc_err_pct | -4.472 to 4.658 (2 samples) |  |  |  | schematic (shaper_core extracted) | met on the schematic (stretch) |
-| model_cutoff | -4 to 4 | % | model.fc_err_pct | 0.2541 | 0.3546 | 0.2203 | -0.3186 | schematic (shaper_core extracted) | met on the schematic |
+| pm_cm_shaper1 | >= 50 | deg | loop_cm_shaper.pm1_deg | 66.69 | 72.78 | 61.28 | 68.57 | schematic | met on the schematic |
+| pm_cm_shaper2 | >= 50 | deg | loop_cm_shaper.pm2_deg | 60 | 62.09 | 57.89 | 63.56 | schematic | met on the schematic |
+| idd | <= 280 | uA | idd.idd_ua | 243.3 |  |  |  | schematic (shaper_core extracted) | met on the schematic |
+| startup | <= 100 | us | startup.settle_us | 8.9 | 16.4 | 73.15 | 14.5 | schematic (shaper_core extracted) | met on the schematic |
+| drift | -6 to 6 | % | drift.fc_err_pct | -4.459 to 1.948 (2 samples) |  |  |  | schematic (shaper_core extracted) | met on the schematic (stretch) |
+| model_cutoff | -4 to 4 | % | model.fc_err_pct | 0.2439 | 0.3677 | 0.1791 | -0.316 | schematic (shaper_core extracted) | met on the schematic |
 | logic_bench | <= 0 |  | logic.failures | 0 |  |  |  | configured | met |
 | logic_reset | <= 0 |  | logic.unknown_outputs | 0 |  |  |  | configured | met |
 | flow_route | <= 0 |  | flow.route_violations | 0 |  |  |  | configured | met |
@@ -146,10 +126,13 @@ reason; the status column is signoff's.
 | flow_hold_slow | >= 0 | ns | flow.hold_slow_ns | 0.3975 |  |  |  | configured | met |
 | flow_setup_fast | >= 0 | ns | flow.setup_fast_ns | 44.85 |  |  |  | configured | met |
 | flow_hold_fast | >= 0 | ns | flow.hold_fast_ns | 0.0989 |  |  |  | configured | met |
-| pm_fvf | >= 60 | deg | loop_fvf.pm_min_deg | 86.11 | 68.91 | 88.15 | 87.48 | schematic (shaper_core extracted) | met on the schematic |
-| startup_cm | <= 50 | mV | startup.cm_err_mv | 35.26 | 25.29 | 37.89 | 44.46 | schematic (shaper_core extracted) | met on the schematic |
-| loop_ref | <= -2 | dB | loop_ref.t_peak_db | -3.859 | -4.213 | -3.613 | -3.664 | schematic | met on the schematic |
-| model_quad_match | <= 2 | % | model.beta_mismatch_pct | 0.2955 | 0.4244 | 0.1784 | 0.3068 | schematic (shaper_core extracted) | met on the schematic |
+| pm_fvf | >= 60 | deg | loop_fvf.pm_min_deg | 85.91 | 79.16 | 85.45 | 87.26 | schematic (shaper_core extracted) | met on the schematic |
+| pm_lim | >= 60 | deg | string_block.pm_lim_deg |  |  | 86.03 |  | schematic | met on the schematic |
+| startup_cm | <= 50 | mV | startup.cm_err_mv | 35.99 | 26.11 | 29.92 | 43.6 | schematic (shaper_core extracted) | met on the schematic |
+| range_codes_read | <= 0 |  | range.fc_missing | 0 | 0 | 0 | 0 | schematic (shaper_core extracted) | met on the schematic |
+| loop_ref | <= -2 | dB | loop_ref.t_peak_db | -3.801 | -4.163 | -3.543 | -3.619 | schematic | met on the schematic |
+| follower_shunt_vds | >= 100 | mV | follower_block.vds_sh_min_mv | 249.7 | 212.9 | 266.1 | 153.5 | schematic | met on the schematic |
+| model_quad_match | <= 2 | % | model.beta_mismatch_pct | 0.2961 | 0.4222 | 0.1822 | 0.3081 | schematic (shaper_core extracted) | met on the schematic |
 
 Views of the rows that the netlist column does not name: pm_cm_shaper1 and 2 run loop-broken copies of
 the extracted core (made by the Makefile from the same extraction) inside a copy of the channel, whose
@@ -206,25 +189,25 @@ Changed in this revision's circuits (notes/failures.md, "Blocks: trim_string" an
 ### Noise split
 
 The noise bench prints the input-referred noise of each instance group at its own trimmed code (ngspice's
-per-device integrated noise, summed per group, referred like in_pa). Release (attempt 1's shaper), CI run,
+per-device integrated noise, summed per group, referred like in_pa). Attempt 1's shaper, CI run of 091ed62,
 extracted core, 85 C:
 
 | pA rms (85 C) | tt | slow | fast | slow_hot |
 |---|---|---|---|---|
-| trimmed code | 31 | 48 | 12 | 48 |
-| total | 377.2 | 307 | 481.2 | 307 |
-| g2 | 199 | 158.5 | 256.9 | 158.5 |
-| gq | 143.2 | 113.8 | 184.9 | 113.8 |
-| gin | 116 | 92.93 | 149.7 | 92.93 |
-| gfb | 118.8 | 93.8 | 156.4 | 93.8 |
-| int1 loads | 153.5 | 125.4 | 193.8 | 125.4 |
-| int2 loads | 137.6 | 113 | 170.6 | 113 |
-| CMFBs' other devices | 0.983 | 0.8669 | 1.146 | 0.8669 |
-| tia OTA | 38.3 | 36.19 | 41.75 | 36.19 |
-| tia Rf | 99.5 | 93.86 | 107.1 | 93.86 |
-| rest | 27.28 | 10.92 | 68.15 | 10.92 |
-| tia alone (its own run) | 105.8 | 99.86 | 114.2 | 99.86 |
-| split summed in power, % of total | 99.48 | 99.87 | 97.99 | 99.87 |
+| trimmed code | 30 | 47 | 12 | 47 |
+| total | 359.1 | 290.1 | 453.3 | 290.1 |
+| g2 | 189.2 | 149 | 241 | 149 |
+| gq | 136 | 107.1 | 173.9 | 107.1 |
+| gin | 110.2 | 87.78 | 141.1 | 87.78 |
+| gfb | 112.8 | 88.39 | 147.2 | 88.39 |
+| int1 loads | 145.8 | 118.2 | 182.6 | 118.2 |
+| int2 loads | 130.8 | 106.2 | 160.1 | 106.2 |
+| CMFBs' other devices | 0.936 | 0.8156 | 1.073 | 0.8156 |
+| tia OTA | 37.05 | 35.11 | 40.24 | 35.11 |
+| tia Rf | 96.97 | 91.46 | 104.4 | 91.46 |
+| rest | 25.48 | 9.715 | 63.94 | 9.715 |
+| tia alone (its own run) | 103.1 | 97.27 | 111.1 | 97.27 |
+| split summed in power, % of total | 99.5 | 99.89 | 98.01 | 99.89 |
 
 The three attempts' splits (schematic core) are in `notes/noise/attempt-1.md` to `attempt-3.md`.
 
