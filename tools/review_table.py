@@ -146,7 +146,7 @@ CASES = [
      "make target.",
      [("later", "dual_fc", [("", "the second channel comes later")])]),
     ("R10", "The Y shunt's VDS at code 63 is set by the follower: at ff, 1.62 V, 85 C, VY was 34 mV.", "high",
-     "Vc capped near 0.45 V at the string's top; the followers sized for attempt 3's quad current and 10 % "
+     "Vc capped near 0.40 V at the selected tap (ff, 1.62 V, 85 C); the followers sized for attempt 3's quad current and 10 % "
      "more.",
      [("blocks", "follower_block", [("vds_sh_min_mv", "least shunt VDS mV, codes 55-63")]),
       ("crossings", "follower_block", [("vds_sh_min_mv", "least shunt VDS mV, codes 55-63")]),
