@@ -96,12 +96,13 @@ blocks: all
 	if [ -n "$$failed" ]; then echo "blocks: signoff sim failed for:$$failed"; exit 1; fi
 
 # The crossings (outside CI): each block's shortest bench, the shaper's CM loops (loop_cm_shaper), the
-# channel's gain and cutoff (ac), its transient with the controller (chain) and the range bench at the five
+# channel's gain and cutoff (ac), its transient with the controller (chain) and the range bench at the seven
 # corners that crossings/crossings.toml adds to the lock's (ff cold and ff at 1.62 V hot with low R and C,
-# ss cold with low R and C, ff hot with high R and C, ff at 1.62 V hot with high R and C). Each bench's log
-# (a line of figures a corner) in build/crossings/; a bench that fails to run is named at the end and makes
-# the target fail. Rows with mismatch samples are left out here (--samples 0): they have their own targets.
-XCORNERS := ff_cold,ff_lowv_hot,ss_cold_lowrc,ff_hot_highrc,ff_lowv_hot_highrc
+# ss cold with low R and C, ff hot with high R and C, ff at 1.62 V hot with high R and C, ss and tt cold at
+# 1.98 V). Each bench's log (a line of figures a corner) in build/crossings/; a bench that fails to run is
+# named at the end and makes the target fail. Rows with mismatch samples are left out here (--samples 0):
+# they have their own targets.
+XCORNERS := ff_cold,ff_lowv_hot,ss_cold_lowrc,ff_hot_highrc,ff_lowv_hot_highrc,ss_cold_highv,tt_cold_highv
 XBENCHES := $(BLOCKS) loop_cm_shaper ac chain range
 XJOBS ?= 4
 crossings: all

@@ -14,7 +14,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 from atalaia_ppg.records import printed_figures  # noqa: E402
 
-CORNERS = ["ff_cold", "ff_lowv_hot", "ss_cold_lowrc", "ff_hot_highrc", "ff_lowv_hot_highrc"]
+CORNERS = ["ff_cold", "ff_lowv_hot", "ss_cold_lowrc", "ff_hot_highrc", "ff_lowv_hot_highrc", "ss_cold_highv",
+           "tt_cold_highv"]
 FIGURES = [
     ("tia_block", "zt_kohm", "tia Zt, kOhm"),
     ("tia_block", "bw_mhz", "tia bandwidth, MHz"),

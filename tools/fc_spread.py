@@ -19,7 +19,7 @@ CORNERS = ("tt", "slow", "fast", "slow_hot")
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import size_string  # noqa: E402
 
-SPAN = size_string.RATIO ** 62 * size_string.R_SWITCH  # Vc(63) / Vc(0): 62 steps of r and the switch step
+SPAN = size_string.span()  # Vc(63) / Vc(0)
 PLAN_SPREAD, MAX_SPREAD = 2.2, round(SPAN / 1.5625, 3)
 
 

@@ -172,6 +172,11 @@ CASES = [
     ("N5", "range.sp can print a stale cutoff: a failed meas keeps the previous code's value.", "medium",
      "Each code's meas is checked; the number of codes without a cutoff is printed and bound to zero.",
      [("ci", "range", [("fc_missing", "codes without a cutoff")])]),
+    ("X1", "trim_step misses at ss and tt, 1.98 V, -40 C (2.005 and 2.003 % into code 1): the cutoff rises "
+     "faster than Vc at the lowest codes.", "medium",
+     "Steps into codes 1-13 shortened; range reads against 1 kHz; both corners join the crossings.",
+     [("ci", "range", [("step_max_pct", "largest step %")]),
+      ("crossings", "range", [("step_max_pct", "largest step %")])]),
 ]
 
 
@@ -211,7 +216,8 @@ def cell(text):
     return text.replace("\n", " ")
 
 
-CROSSINGS = ["ff_cold", "ff_lowv_hot", "ss_cold_lowrc", "ff_hot_highrc", "ff_lowv_hot_highrc"]
+CROSSINGS = ["ff_cold", "ff_lowv_hot", "ss_cold_lowrc", "ff_hot_highrc", "ff_lowv_hot_highrc", "ss_cold_highv",
+             "tt_cold_highv"]
 
 
 def text_of(root, source, bench, corner, name):
@@ -271,14 +277,15 @@ Design review table
 
 The project's review table: the plan's first review (DR1-DR9), the second review's five cases (S1-S5),
 the review of the revision after the first cut (R1-R5), the parts built last (P1-P3), the review of the
-second revision (R6-R10) and the netlist read of the first release (N1-N5). Each case gives the failing case as it stood, its
+second revision (R6-R10), the netlist read of the first release (N1-N5) and a crossing found after it (X1).
+Each case gives the failing case as it stood, its
 severity, the fix (or the reason for none) and the runs that cover it, with their figures at the lock's four
 corners (tt: tt, 1.8 V, 27 C; slow: ss, 1.62 V, -40 C, high R and C; fast: ff, 1.98 V, 85 C, low R and C;
 slow_hot: ss, 1.62 V, 85 C, high R and C). Limits and whether a row is met are in the README's results
 table, which is signoff's; this table only carries the figures.
 
 Severity: high, a row of the specification failed at a lock corner as the plan stood; medium, a figure of
-the plan was missed or a row held with little margin; none, the case did not hold; part, no finding: a part
+the plan was missed, a row held with little margin or failed at a crossing corner; none, the case did not hold; part, no finding: a part
 of the specification built last (P1-P3), with the runs that answer it. Benches that no corner bears on
 (the logic's, the flow's) run once, in the tt column.
 

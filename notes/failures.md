@@ -616,6 +616,28 @@ Hand runs are copies of a signoff run's deck with its start-up file, in a scratc
    and 0.48 V); RLD (about 200 kOhm) and CL of 10 pF give pm_lim 87.1 deg at ff_lowv_hot and 85.9 deg at
    fast (string_block), crossover 8 kHz.
 
+10. **trim_step missed at -40 C and high supply.** The range bench on commit 915d969 at ss (high R and C) and
+   tt, 1.98 V, -40 C, reading the cutoff against the 1 kHz level: 2.005 % and 2.003 % into code 1; at 1.90 V
+   2.006 % and 2.005 %, at 1.80 V 2.001 % at both (signoff sim, crossings configuration, extracted core).
+   Cause: the string steps Vc by 1.92-1.93 % a code there, and at -40 C the cutoff rises about 4 % faster
+   than Vc where Vc is smallest (55-63 mV). The excess fades slowly, so the steps stay above 1.98 % up to
+   code 13. The project's runs missed it for two reasons. No crossing was a slow or typical process at high
+   supply and -40 C, and the range bench read the cutoff against the 10 kHz level, which puts the lowest
+   codes' steps about 0.012 % lower (1.991 % against 2.003 % at tt, 1.98 V). Fix: the steps into codes
+   1-13 are shortened (LOW_RATIOS in tools/size_string.py, 1.01915 to 1.01939 against r 1.0194), each to
+   1.98 % over the worst of those four runs. The range bench reads against 1 kHz, and ss and tt at 1.98 V,
+   -40 C join crossings/crossings.toml. Range after the fix: largest step 1.980 / 1.978 % at ss / tt, 1.98 V,
+   1.981 / 1.980 / 1.972 % at ss / tt / ff, 1.90 V. Vc at the top codes falls 0.17 %, so trim_high at
+   slow_hot reads 128.59 kHz (128.75 before, against the 10 kHz level), and code 0 is unchanged.
+   On the way: at ss, -40 C, 1.71-1.90 V and tt, -40 C, 1.71 V one code in about a third of the runs fell to ngspice's
+   transient operating point (gmin and source stepping failed) and read 32-126 kHz against 43-111 kHz for
+   its neighbours. That fallback is a 10 us transient, far shorter than the limiter and the bias take to
+   settle, and an optran of 200 us with a 10 us supply ramp read no better (code 0 at 111.7 kHz at ss, 1.80
+   V). A 1e14 Ohm rshunt moves no cutoff by more than 1e-5 and lets most such codes converge. The bench now
+   reads every code whose cutoff bends the curve by more than 0.04 % twice more with other shunts and keeps
+   the median. In the runs above this mended three codes (ss, 1.98 V, code 38: 59.18 kHz read first, 92.53
+   kHz twice).
+
 ## Layout: shaper_core drawn (layout/shaper_core.tcl)
 
 1. **Drawn cutoff 6.3 % off the schematic's** (shaper_core_block, tt, extracted core against the schematic
