@@ -278,16 +278,16 @@ Design review table
 The project's review table: the plan's first review (DR1-DR9), the second review's five cases (S1-S5),
 the review of the revision after the first cut (R1-R5), the parts built last (P1-P3), the review of the
 second revision (R6-R10), the netlist read of the first release (N1-N5) and a crossing found after it (X1).
-Each case gives the failing case as it stood, its
-severity, the fix (or the reason for none) and the runs that cover it, with their figures at the lock's four
-corners (tt: tt, 1.8 V, 27 C; slow: ss, 1.62 V, -40 C, high R and C; fast: ff, 1.98 V, 85 C, low R and C;
-slow_hot: ss, 1.62 V, 85 C, high R and C). Limits and whether a row is met are in the README's results
-table, which is signoff's; this table only carries the figures.
+Each case gives the failing case as it stood, its severity, the fix (or the reason for none) and the runs
+that cover it, with their figures at the lock's four corners (tt: tt, 1.8 V, 27 C; slow: ss, 1.62 V, -40 C,
+high R and C; fast: ff, 1.98 V, 85 C, low R and C; slow_hot: ss, 1.62 V, 85 C, high R and C). Limits and
+whether a row is met are in the README's results table, which is signoff's; this table only carries the
+figures.
 
 Severity: high, a row of the specification failed at a lock corner as the plan stood; medium, a figure of
-the plan was missed, a row held with little margin or failed at a crossing corner; none, the case did not hold; part, no finding: a part
-of the specification built last (P1-P3), with the runs that answer it. Benches that no corner bears on
-(the logic's, the flow's) run once, in the tt column.
+the plan was missed, a row held with little margin or failed at a crossing corner; none, the case did not
+hold; part, no finding: a part of the specification built last (P1-P3), with the runs that answer it.
+Benches that no corner bears on (the logic's, the flow's) run once, in the tt column.
 
 Runs: "CI" is the sign-off run named in the README's results section (`signoff run
 signoff/atalaia.toml`: schematic, or the extracted shaper core for the rows that signoff reads on it);

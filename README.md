@@ -83,8 +83,8 @@ Test register, 12 bits, MSB first: TEST_EN, BUF_EN, STEP_EN, POL, SEL[2:0] (1 OU
 ## Results
 
 Unless a line says otherwise, every figure below comes from the CI run of this revision, `.ci/run` on a
-clean clone with an empty HOME (2026-12-26, commit 091ed62, whose circuits this revision carries; 2013 s
-on 8 cores shared with the range over mismatch and the crossings' range runs), that is `signoff run
+clean clone with an empty HOME (2026-12-26, commit 9c8acde, whose circuits this revision carries; 4124 s
+on 8 cores shared with `make crossings` and `make blocks`), that is `signoff run
 signoff/atalaia.toml`, whose bench of each row is named in the table. It ended SIGNOFF OPEN with the
 noise row alone failing (recorded as out of reach) and the planted faults caught (3 of 3); `signoff run
 signoff/shaper_core.toml` ended SIGNOFF PASS. The view: the shaper core is the drawn core's C-only
@@ -100,25 +100,25 @@ build/signoff/atalaia` on the CI run's folder.
 |---|---|---|---|---|---|---|---|---|---|
 | function_tt | 160 to 240 | kOhm | chain.zt_kohm | 199.7 |  |  |  | schematic (shaper_core extracted) | met on the schematic |
 | function | 160 to 240 | kOhm | chain.zt_kohm | 199.7 | 215.3 | 177.8 | 228.9 | schematic (shaper_core extracted) | met on the schematic |
-| gain | 160 to 240 | kOhm | ac.zt_kohm | 199.1 | 216.9 | 177.9 | 229 | schematic (shaper_core extracted) | met on the schematic |
-| cutoff | 94 to 106 | kHz | trim.fc_khz | 100.9 | 100 | 99.56 | 99.59 | schematic (shaper_core extracted) | met on the schematic |
-| trim_low | <= 80 | kHz | range.fc_lo_khz | 55.81 | 43.45 | 77.84 | 40.24 | schematic (shaper_core extracted) | met on the schematic |
-| trim_high | >= 125 | kHz | range.fc_hi_khz | 182.2 | 139.5 | 186.7 | 128.7 | schematic (shaper_core extracted) | met on the schematic |
-| trim_step | <= 2 | % | range.step_max_pct | 1.938 | 1.89 | 1.912 | 1.884 | schematic (shaper_core extracted) | met on the schematic |
-| thd | <= -40 | dB | thd.thd_db | -65.71 | -63.51 | -64.36 | -65.7 | schematic (shaper_core extracted) | met on the schematic |
-| thd_mismatch | <= -40 | dB | thd.thd_db | -67.88 to -54.19 (10 samples) |  |  |  | schematic (shaper_core extracted) | met on the schematic |
-| thd_stretch | <= -46 | dB | thd.thd_db | -65.71 | -63.51 | -64.36 | -65.7 | schematic (shaper_core extracted) | met on the schematic (stretch) |
-| noise | <= 250 | pA rms | noise.in_pa | 359.1 | 290.1 | 453.3 | 290.1 | schematic (shaper_core extracted) | missed on the schematic |
-| noise_stretch | <= 200 | pA rms | noise.in_pa | 359.1 | 290.1 | 453.3 | 290.1 | schematic (shaper_core extracted) | missed on the schematic (stretch) |
-| test_mode | -3 to 3 | % | trim.test_err_pct | -0.1274 | -0.1892 | -0.0054 | -0.3248 | schematic (shaper_core extracted) | met on the schematic |
+| gain | 160 to 240 | kOhm | ac.zt_kohm | 199.2 | 216.9 | 177.9 | 229 | schematic (shaper_core extracted) | met on the schematic |
+| cutoff | 94 to 106 | kHz | trim.fc_khz | 100.7 | 99.87 | 99.39 | 99.42 | schematic (shaper_core extracted) | met on the schematic |
+| trim_low | <= 80 | kHz | range.fc_lo_khz | 55.81 | 43.28 | 77.9 | 40.05 | schematic (shaper_core extracted) | met on the schematic |
+| trim_high | >= 125 | kHz | range.fc_hi_khz | 182 | 139.3 | 186.8 | 128.6 | schematic (shaper_core extracted) | met on the schematic |
+| trim_step | <= 2 | % | range.step_max_pct | 1.934 | 1.892 | 1.91 | 1.887 | schematic (shaper_core extracted) | met on the schematic |
+| thd | <= -40 | dB | thd.thd_db | -65.32 | -63.48 | -64.38 | -65.62 | schematic (shaper_core extracted) | met on the schematic |
+| thd_mismatch | <= -40 | dB | thd.thd_db | -67.84 to -54.61 (10 samples) |  |  |  | schematic (shaper_core extracted) | met on the schematic |
+| thd_stretch | <= -46 | dB | thd.thd_db | -65.32 | -63.48 | -64.38 | -65.62 | schematic (shaper_core extracted) | met on the schematic (stretch) |
+| noise | <= 250 | pA rms | noise.in_pa | 354.2 | 290.4 | 453.9 | 290.4 | schematic (shaper_core extracted) | missed on the schematic |
+| noise_stretch | <= 200 | pA rms | noise.in_pa | 354.2 | 290.4 | 453.9 | 290.4 | schematic (shaper_core extracted) | missed on the schematic (stretch) |
+| test_mode | -3 to 3 | % | trim.test_err_pct | -0.1289 | -0.1869 | -0.0045 | -0.32 | schematic (shaper_core extracted) | met on the schematic |
 | pm_tia | >= 55 | deg | loop_tia.pm_deg | 75.7 | 79.67 | 70.76 | 77.9 | schematic | met on the schematic |
 | pm_cm_tia | >= 50 | deg | loop_cm_tia.pm_deg | 71.47 | 72.78 | 71.98 | 72.2 | schematic | met on the schematic |
-| pm_cm_shaper1 | >= 50 | deg | loop_cm_shaper.pm1_deg | 66.69 | 72.78 | 61.28 | 68.57 | schematic | met on the schematic |
+| pm_cm_shaper1 | >= 50 | deg | loop_cm_shaper.pm1_deg | 66.68 | 72.77 | 61.28 | 68.56 | schematic | met on the schematic |
 | pm_cm_shaper2 | >= 50 | deg | loop_cm_shaper.pm2_deg | 60 | 62.09 | 57.89 | 63.56 | schematic | met on the schematic |
-| idd | <= 280 | uA | idd.idd_ua | 243.3 |  |  |  | schematic (shaper_core extracted) | met on the schematic |
-| startup | <= 100 | us | startup.settle_us | 8.9 | 16.4 | 73.15 | 14.5 | schematic (shaper_core extracted) | met on the schematic |
-| drift | -6 to 6 | % | drift.fc_err_pct | -4.459 to 1.948 (2 samples) |  |  |  | schematic (shaper_core extracted) | met on the schematic (stretch) |
-| model_cutoff | -4 to 4 | % | model.fc_err_pct | 0.2439 | 0.3677 | 0.1791 | -0.316 | schematic (shaper_core extracted) | met on the schematic |
+| idd | <= 280 | uA | idd.idd_ua | 244.3 |  |  |  | schematic (shaper_core extracted) | met on the schematic |
+| startup | <= 100 | us | startup.settle_us | 8.9 | 16.45 | 73.6 | 14.5 | schematic (shaper_core extracted) | met on the schematic |
+| drift | -6 to 6 | % | drift.fc_err_pct | -2.806 to 3.748 (2 samples) |  |  |  | schematic (shaper_core extracted) | met on the schematic (stretch) |
+| model_cutoff | -4 to 4 | % | model.fc_err_pct | 0.2454 | 0.3651 | 0.1762 | -0.3172 | schematic (shaper_core extracted) | met on the schematic |
 | logic_bench | <= 0 |  | logic.failures | 0 |  |  |  | configured | met |
 | logic_reset | <= 0 |  | logic.unknown_outputs | 0 |  |  |  | configured | met |
 | flow_route | <= 0 |  | flow.route_violations | 0 |  |  |  | configured | met |
@@ -126,13 +126,13 @@ build/signoff/atalaia` on the CI run's folder.
 | flow_hold_slow | >= 0 | ns | flow.hold_slow_ns | 0.3975 |  |  |  | configured | met |
 | flow_setup_fast | >= 0 | ns | flow.setup_fast_ns | 44.85 |  |  |  | configured | met |
 | flow_hold_fast | >= 0 | ns | flow.hold_fast_ns | 0.0989 |  |  |  | configured | met |
-| pm_fvf | >= 60 | deg | loop_fvf.pm_min_deg | 85.91 | 79.16 | 85.45 | 87.26 | schematic (shaper_core extracted) | met on the schematic |
-| pm_lim | >= 60 | deg | string_block.pm_lim_deg |  |  | 86.03 |  | schematic | met on the schematic |
-| startup_cm | <= 50 | mV | startup.cm_err_mv | 35.99 | 26.11 | 29.92 | 43.6 | schematic (shaper_core extracted) | met on the schematic |
+| pm_fvf | >= 60 | deg | loop_fvf.pm_min_deg | 85.92 | 79.16 | 85.45 | 87.27 | schematic (shaper_core extracted) | met on the schematic |
+| pm_lim | >= 60 | deg | string_block.pm_lim_deg |  |  | 86.05 |  | schematic | met on the schematic |
+| startup_cm | <= 50 | mV | startup.cm_err_mv | 35.92 | 26.03 | 29.92 | 43.6 | schematic (shaper_core extracted) | met on the schematic |
 | range_codes_read | <= 0 |  | range.fc_missing | 0 | 0 | 0 | 0 | schematic (shaper_core extracted) | met on the schematic |
 | loop_ref | <= -2 | dB | loop_ref.t_peak_db | -3.801 | -4.163 | -3.543 | -3.619 | schematic | met on the schematic |
-| follower_shunt_vds | >= 100 | mV | follower_block.vds_sh_min_mv | 249.7 | 212.9 | 266.1 | 153.5 | schematic | met on the schematic |
-| model_quad_match | <= 2 | % | model.beta_mismatch_pct | 0.2961 | 0.4222 | 0.1822 | 0.3081 | schematic (shaper_core extracted) | met on the schematic |
+| follower_shunt_vds | >= 100 | mV | follower_block.vds_sh_min_mv | 250.2 | 213.2 | 264.2 | 154.1 | schematic | met on the schematic |
+| model_quad_match | <= 2 | % | model.beta_mismatch_pct | 0.3028 | 0.4225 | 0.1835 | 0.3094 | schematic (shaper_core extracted) | met on the schematic |
 
 Views of the rows that the netlist column does not name: pm_cm_shaper1 and 2 run loop-broken copies of
 the extracted core (made by the Makefile from the same extraction) inside a copy of the channel, whose
@@ -143,8 +143,8 @@ channel's AC cutoff on the extracted core; logic_* are the RTL in Icarus and flo
 
 `signoff run signoff/atalaia.toml` ends **SIGNOFF OPEN** on this release: the only failing item is the
 noise row, on the pending list. The planted faults were each caught in the same run (faults check, 3 of 3,
-118 s): step_count_off_by_one by logic_bench (246 failures), tia_cf_short by pm_tia (32.1-33.4 deg at the
-four corners), quad_device_finger by model_quad_match (13.20-13.43 %). `signoff run
+175 s): step_count_off_by_one by logic_bench (246 failures), tia_cf_short by pm_tia (31.86-33.16 deg at the
+four corners), quad_device_finger by model_quad_match (13.21-13.43 %). `signoff run
 signoff/shaper_core.toml` (the drawn core: DRC with Magic's full rules and the kit's KLayout deck, LVS,
 C-only extraction, the planted layout fault, and the rows fc_wiring and fc_annotated on the extracted
 core) ends **SIGNOFF PASS** in the same CI run; its figures are in `doc/shaper_core.md`.
@@ -158,7 +158,7 @@ What is open, in short (each with its figures in `signoff/pending` and its cause
   315 pA there (`notes/noise/bound.md`). The release still carries attempt 1's shaper, which the next
   piece of work replaces now that the followers carry attempt 3's quad current.
 - **The crossings** (below): trim_low misses at ff, 1.98 V, -40 C, low R and C. The gain window that
-  the crossings leave is met at all five, with about 0.1 % to spare at either end.
+  the crossings leave is met at all seven, with about 0.1 % to spare at either end.
 - **Figures of the plan** that no row binds (plan_* in `signoff/pending`): Vov1 at every quad's trough,
   the two channels' Vc offset (the follower biases, not the inputs) and sigma of Vc at slow (bias's
   constant-gm pair). The plan figures that left the plan keep their last figures in
@@ -185,29 +185,36 @@ Changed in this revision's circuits (notes/failures.md, "Blocks: trim_string" an
 - **The string recentred** (Vc0 0.108 V at the sizing current, 1.94 % a code, the step into code 32
   1.70 %) and **Rf 5 % longer** (107.1 kOhm at tt), which centres the channel's Zt at tt near 199 kOhm
   for the crossings.
+- **The lowest steps shortened.** At -40 C and high supply the cutoff rises up to 4 % faster than Vc at
+  the lowest codes, and the step into code 1 reached 2.005 % at ss, 1.98 V, -40 C. The steps into codes
+  1-13 are now 1.915-1.939 % at the sizing current. The range bench (`signoff sim`, crossings
+  configuration, on 9c8acde's circuits) then reads at most 1.981 % at ss and tt, 1.90 and 1.98 V, -40 C,
+  and 1.972 % at ff, 1.90 V, -40 C. It now reads the cutoff against the 1 kHz level, as the ac bench
+  does (notes/failures.md, "Blocks: trim_string", entry 10). The trim and drift benches still read their
+  AC cutoff against the 10 kHz level, which was not changed here.
 
 ### Noise split
 
 The noise bench prints the input-referred noise of each instance group at its own trimmed code (ngspice's
-per-device integrated noise, summed per group, referred like in_pa). Attempt 1's shaper, CI run of 091ed62,
+per-device integrated noise, summed per group, referred like in_pa). Attempt 1's shaper, same CI run,
 extracted core, 85 C:
 
 | pA rms (85 C) | tt | slow | fast | slow_hot |
 |---|---|---|---|---|
-| trimmed code | 30 | 47 | 12 | 47 |
-| total | 359.1 | 290.1 | 453.3 | 290.1 |
-| g2 | 189.2 | 149 | 241 | 149 |
-| gq | 136 | 107.1 | 173.9 | 107.1 |
-| gin | 110.2 | 87.78 | 141.1 | 87.78 |
-| gfb | 112.8 | 88.39 | 147.2 | 88.39 |
-| int1 loads | 145.8 | 118.2 | 182.6 | 118.2 |
-| int2 loads | 130.8 | 106.2 | 160.1 | 106.2 |
-| CMFBs' other devices | 0.936 | 0.8156 | 1.073 | 0.8156 |
-| tia OTA | 37.05 | 35.11 | 40.24 | 35.11 |
-| tia Rf | 96.97 | 91.46 | 104.4 | 91.46 |
-| rest | 25.48 | 9.715 | 63.94 | 9.715 |
+| trimmed code | 31 | 47 | 12 | 47 |
+| total | 354.2 | 290.4 | 453.9 | 290.4 |
+| g2 | 185.7 | 149.2 | 241.4 | 149.2 |
+| gq | 134.1 | 107.3 | 174.1 | 107.3 |
+| gin | 109 | 87.85 | 141.2 | 87.85 |
+| gfb | 111.4 | 88.5 | 147.4 | 88.5 |
+| int1 loads | 144 | 118.3 | 182.8 | 118.3 |
+| int2 loads | 128.5 | 106.4 | 160.4 | 106.4 |
+| CMFBs' other devices | 0.9132 | 0.8175 | 1.076 | 0.8175 |
+| tia OTA | 37.04 | 35.11 | 40.24 | 35.11 |
+| tia Rf | 96.93 | 91.46 | 104.4 | 91.46 |
+| rest | 25.38 | 9.713 | 64.01 | 9.713 |
 | tia alone (its own run) | 103.1 | 97.27 | 111.1 | 97.27 |
-| split summed in power, % of total | 99.5 | 99.89 | 98.01 | 99.89 |
+| split summed in power, % of total | 99.49 | 99.89 | 98.01 | 99.89 |
 
 The three attempts' splits (schematic core) are in `notes/noise/attempt-1.md` to `attempt-3.md`.
 
@@ -219,18 +226,19 @@ sign-off, prints the spread of fc per code over the four corners and plots `buil
 
 | code | 0 | 7 | 14 | 21 | 28 | 35 | 42 | 49 | 56 | 63 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt (kHz) | 55.56 | 63.35 | 72.27 | 82.46 | 94.10 | 107.25 | 122.25 | 139.28 | 158.48 | 179.93 |
-| slow (kHz) | 44.68 | 50.30 | 56.79 | 64.27 | 72.86 | 82.77 | 93.97 | 106.73 | 121.23 | 137.65 |
-| fast (kHz) | 77.27 | 87.89 | 100.20 | 114.34 | 130.52 | 148.69 | 169.42 | 192.80 | 218.70 | 246.19 |
-| slow_hot (kHz) | 39.29 | 44.52 | 50.56 | 57.52 | 65.49 | 74.51 | 84.89 | 96.73 | 110.17 | 125.33 |
-| spread | 1.967 | 1.974 | 1.982 | 1.988 | 1.993 | 1.996 | 1.996 | 1.993 | 1.985 | 1.964 |
+| tt (kHz) | 55.81 | 63.78 | 72.92 | 83.35 | 95.22 | 108.58 | 123.83 | 141.08 | 160.44 | 181.95 |
+| slow (kHz) | 43.28 | 49.18 | 55.98 | 63.79 | 72.73 | 82.91 | 94.50 | 107.66 | 122.56 | 139.34 |
+| fast (kHz) | 77.90 | 88.82 | 101.36 | 115.71 | 132.04 | 150.38 | 171.34 | 186.01 | 186.44 | 186.75 |
+| slow_hot (kHz) | 40.05 | 45.53 | 51.85 | 59.08 | 67.33 | 76.66 | 87.35 | 99.48 | 113.20 | 128.59 |
+| spread | 1.945 | 1.951 | 1.955 | 1.958 | 1.961 | 1.962 | 1.962 | 1.870 | 1.647 | 1.452 |
 
-fc_spread_max = 1.9959 (over tt, slow, fast, slow_hot); spread within 2.173 but above the design's 1.6.
+fc_spread_max = 1.9619 (over tt, slow, fast, slow_hot); within the plan's 2.2.
 
-The spread misses the plan's 1.6x (`signoff/pending`, plan_fc_spread: the R and C corners alone are about
-1.8x with the string in n+ diffusion against the reference resistor in res_high_po), and the trim rows
-hold by the string's span (1.97 % a code, 3.40x: the trim closes up to a 2.173x spread). Their
-margins are thin: the top code at slow_hot and the lowest code at fast.
+The spread misses the design's first aim of 1.6x (a figure that left the plan, `notes/plan-figures.md`: the R
+and C corners alone are about 1.8x with the string in n+ diffusion against the reference resistor in
+res_high_po). The trim rows hold by the string's span (3.34x, which closes the 1.5625x window over a spread up
+to 2.14x). Their margins are thin: the top code at slow_hot and the lowest code at fast. At fast the limiter
+holds codes 47-63 at 185.7-186.8 kHz.
 
 ![fc against code](doc/fc_code.png)
 
@@ -239,54 +247,55 @@ Temperature (drift bench, tt, extracted core, same CI run): after the 27 C trim 
 ### Crossings
 
 `make crossings` (outside CI) runs each block's shortest bench, loop_cm_shaper, ac, chain and the range
-bench at the five corners that `crossings/crossings.toml` adds to the lock's; the table is
-`tools/crossings_table.py` on its logs. The run was `make crossings` on commit 5827200 (the limiter on the
-selected tap, Vc0 0.112 V and 1.90 % a code), and its range bench again on commit 091ed62 (this revision's
-circuits); block benches schematic, the channel benches with the extracted core. Failures stand in
+bench at the seven corners that `crossings/crossings.toml` adds to the lock's; the table is
+`tools/crossings_table.py` on its logs. The run was `make crossings` on commit 9c8acde (this revision's
+circuits), block benches schematic, the channel benches with the extracted core. Failures stand in
 `signoff/pending` (crossing_*):
 
-| bench | figure | ff_cold | ff_lowv_hot | ss_cold_lowrc | ff_hot_highrc | ff_lowv_hot_highrc |
-|---|---|---|---|---|---|---|
-| tia_block | tia Zt, kOhm | 176.4 | 186.4 | 170.6 | 251 | 250.8 |
-| tia_block | tia bandwidth, MHz | 0.9598 | 0.8626 | 0.9817 | 0.5321 | 0.5321 |
-| tia_block | tia input noise, pA | 91.33 | 111.8 | 92.92 | 95.52 | 95.68 |
-| gm_cell | one quad's Vov1, V | 0.1321 | 0.1903 | 0.1822 | 0.149 | 0.1903 |
-| gm_cell | gm from linear in Vc, % | 3.259 | 3.639 | 2.52 | 5.539 | 3.639 |
-| gm_cell | one quad's HD3, dB | -67.1 | -61.66 | -83.28 | -76 | -61.66 |
-| shaper_block | shaper fc at the nominal Vc, kHz | 219.7 | 102.8 | 201.5 | 86.14 | 82.91 |
-| shaper_block | shaper Q | 0.7619 | 0.7022 | 0.7446 | 0.7415 | 0.7013 |
-| shaper_block | int1 gain | 13.18 | 5.029 | 9.935 | 8.677 | 5.029 |
-| shaper_block | int2 gain | 49.36 | 17.92 | 39.91 | 28.68 | 17.92 |
-| follower_block | Vc at code 63 (tap difference), mV | 299.9 | 416.9 | 280.7 | 404.3 | 392 |
-| follower_block | followers' Vov1 at code 63, mV | 148.4 | 141.8 | 126.7 | 147.6 | 142.4 |
-| follower_block | least shunt VDS, codes 55-63, mV (row follower_shunt_vds: at least 100) | 355 | 123.4 | 147.2 | 343.7 | 150.3 |
-| bias_block | VCM, V | 1.346 | 1.102 | 1.102 | 1.346 | 1.102 |
-| bias_block | string current, uA | 1.71 | 2.693 | 1.757 | 1.581 | 1.538 |
-| test_path_block | test buffer bandwidth, MHz | 5.381 | 4.23 | 5.278 | 4.317 | 4.23 |
-| loop_cm_shaper | int1's CM loop margin, deg (row pm_cm_shaper1: at least 50) | 67.14 | 63.24 | 69.38 | 66.38 | 69.14 |
-| loop_cm_shaper | int2's CM loop margin, deg (row pm_cm_shaper2: at least 50) | 54.04 | 58.61 | 54.16 | 61.24 | 61.89 |
-| ac | channel Zt, kOhm (row gain: 160-240) | 165.6 | 172.4 | 160 | 238.9 | 232.9 |
-| ac | cutoff at the trimmed code, kHz | 100.5 | 99.22 | 99.78 | 100.4 | 100.8 |
-| chain | channel Zt in transient, kOhm (row function: 160-240) | 168.2 | 173.7 | 162.2 | 239.8 | 231.2 |
-| range | lowest fc (code 0), kHz (row trim_low: at most 80) | 81.33 | 73.8 | 73.14 | 43.82 | 42.03 |
-| range | highest fc (code 63), kHz (row trim_high: at least 125) | 267.7 | 174.7 | 236.6 | 135.5 | 125.9 |
-| range | largest step, % (row trim_step: at most 2) | 1.99 | 1.93 | 1.902 | 1.909 | 1.899 |
+| bench | figure | ff_cold | ff_lowv_hot | ss_cold_lowrc | ff_hot_highrc | ff_lowv_hot_highrc | ss_cold_highv | tt_cold_highv |
+|---|---|---|---|---|---|---|---|---|
+| tia_block | tia Zt, kOhm | 176.4 | 186.4 | 170.6 | 251 | 250.8 | 229.3 | 204.3 |
+| tia_block | tia bandwidth, MHz | 0.9598 | 0.8626 | 0.9817 | 0.5321 | 0.5321 | 0.5814 | 0.7413 |
+| tia_block | tia input noise, pA | 91.33 | 111.8 | 92.92 | 95.52 | 95.68 | 79.47 | 84.45 |
+| gm_cell | one quad's Vov1, V | 0.1321 | 0.1903 | 0.1822 | 0.149 | 0.1903 | 0.1422 | 0.1371 |
+| gm_cell | gm from linear in Vc, % | 3.259 | 3.639 | 2.52 | 5.539 | 3.639 | 3.585 | 3.428 |
+| gm_cell | one quad's HD3, dB | -67.1 | -61.66 | -83.28 | -76 | -61.66 | -74.33 | -70.2 |
+| shaper_block | shaper fc at the nominal Vc, kHz | 219.7 | 102.8 | 201.5 | 86.14 | 82.91 | 165.1 | 190.1 |
+| shaper_block | shaper Q | 0.7619 | 0.7022 | 0.7446 | 0.7415 | 0.7013 | 0.7591 | 0.7605 |
+| shaper_block | int1 gain | 13.18 | 5.029 | 9.935 | 8.677 | 5.029 | 12.52 | 12.88 |
+| shaper_block | int2 gain | 49.36 | 17.92 | 39.91 | 28.68 | 17.92 | 46.54 | 48.02 |
+| follower_block | Vc at code 63 (tap difference), mV | 295.6 | 425.8 | 276.6 | 398.5 | 386.3 | 213 | 245 |
+| follower_block | followers' Vov1 at code 63, mV | 148.4 | 142.8 | 126.7 | 147.6 | 142.4 | 133.4 | 140.9 |
+| follower_block | least shunt VDS, codes 55-63, mV (row follower_shunt_vds: at least 100) | 358.7 | 121.2 | 150.6 | 349.5 | 155.9 | 409.5 | 392.1 |
+| bias_block | VCM, V | 1.346 | 1.102 | 1.102 | 1.346 | 1.102 | 1.346 | 1.346 |
+| bias_block | string current, uA | 1.71 | 2.693 | 1.757 | 1.581 | 1.538 | 1.098 | 1.333 |
+| test_path_block | test buffer bandwidth, MHz | 5.381 | 4.23 | 5.278 | 4.317 | 4.23 | 5.477 | 5.431 |
+| loop_cm_shaper | int1's CM loop margin, deg (row pm_cm_shaper1: at least 50) | 66.94 | 63 | 69.21 | 66.22 | 69.02 | 69.1 | 68.34 |
+| loop_cm_shaper | int2's CM loop margin, deg (row pm_cm_shaper2: at least 50) | 54.14 | 58.52 | 54.05 | 61.19 | 61.84 | 61.6 | 55.86 |
+| ac | channel Zt, kOhm (row gain: 160-240) | 165.6 | 172.4 | 160.1 | 238.9 | 232.9 | 218.2 | 193.2 |
+| ac | cutoff at the trimmed code, kHz | 100.8 | 99.73 | 100.3 | 100.1 | 100.6 | 99.81 | 100.7 |
+| chain | channel Zt in transient, kOhm (row function: 160-240) | 168.1 | 173.6 | 162.1 | 239.8 | 231 | 217.9 | 194.4 |
+| range | lowest fc (code 0), kHz (row trim_low: at most 80) | 81.36 | 73.73 | 73.15 | 43.76 | 41.68 | 44.3 | 58.37 |
+| range | highest fc (code 63), kHz (row trim_high: at least 125) | 267.3 | 174.7 | 236.3 | 135.6 | 125.9 | 147.3 | 193.4 |
+| range | largest step, % (row trim_step: at most 2) | 1.969 | 1.931 | 1.9 | 1.915 | 1.907 | 1.98 | 1.978 |
 
-The gain window holds at every crossing (ac 160.0 to 238.9 kOhm, chain 162.2 to 239.8 kOhm on 5827200),
-with about 0.1 % to spare at ss, -40 C, low R and C (ac) and at ff, 1.98 V, 85 C, high R and C (chain).
-The Y shunt's VDS at code 63 is at least 123 mV at the ff crossings (follower_block), against 34 mV in the
-first release. trim_low misses at ff, 1.98 V, -40 C (81.33 kHz at code 0).
+The gain window holds at every crossing (ac 160.1 to 238.9 kOhm, chain 162.1 to 239.8 kOhm), with about
+0.1 % to spare at ss, -40 C, low R and C (ac) and at ff, 1.98 V, 85 C, high R and C (chain). The Y shunt's
+VDS at codes 55-63 is at least 121 mV at the ff crossings (follower_block), against 34 mV in the first
+release. trim_step holds at ss and tt, 1.98 V, -40 C (1.980 % and 1.978 %, the steps into codes 1-13), and
+trim_high at ff, 1.62 V, 85 C, high R and C with 0.7 % to spare (125.9 kHz, the limiter's knee). trim_low
+misses at ff, 1.98 V, -40 C (81.36 kHz at code 0).
 
 ### Range over mismatch
 
-`make range-mismatch` (outside CI): its range step, the range bench over 10 fixed-seed mismatch samples at
-fast and slow_hot (rows trim_low_mismatch, trim_high_mismatch and trim_step_mismatch of
-crossings/crossings.toml, extracted core), was started on commit 091ed62 and had not finished when this
-page was written: its logs are in build/range_mismatch/. On the string before the recentring and the
-limiter's move (VC0 0.1122, 1.90 % a code, the limiter on the string current; notes/failures.md,
-"Blocks: trim_string", entry 7) it met trim_low_mismatch (64.6-67.3 kHz) and trim_high_mismatch (127.45 kHz
-at worst) and missed trim_step_mismatch by 0.006 % (2.006 % at fast, sample 2, code 32, where the
-follower's second shunt then switched in).
+`make range-mismatch` (outside CI) runs the range bench over 10 fixed-seed mismatch samples at fast and
+slow_hot (rows trim_low_mismatch, trim_high_mismatch and trim_step_mismatch of crossings/crossings.toml,
+extracted core). It has not been run to its end on this revision's string, nor on the one before it (commit
+091ed62: that run had not finished when its revision landed, and its logs are not kept). Its last finished
+run was on the string before the recentring and the limiter's move (VC0 0.1122, 1.90 % a code, the limiter
+on the string current; notes/failures.md, "Blocks: trim_string", entry 7). That run met trim_low_mismatch
+(64.6-67.3 kHz) and trim_high_mismatch (127.45 kHz at worst) and missed trim_step_mismatch by 0.006 % (2.006
+% at fast, sample 2, code 32, where the follower's second shunt then switched in).
 
 ### Trim over mismatch
 
@@ -491,15 +500,14 @@ extracted): trim_code 31, fc_khz 99.578, test_err_pct -0.089, as before the chan
 
 ## Design review
 
-`doc/design_review.rst` is the project's review table (generated by `tools/review_table.py` from the
-clean-clone CI run of commit 091ed62;
-`make blocks` and `make crossings` on 5827200, the crossings' range on 091ed62; and `make range-mismatch`'s
-range step on 091ed62, also unfinished):
-the plan's review (DR1-DR9), the second review's five cases, the review of the revision (R1-R5), the parts
-built last (P1 the model, P2 the logic's bench and reset test, P3 the flow), the review of the second
-revision (R6-R10) and the netlist read of the first release (N1-N5), each with its failing case, severity,
-fix or the reason for none, and the run that covers it with its figure at each corner. R2 did not hold,
-and says so; R6-R9 and N3-N4 belong to parts that come later and are marked not yet run.
+`doc/design_review.rst` is the project's review table, generated by `tools/review_table.py` from the
+clean-clone CI run of commit 9c8acde, `make blocks` and `make crossings` on the same commit, and no range
+over mismatch (its cells read "not run", see "Range over mismatch"). It holds the plan's review (DR1-DR9),
+the second review's five cases, the review of the revision (R1-R5), the parts built last (P1 the model, P2
+the logic's bench and reset test, P3 the flow), the review of the second revision (R6-R10), the netlist read
+of the first release (N1-N5) and the crossing found after it (X1). Each case has its failing case,
+severity, fix or the reason for none, and the run that covers it with its figure at each corner. R2 did not
+hold, and says so; R6-R9 and N3-N4 belong to parts that come later and are marked not yet run.
 
 ## Commands
 

@@ -10,15 +10,14 @@ schematic, the other blocks schematic: the tia, bias, trim_string, xy_follower, 
 **model** (the Python model, `python/atalaia_ppg/model.py`, fitted on block runs at the same corner). The
 runs:
 
-- **CI run**: the first release's CI run, `.ci/run` on a clean clone with an empty HOME (2026-12-25,
-  commit 96508ff): `signoff run` on `signoff/shaper_core.toml` (SIGNOFF PASS) and on
-  `signoff/atalaia.toml` (SIGNOFF OPEN, the noise row alone failing). Its figures are of the first
-  release's circuits (Rf 102 kOhm, the single trim DAC), not of this revision's (the split string and
-  followers, the Vc limiter, Rf 107 kOhm), whose figures so far are in the README's results section; the
-  tables below are remade from this revision's CI run when it lands.
-- **outside CI, on the first release's circuits**: `make blocks` on commit a0ecd5f (block benches,
-  schematic), `make curves` on a0ecd5f (response, noise and trim benches for the curves below, extracted
-  core), `make crossings`, `make trim-mismatch` and `make model-records` on 9f7d474 (named where used).
+- **CI run**: this revision's CI run, `.ci/run` on a clean clone with an empty HOME (2026-12-26,
+  commit 9c8acde): `signoff run` on `signoff/shaper_core.toml` (SIGNOFF PASS) and on
+  `signoff/atalaia.toml` (SIGNOFF OPEN, the noise row alone failing). The model's tables and the curves
+  other than fc against code are still the first release's (its CI run, commit 96508ff, and the runs below),
+  and are named so where they stand.
+- **outside CI**: `make crossings` on 9c8acde (this revision's circuits, Crossing corners); on the first
+  release's circuits, `make curves` on a0ecd5f (response, noise and trim benches for the curves below,
+  extracted core), `make trim-mismatch` and `make model-records` on 9f7d474 (named where used).
 
 ## Description
 
@@ -29,7 +28,8 @@ voltage. A second-order gm-C low-pass follows (shaper_core), whose four transcon
 quads: each quad's differential output current is 2 beta Vc Vin, so every gm, and so the cutoff, scales with
 the control voltage Vc = VX - VY, while the DC gain (gin/gfb) and Q are set by device ratios. All four quads
 share the X and Y nodes, each held by a flipped voltage follower (xy_follower). The trim string
-(trim_string) is a 64-tap constant-ratio resistor string (n+ diffusion, about 1.94 % a code) with one-hot
+(trim_string) is a 64-tap constant-ratio resistor string (n+ diffusion, about 1.94 % a code, the steps into
+codes 1-13 a little shorter) with one-hot
 taps decoded from TRIM5..TRIM0 into YG, the Y follower's gate: a higher code gives a higher cutoff. A
 limiter caps Vc at the selected tap near 0.40 V at the fast corners (only their top codes flatten), so the
 Y follower keeps its shunt out of triode. A bias block sinks the 5 uA IBIAS and makes VCM, the
@@ -59,12 +59,12 @@ the DC gain). The ac bench (CI run, extracted core, each corner's trimmed code) 
 
 | ac bench | tt | slow | fast | slow_hot |
 |---|---|---|---|---|
-| trimmed code | 31 | 45 | 14 | 51 |
-| Zt at 1 kHz, kOhm | 189.5 | 206.3 | 169.2 | 218.0 |
-| fc (-3 dB), kHz | 99.66 | 99.31 | 100.27 | 100.46 |
-| shaper Q | 0.743 | 0.741 | 0.738 | 0.738 |
-| shaper DC gain | 0.950 | 0.947 | 0.952 | 0.944 |
-| tia bandwidth, MHz | 0.730 | 0.595 | 0.905 | 0.556 |
+| trimmed code | 31 | 45 | 13 | 49 |
+| Zt at 1 kHz, kOhm | 199.2 | 216.9 | 177.9 | 229.0 |
+| fc (-3 dB), kHz | 100.79 | 99.94 | 99.46 | 99.48 |
+| shaper Q | 0.743 | 0.741 | 0.738 | 0.737 |
+| shaper DC gain | 0.950 | 0.947 | 0.952 | 0.943 |
+| tia bandwidth, MHz | 0.696 | 0.566 | 0.867 | 0.530 |
 
 ## Pins
 
@@ -110,9 +110,10 @@ The corners at which every row of the specification binds (the lock's corners):
 | fast | ff | 1.98 V | 85 C | low R, low C |
 | slow_hot | ss | 1.62 V | 85 C | high R, high C |
 
-Four more crossing corners are run outside CI (`make crossings`, results below): ff, 1.98 V, -40 C, low
+Seven more crossing corners are run outside CI (`make crossings`, results below): ff, 1.98 V, -40 C, low
 R and C (ff_cold); ff, 1.62 V, 85 C, low R and C (ff_lowv_hot); ss, 1.62 V, -40 C, low R and C
-(ss_cold_lowrc); ff, 1.98 V, 85 C, high R and C (ff_hot_highrc).
+(ss_cold_lowrc); ff, 1.98 V, 85 C, high R and C (ff_hot_highrc); ff, 1.62 V, 85 C, high R and C
+(ff_lowv_hot_highrc); ss, 1.98 V, -40 C, high R and C (ss_cold_highv); tt, 1.98 V, -40 C (tt_cold_highv).
 
 ## Test register
 
@@ -174,8 +175,9 @@ The trimmed code holds only at the trim temperature: the drift after a single 27
 
 ## Results against the specification
 
-CI run (commit 96508ff), `signoff run signoff/atalaia.toml`: every row of the specification and the
-project's own rows (pm_fvf, startup_cm, loop_ref, model_quad_match), each row's figure as its bench prints
+CI run (commit 9c8acde), `signoff run signoff/atalaia.toml`: every row of the specification and the
+project's own rows (pm_fvf, pm_lim, startup_cm, range_codes_read, loop_ref, follower_shunt_vds,
+model_quad_match), each row's figure as its bench prints
 it, at the four corners. The figures are the README's results table (generated from the run by
 `tools/results_table.py`), with the view spelled out. Status is signoff's verdict, shortened (signoff adds
 "on the schematic" to every row whose bench holds an undrawn block). Mismatch rows show the least and
@@ -183,27 +185,27 @@ greatest of their samples; rows bound at one corner (the specification's reading
 
 | row | limit | unit | figure | tt | slow | fast | slow_hot | view | status |
 |---|---|---|---|---|---|---|---|---|---|
-| function_tt | 160 to 240 | kOhm | chain.zt_kohm | 190 |  |  |  | extracted core | met |
-| function | 160 to 240 | kOhm | chain.zt_kohm | 190 | 204.9 | 169.1 | 218 | extracted core | met |
-| gain | 160 to 240 | kOhm | ac.zt_kohm | 189.5 | 206.3 | 169.2 | 218 | extracted core | met |
-| cutoff | 94 to 106 | kHz | trim.fc_khz | 99.58 | 101.1 | 100.2 | 100.4 | extracted core | met |
-| trim_low | <= 80 | kHz | range.fc_lo_khz | 55.56 | 44.68 | 77.27 | 39.29 | extracted core | met |
-| trim_high | >= 125 | kHz | range.fc_hi_khz | 179.9 | 137.6 | 246.2 | 125.3 | extracted core | met |
-| trim_step | <= 2 | % | range.step_max_pct | 1.904 | 1.941 | 1.91 | 1.883 | extracted core | met |
-| thd | <= -40 | dB | thd.thd_db | -65.4 | -63.11 | -64.13 | -66.33 | extracted core | met |
-| thd_mismatch | <= -40 | dB | thd.thd_db | -68.3 to -45.42 (10 samples) |  |  |  | extracted core | met |
-| thd_stretch | <= -46 | dB | thd.thd_db | -65.4 | -63.11 | -64.13 | -66.33 | extracted core | met (stretch) |
-| noise | <= 250 | pA rms | noise.in_pa | 377.2 | 307 | 481.2 | 307 | extracted core | **missed** |
-| noise_stretch | <= 200 | pA rms | noise.in_pa | 377.2 | 307 | 481.2 | 307 | extracted core | **missed** (stretch) |
-| test_mode | -3 to 3 | % | trim.test_err_pct | -0.0888 | -0.1532 | 0.018 | -0.2815 | extracted core | met |
-| pm_tia | >= 55 | deg | loop_tia.pm_deg | 75.23 | 79.27 | 70.27 | 77.47 | schematic | met |
+| function_tt | 160 to 240 | kOhm | chain.zt_kohm | 199.7 |  |  |  | extracted core | met |
+| function | 160 to 240 | kOhm | chain.zt_kohm | 199.7 | 215.3 | 177.8 | 228.9 | extracted core | met |
+| gain | 160 to 240 | kOhm | ac.zt_kohm | 199.2 | 216.9 | 177.9 | 229 | extracted core | met |
+| cutoff | 94 to 106 | kHz | trim.fc_khz | 100.7 | 99.87 | 99.39 | 99.42 | extracted core | met |
+| trim_low | <= 80 | kHz | range.fc_lo_khz | 55.81 | 43.28 | 77.9 | 40.05 | extracted core | met |
+| trim_high | >= 125 | kHz | range.fc_hi_khz | 182 | 139.3 | 186.8 | 128.6 | extracted core | met |
+| trim_step | <= 2 | % | range.step_max_pct | 1.934 | 1.892 | 1.91 | 1.887 | extracted core | met |
+| thd | <= -40 | dB | thd.thd_db | -65.32 | -63.48 | -64.38 | -65.62 | extracted core | met |
+| thd_mismatch | <= -40 | dB | thd.thd_db | -67.84 to -54.61 (10 samples) |  |  |  | extracted core | met |
+| thd_stretch | <= -46 | dB | thd.thd_db | -65.32 | -63.48 | -64.38 | -65.62 | extracted core | met (stretch) |
+| noise | <= 250 | pA rms | noise.in_pa | 354.2 | 290.4 | 453.9 | 290.4 | extracted core | **missed** |
+| noise_stretch | <= 200 | pA rms | noise.in_pa | 354.2 | 290.4 | 453.9 | 290.4 | extracted core | **missed** (stretch) |
+| test_mode | -3 to 3 | % | trim.test_err_pct | -0.1289 | -0.1869 | -0.0045 | -0.32 | extracted core | met |
+| pm_tia | >= 55 | deg | loop_tia.pm_deg | 75.7 | 79.67 | 70.76 | 77.9 | schematic | met |
 | pm_cm_tia | >= 50 | deg | loop_cm_tia.pm_deg | 71.47 | 72.78 | 71.98 | 72.2 | schematic | met |
-| pm_cm_shaper1 | >= 50 | deg | loop_cm_shaper.pm1_deg | 61.6 | 68.13 | 55.58 | 64.27 | extracted core (loop-broken copies in the channel) | met |
-| pm_cm_shaper2 | >= 50 | deg | loop_cm_shaper.pm2_deg | 59.68 | 61.81 | 57.62 | 63.19 | extracted core (loop-broken copies in the channel) | met |
-| idd | <= 280 | uA | idd.idd_ua | 243.4 |  |  |  | extracted core | met |
-| startup | <= 100 | us | startup.settle_us | 7.65 | 9.2 | 5.75 | 12.35 | extracted core | met |
-| drift | -6 to 6 | % | drift.fc_err_pct | -4.472 to 4.658 (2 samples) |  |  |  | extracted core | met (stretch) |
-| model_cutoff | -4 to 4 | % | model.fc_err_pct | 0.2541 | 0.3546 | 0.2203 | -0.3186 | model, against the extracted core | met |
+| pm_cm_shaper1 | >= 50 | deg | loop_cm_shaper.pm1_deg | 66.68 | 72.77 | 61.28 | 68.56 | extracted core (loop-broken copies in the channel) | met |
+| pm_cm_shaper2 | >= 50 | deg | loop_cm_shaper.pm2_deg | 60 | 62.09 | 57.89 | 63.56 | extracted core (loop-broken copies in the channel) | met |
+| idd | <= 280 | uA | idd.idd_ua | 244.3 |  |  |  | extracted core | met |
+| startup | <= 100 | us | startup.settle_us | 8.9 | 16.45 | 73.6 | 14.5 | extracted core | met |
+| drift | -6 to 6 | % | drift.fc_err_pct | -2.806 to 3.748 (2 samples) |  |  |  | extracted core | met (stretch) |
+| model_cutoff | -4 to 4 | % | model.fc_err_pct | 0.2454 | 0.3651 | 0.1762 | -0.3172 | model, against the extracted core | met |
 | logic_bench | <= 0 |  | logic.failures | 0 |  |  |  | RTL (Icarus) | met |
 | logic_reset | <= 0 |  | logic.unknown_outputs | 0 |  |  |  | RTL (Icarus) | met |
 | flow_route | <= 0 |  | flow.route_violations | 0 |  |  |  | routed test_ctrl (sky130hd) | met |
@@ -211,23 +213,24 @@ greatest of their samples; rows bound at one corner (the specification's reading
 | flow_hold_slow | >= 0 | ns | flow.hold_slow_ns | 0.3975 |  |  |  | routed test_ctrl (sky130hd) | met |
 | flow_setup_fast | >= 0 | ns | flow.setup_fast_ns | 44.85 |  |  |  | routed test_ctrl (sky130hd) | met |
 | flow_hold_fast | >= 0 | ns | flow.hold_fast_ns | 0.0989 |  |  |  | routed test_ctrl (sky130hd) | met |
-| pm_fvf | >= 60 | deg | loop_fvf.pm_min_deg | 86.11 | 68.91 | 88.15 | 87.48 | extracted core | met |
-| startup_cm | <= 50 | mV | startup.cm_err_mv | 35.26 | 25.29 | 37.89 | 44.46 | extracted core | met |
-| loop_ref | <= -2 | dB | loop_ref.t_peak_db | -3.859 | -4.213 | -3.613 | -3.664 | schematic | met |
-| model_quad_match | <= 2 | % | model.beta_mismatch_pct | 0.2955 | 0.4244 | 0.1784 | 0.3068 | model, against the extracted core | met |
+| pm_fvf | >= 60 | deg | loop_fvf.pm_min_deg | 85.92 | 79.16 | 85.45 | 87.27 | extracted core | met |
+| pm_lim | >= 60 | deg | string_block.pm_lim_deg |  |  | 86.05 |  | schematic | met |
+| startup_cm | <= 50 | mV | startup.cm_err_mv | 35.92 | 26.03 | 29.92 | 43.6 | extracted core | met |
+| range_codes_read | <= 0 |  | range.fc_missing | 0 | 0 | 0 | 0 | extracted core | met |
+| loop_ref | <= -2 | dB | loop_ref.t_peak_db | -3.801 | -4.163 | -3.543 | -3.619 | schematic | met |
+| follower_shunt_vds | >= 100 | mV | follower_block.vds_sh_min_mv | 250.2 | 213.2 | 264.2 | 154.1 | schematic | met |
+| model_quad_match | <= 2 | % | model.beta_mismatch_pct | 0.3028 | 0.4225 | 0.1835 | 0.3094 | model, against the extracted core | met |
 
-`signoff run signoff/atalaia.toml` ends SIGNOFF OPEN on this release: the noise rows miss at every corner
-(out of reach at fast with the plan's levers after three recorded attempts; the best, attempt 3 on the
-schematic core, reached 338.3 pA at fast and is not carried because it broke the trim rows); the lock
-does not carry `out_of_reach` for the row, so it stays open on the project's pending list with its
-figures. The three planted faults were caught in the same run: the step counter one short (logic_bench:
-246 failures), the tia's feedback capacitors a tenth of their length (pm_tia 32.1-33.4 deg), one quad
-device a finger short (model_quad_match 13.20-13.43 %). `signoff run signoff/shaper_core.toml` (the drawn
-core: DRC, LVS, C-only extraction, the planted layout fault, rows fc_wiring and fc_annotated) ends
-SIGNOFF PASS.
+`signoff run signoff/atalaia.toml` ends SIGNOFF OPEN on this release: the noise rows miss at every corner.
+The noise row is out of reach at fast after three recorded attempts, which the lock names in the row, so
+signoff prints it as unmet and notes that it may stand. The three planted faults were caught in the same run:
+the step counter one short (logic_bench: 246 failures), the tia's feedback capacitors a tenth of their length
+(pm_tia 31.86-33.16 deg), one quad device a finger short (model_quad_match 13.21-13.43 %). `signoff run
+signoff/shaper_core.toml` (the drawn core: DRC, LVS, C-only extraction, the planted layout fault, rows
+fc_wiring and fc_annotated) ends SIGNOFF PASS.
 
-Trimmed codes (AC search at the corner's own temperature, ac bench, CI run): 31 at tt, 45 at slow, 14 at
-fast, 51 at slow_hot; the noise bench trims at 27 C and reads at 85 C: 31, 48, 12, 48. Drift (drift bench,
+Trimmed codes (AC search at the corner's own temperature, ac bench, CI run): 31 at tt, 45 at slow, 13 at
+fast, 49 at slow_hot; the noise bench trims at 27 C and reads at 85 C: 31, 47, 12, 47. Drift (drift bench,
 tt, CI run, extracted core): after the 27 C trim, -40 C: fc 104.66 kHz (+4.66 %); 85 C: fc 95.53 kHz
 (-4.47 %); at the fixed code 32, +5.22 % and -4.13 %.
 
@@ -238,62 +241,65 @@ test_mode_mismatch of the crossings configuration, met).
 ### Noise split
 
 The noise bench's input-referred noise of each instance group at its corner's own trimmed code (ngspice's
-per-device integrated noise, 1-100 kHz, summed in power per group and referred like in_pa). CI run (96508ff),
+per-device integrated noise, 1-100 kHz, summed in power per group and referred like in_pa). CI run,
 extracted core, 85 C:
 
 | pA rms (85 C) | tt | slow | fast | slow_hot |
 |---|---|---|---|---|
-| trimmed code | 31 | 48 | 12 | 48 |
-| total | 377.2 | 307 | 481.2 | 307 |
-| g2 | 199 | 158.5 | 256.9 | 158.5 |
-| gq | 143.2 | 113.8 | 184.9 | 113.8 |
-| gin | 116 | 92.93 | 149.7 | 92.93 |
-| gfb | 118.8 | 93.8 | 156.4 | 93.8 |
-| int1 loads | 153.5 | 125.4 | 193.8 | 125.4 |
-| int2 loads | 137.6 | 113 | 170.6 | 113 |
-| CMFBs' other devices | 0.983 | 0.8669 | 1.146 | 0.8669 |
-| tia OTA | 38.3 | 36.19 | 41.75 | 36.19 |
-| tia Rf | 99.5 | 93.86 | 107.1 | 93.86 |
-| rest | 27.28 | 10.92 | 68.15 | 10.92 |
-| tia alone (its own run) | 105.8 | 99.86 | 114.2 | 99.86 |
-| split summed in power, % of total | 99.48 | 99.87 | 97.99 | 99.87 |
+| trimmed code | 31 | 47 | 12 | 47 |
+| total | 354.2 | 290.4 | 453.9 | 290.4 |
+| g2 | 185.7 | 149.2 | 241.4 | 149.2 |
+| gq | 134.1 | 107.3 | 174.1 | 107.3 |
+| gin | 109 | 87.85 | 141.2 | 87.85 |
+| gfb | 111.4 | 88.5 | 147.4 | 88.5 |
+| int1 loads | 144 | 118.3 | 182.8 | 118.3 |
+| int2 loads | 128.5 | 106.4 | 160.4 | 106.4 |
+| CMFBs' other devices | 0.9132 | 0.8175 | 1.076 | 0.8175 |
+| tia OTA | 37.04 | 35.11 | 40.24 | 35.11 |
+| tia Rf | 96.93 | 91.46 | 104.4 | 91.46 |
+| rest | 25.38 | 9.713 | 64.01 | 9.713 |
+| tia alone (its own run) | 103.1 | 97.27 | 111.1 | 97.27 |
+| split summed in power, % of total | 99.49 | 99.89 | 98.01 | 99.89 |
 
-The shaper's quads and loads carry nearly all of it; the tia alone is about 100-114 pA. The slow corner
+The shaper's quads and loads carry nearly all of it; the tia alone is about 97-111 pA. The slow corner
 read at 85 C is slow_hot's process, supply, R, C and temperature, hence the equal columns.
 
 ### Crossing corners
 
-`make crossings` on commit 4161faa (the circuits of the CI run), outside CI: each block's shortest bench
-(schematic), the shaper's CM loops (loop_cm_shaper, extracted core; run by hand with the same command on
-a0ecd5f, the same circuits) and the range bench (extracted core) at the four crossing corners; table by
-`tools/crossings_table.py`.
+`make crossings` on commit 9c8acde, outside CI: each block's shortest bench (schematic), the shaper's CM
+loops (loop_cm_shaper), ac, chain and the range bench (extracted core) at the seven crossing corners; table
+by `tools/crossings_table.py`.
 
-| bench | figure | ff_cold | ff_lowv_hot | ss_cold_lowrc | ff_hot_highrc |
-|---|---|---|---|---|---|
-| tia_block | tia Zt, kOhm | 167.8 | 177.2 | 162.2 | 238.7 |
-| tia_block | tia bandwidth, MHz | 1.002 | 0.8963 | 1.023 | 0.5584 |
-| tia_block | tia input noise, pA | 93.84 | 114.9 | 95.49 | 98.04 |
-| gm_cell | one quad's Vov1, V | 0.1321 | 0.1903 | 0.1822 | 0.149 |
-| gm_cell | gm from linear in Vc, % | 3.259 | 3.639 | 2.52 | 5.539 |
-| gm_cell | one quad's HD3, dB | -67.1 | -61.66 | -83.28 | -76 |
-| shaper_block | shaper fc at the nominal Vc, kHz | 219.7 | 102.8 | 201.5 | 86.14 |
-| shaper_block | shaper Q | 0.7619 | 0.7022 | 0.7446 | 0.7415 |
-| shaper_block | int1 gain | 13.18 | 5.029 | 9.935 | 8.677 |
-| shaper_block | int2 gain | 49.36 | 17.92 | 39.91 | 28.68 |
-| dac_block | followers' Vov1 at code 63, mV | 148.9 | 143 | 128 | 148.1 |
-| dac_block | Y shunt VDS (VY) at code 63, mV | 356.2 | 34.21 | 154.6 | 355 |
-| bias_block | VCM, V | 1.346 | 1.102 | 1.102 | 1.346 |
-| bias_block | string current, uA | 1.788 | 2.795 | 1.776 | 1.675 |
-| test_path_block | test buffer bandwidth, MHz | 5.381 | 4.23 | 5.278 | 4.317 |
-| loop_cm_shaper | int1's CM loop margin, deg (row pm_cm_shaper1: at least 50) | 61.46 | 57.61 | 64.2 | 60.99 |
-| loop_cm_shaper | int2's CM loop margin, deg (row pm_cm_shaper2: at least 50) | 54.04 | 58.14 | 53.79 | 61.05 |
-| range | lowest fc (code 0), kHz (row trim_low: at most 80) | 83.75 | 72.35 | 72.33 | 46.42 |
-| range | highest fc (code 63), kHz (row trim_high: at least 125) | 269.2 | 235.2 | 229.4 | 143.1 |
-| range | largest step, % (row trim_step: at most 2) | 1.968 | 1.926 | 1.873 | 3.958 |
+| bench | figure | ff_cold | ff_lowv_hot | ss_cold_lowrc | ff_hot_highrc | ff_lowv_hot_highrc | ss_cold_highv | tt_cold_highv |
+|---|---|---|---|---|---|---|---|---|
+| tia_block | tia Zt, kOhm | 176.4 | 186.4 | 170.6 | 251 | 250.8 | 229.3 | 204.3 |
+| tia_block | tia bandwidth, MHz | 0.9598 | 0.8626 | 0.9817 | 0.5321 | 0.5321 | 0.5814 | 0.7413 |
+| tia_block | tia input noise, pA | 91.33 | 111.8 | 92.92 | 95.52 | 95.68 | 79.47 | 84.45 |
+| gm_cell | one quad's Vov1, V | 0.1321 | 0.1903 | 0.1822 | 0.149 | 0.1903 | 0.1422 | 0.1371 |
+| gm_cell | gm from linear in Vc, % | 3.259 | 3.639 | 2.52 | 5.539 | 3.639 | 3.585 | 3.428 |
+| gm_cell | one quad's HD3, dB | -67.1 | -61.66 | -83.28 | -76 | -61.66 | -74.33 | -70.2 |
+| shaper_block | shaper fc at the nominal Vc, kHz | 219.7 | 102.8 | 201.5 | 86.14 | 82.91 | 165.1 | 190.1 |
+| shaper_block | shaper Q | 0.7619 | 0.7022 | 0.7446 | 0.7415 | 0.7013 | 0.7591 | 0.7605 |
+| shaper_block | int1 gain | 13.18 | 5.029 | 9.935 | 8.677 | 5.029 | 12.52 | 12.88 |
+| shaper_block | int2 gain | 49.36 | 17.92 | 39.91 | 28.68 | 17.92 | 46.54 | 48.02 |
+| follower_block | Vc at code 63 (tap difference), mV | 295.6 | 425.8 | 276.6 | 398.5 | 386.3 | 213 | 245 |
+| follower_block | followers' Vov1 at code 63, mV | 148.4 | 142.8 | 126.7 | 147.6 | 142.4 | 133.4 | 140.9 |
+| follower_block | least shunt VDS, codes 55-63, mV (row follower_shunt_vds: at least 100) | 358.7 | 121.2 | 150.6 | 349.5 | 155.9 | 409.5 | 392.1 |
+| bias_block | VCM, V | 1.346 | 1.102 | 1.102 | 1.346 | 1.102 | 1.346 | 1.346 |
+| bias_block | string current, uA | 1.71 | 2.693 | 1.757 | 1.581 | 1.538 | 1.098 | 1.333 |
+| test_path_block | test buffer bandwidth, MHz | 5.381 | 4.23 | 5.278 | 4.317 | 4.23 | 5.477 | 5.431 |
+| loop_cm_shaper | int1's CM loop margin, deg (row pm_cm_shaper1: at least 50) | 66.94 | 63 | 69.21 | 66.22 | 69.02 | 69.1 | 68.34 |
+| loop_cm_shaper | int2's CM loop margin, deg (row pm_cm_shaper2: at least 50) | 54.14 | 58.52 | 54.05 | 61.19 | 61.84 | 61.6 | 55.86 |
+| ac | channel Zt, kOhm (row gain: 160-240) | 165.6 | 172.4 | 160.1 | 238.9 | 232.9 | 218.2 | 193.2 |
+| ac | cutoff at the trimmed code, kHz | 100.8 | 99.73 | 100.3 | 100.1 | 100.6 | 99.81 | 100.7 |
+| chain | channel Zt in transient, kOhm (row function: 160-240) | 168.1 | 173.6 | 162.1 | 239.8 | 231 | 217.9 | 194.4 |
+| range | lowest fc (code 0), kHz (row trim_low: at most 80) | 81.36 | 73.73 | 73.15 | 43.76 | 41.68 | 44.3 | 58.37 |
+| range | highest fc (code 63), kHz (row trim_high: at least 125) | 267.3 | 174.7 | 236.3 | 135.6 | 125.9 | 147.3 | 193.4 |
+| range | largest step, % (row trim_step: at most 2) | 1.969 | 1.931 | 1.9 | 1.915 | 1.907 | 1.98 | 1.978 |
 
-Two range rows miss there: trim_low at ff_cold (83.75 kHz at code 0, at most 80) and trim_step at
-ff_hot_highrc (3.96 % into code 32, at most 2). Both stand in the pending list; the crossings are not
-yet closed.
+One range row misses there: trim_low at ff_cold (81.36 kHz at code 0, at most 80), in the pending list.
+trim_step holds at ss_cold_highv and tt_cold_highv (1.980 % and 1.978 %), where the steps into codes 1-13
+were shortened for it, and trim_high at ff_lowv_hot_highrc with 0.7 % to spare (125.9 kHz).
 
 ## The model
 
@@ -355,9 +361,10 @@ slack of 0.099 ns is against an SCLK edge that a tester never sends with the lat
 
 ![fc against code at the four corners](fc_code.png)
 
-fc against code at the four corners, with the 80-125 kHz band. Range bench, CI run (commit 96508ff),
+fc against code at the four corners, with the 80-125 kHz band. Range bench, CI run (commit 9c8acde),
 extracted core; drawn by `tools/fc_spread.py` (which `make test` runs). Spread of fc per code over the four
-corners: at most 1.996 (codes 35 and 42), within the 2.17x that the string's span closes.
+corners: at most 1.962 (codes 35-42), within the 2.14x that the string's span (3.34x) closes. At fast the
+Vc limiter holds codes 47-63 at 185.7-186.8 kHz.
 
 ### Response at five codes
 
@@ -367,8 +374,8 @@ corners: at most 1.996 (codes 35 and 42), within the 2.17x that the string's spa
 (benches/response.sp), curve run (`make curves` on a0ecd5f: `signoff sim signoff/atalaia.toml response --corner tt`),
 extracted core; drawn by `tools/curves.py response` (`make curves`). It prints, at codes 0 / 16 / 32 / 48 /
 63: |Zt| at 1 kHz 185.46 / 188.15 / 189.52 / 190.00 / 189.98 kOhm; fc 55.56 / 75.11 / 101.47 / 136.79 /
-179.98 kHz (read on 50 points a decade; the range bench's 1000 points a decade give 55.56 and 179.93 kHz at
-codes 0 and 63). Largest peaking over the 1 kHz level: 0.56 % (codes 48 and 63).
+179.98 kHz (read on 50 points a decade; the first release's range bench, 1000 points a decade, gave 55.56
+and 179.93 kHz at codes 0 and 63). Largest peaking over the 1 kHz level: 0.56 % (codes 48 and 63).
 
 ### Input-referred noise density
 
@@ -378,8 +385,8 @@ Input-referred current noise density (pA/rtHz), 10 Hz to 100 kHz, 10 pF at the i
 corner's trimmed code (found by the bench's AC search at 27 C: 31 at tt, 48 at slow, 12 at fast, 48 at
 slow_hot). Noise bench (benches/noise.sp, its 10 Hz-100 kHz .noise run, written to noise_density.txt),
 curve runs (`make curves` on a0ecd5f: `signoff sim signoff/atalaia.toml noise --corner C` for C = tt, slow, fast, slow_hot),
-extracted core; drawn by `tools/curves.py noise` (`make curves`). Each run printed the CI run's figures
-again: in_pa 377.2 / 307.0 / 481.2 / 307.0 pA rms (1-100 kHz) at tt / slow / fast / slow_hot. Density at
+extracted core; drawn by `tools/curves.py noise` (`make curves`). Each run printed the first release's CI
+run's (96508ff) figures again: in_pa 377.2 / 307.0 / 481.2 / 307.0 pA rms (1-100 kHz) at tt / slow / fast / slow_hot. Density at
 10 kHz 1.25 / 1.02 / 1.59 / 1.02 pA/rtHz; lowest near 42 kHz, 1.12 / 0.91 / 1.43 / 0.91 pA/rtHz; at 10 Hz
 34.2 / 28.5 / 42.9 / 28.5 pA/rtHz. The slow corner read at 85 C is slow_hot's process, supply, R, C and
 temperature, so its curve (dashed) lies on slow_hot's.
@@ -398,8 +405,8 @@ sim signoff/atalaia.toml trim --corner tt` in `make curves` on a0ecd5f, extracte
 bench's own measurement code. The run: codes read 32, 40, 31 (101.29, 117.59, 99.49 kHz at TOUT); at code
 31 the TOUT difference rises 154.5 mV in 3.432 us (10-90 %) with 5.63 % overshoot, Q 0.740, fc 99.49 kHz;
 OUTP - OUTN rises 189.0 mV in 3.430 us, fc 99.53 kHz; the AC cutoff at code 31 is 99.58 kHz, so the
-test-mode error is -0.089 % (TOUT) and -0.051 % (OUTP - OUTN), the CI run's figures for rows cutoff and
-test_mode at tt.
+test-mode error is -0.089 % (TOUT) and -0.051 % (OUTP - OUTN), the first release's CI run's (96508ff)
+figures for rows cutoff and test_mode at tt.
 
 ## Layout
 
@@ -419,9 +426,9 @@ test_path and the logic are not drawn.
 
 - The noise rows miss at every corner (Results); out of reach at fast with the plan's levers after three
   recorded attempts, listed in the project's pending list with the figures.
-- Two range rows miss at crossing corners and the Y shunt leaves saturation at a third (Crossing corners).
-- Figures of the plan that no row binds (fc spread per code 1.996 against 1.6, the integrator gain, gm's
-  linearity in Vc, a quad's xi, the drift at a fixed code, gin's Vov1 at slow): in the pending list.
+- trim_low misses at the crossing ff_cold (Crossing corners).
+- Figures of the plan that no row binds (Vov1 at every quad's trough, the two channels' Vc offset, sigma of
+  Vc at slow): in the pending list.
 - The model's THD (pessimistic), its fc per code away from the trimmed code and its noise at fast (The
   model).
 - The tia, bias, trim_string, xy_follower, test_path and the logic are not drawn; the logic is routed alone, not placed.

@@ -626,7 +626,8 @@ Hand runs are copies of a signoff run's deck with its start-up file, in a scratc
    codes' steps about 0.012 % lower (1.991 % against 2.003 % at tt, 1.98 V). Fix: the steps into codes
    1-13 are shortened (LOW_RATIOS in tools/size_string.py, 1.01915 to 1.01939 against r 1.0194), each to
    1.98 % over the worst of those four runs. The range bench reads against 1 kHz, and ss and tt at 1.98 V,
-   -40 C join crossings/crossings.toml. Range after the fix: largest step 1.980 / 1.978 % at ss / tt, 1.98 V,
+   -40 C join crossings/crossings.toml (the trim and drift benches still read their AC cutoff against the
+   10 kHz level, not changed here). Range after the fix: largest step 1.980 / 1.978 % at ss / tt, 1.98 V,
    1.981 / 1.980 / 1.972 % at ss / tt / ff, 1.90 V. Vc at the top codes falls 0.17 %, so trim_high at
    slow_hot reads 128.59 kHz (128.75 before, against the 10 kHz level), and code 0 is unchanged.
    On the way: at ss, -40 C, 1.71-1.90 V and tt, -40 C, 1.71 V one code in about a third of the runs fell to ngspice's
