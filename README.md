@@ -242,7 +242,10 @@ holds codes 47-63 at 185.7-186.8 kHz.
 
 ![fc against code](doc/fc_code.png)
 
-Temperature (drift bench, tt, extracted core, same CI run): after the 27 C trim -40 C: fc 104.66 kHz, +4.66 % (at fixed code 32 +5.22 %); 85 C: fc 95.53 kHz, -4.47 % (at fixed code 32 -4.13 %).
+Temperature (drift bench, tt, extracted core, same CI run): the trim at 27 C chose code 31 (100.79 kHz).
+At -40 C that code gives 103.75 kHz, +3.75 % from 100 kHz (drift.fc_err_pct) and +2.94 % from its 27 C
+cutoff; at 85 C 97.19 kHz, -2.81 % (-3.56 % from 27 C). The fixed code 32 moves +3.09 % and -3.52 % from
+its 27 C cutoff (102.53 kHz).
 
 ### Crossings
 

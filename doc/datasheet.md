@@ -231,8 +231,9 @@ fc_wiring and fc_annotated) ends SIGNOFF PASS.
 
 Trimmed codes (AC search at the corner's own temperature, ac bench, CI run): 31 at tt, 45 at slow, 13 at
 fast, 49 at slow_hot; the noise bench trims at 27 C and reads at 85 C: 31, 47, 12, 47. Drift (drift bench,
-tt, CI run, extracted core): after the 27 C trim, -40 C: fc 104.66 kHz (+4.66 %); 85 C: fc 95.53 kHz
-(-4.47 %); at the fixed code 32, +5.22 % and -4.13 %.
+tt, CI run, extracted core): the 27 C trim chose code 31 (100.79 kHz); at -40 C it gives 103.75 kHz
+(+3.75 % from 100 kHz), at 85 C 97.19 kHz (-2.81 %). The fixed code 32 moves +3.09 % and -3.52 % from its
+27 C cutoff.
 
 After the trim over 10 fixed-seed mismatch samples at tt (`make trim-mismatch` on 4161faa, extracted
 core): cutoff 99.66 to 100.95 kHz, test-mode error -0.225 to -0.041 % (rows cutoff_mismatch and

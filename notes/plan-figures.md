@@ -10,9 +10,9 @@ keeps its last figure here.
   corners (`make blocks` on a0ecd5f, schematic). The trim steps are judged on fc by the range bench.
 - xi of one quad with its loads about 7 (DR4): gm_cell gave 17.4-28.1 over the four corners (`make blocks` on
   a0ecd5f, schematic). The noise bound now takes xi_t about 15 at tt and 22 at fast (notes/noise/bound.md).
-- fc per code within 1.6x over the four corners (R1): 1.996 at worst, codes 35 and 42 (range at the four
-  corners, CI run of 96508ff, extracted core, `tools/fc_spread.py`). The plan now allows 2.2x, which
+- fc per code within 1.6x over the four corners (R1): 1.962 at worst, codes 35-42 (range at the four
+  corners, CI run of 9c8acde, extracted core, `tools/fc_spread.py`). The plan now allows 2.2x, which
   `tools/fc_spread.py` prints against.
-- fc at a fixed code within +-5 % from -40 to 85 C at tt (R1): the drift bench at code 32 gave +5.22 % at
-  -40 C and -4.13 % at 85 C (CI run of 96508ff, extracted core). The drift row after the 27 C trim
-  (+-6 %, a stretch row) read +4.66 / -4.47 %.
+- fc at a fixed code within +-5 % from -40 to 85 C at tt (R1): the drift bench at code 32 gave +3.09 % at
+  -40 C and -3.52 % at 85 C (CI run of 9c8acde, extracted core). The drift row after the 27 C trim
+  (+-6 %, a stretch row) read +3.75 / -2.81 %.
