@@ -9,13 +9,20 @@ log does not hold as "not printed": nothing is left out silently. The rows' verd
 trim_step at the crossings) are signoff's, in BENCH.log beside each folder; this script judges nothing.
 """
 import sys
+import tomllib
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
 from atalaia_ppg.records import printed_figures  # noqa: E402
 
-CORNERS = ["ff_cold", "ff_lowv_hot", "ss_cold_lowrc", "ff_hot_highrc", "ff_lowv_hot_highrc", "ss_cold_highv",
-           "tt_cold_highv"]
+
+def crossing_corners(config=ROOT / "crossings" / "crossings.toml"):
+    """The corners that the crossings configuration adds to the lock's, in its order."""
+    return [c["name"] for c in tomllib.loads(Path(config).read_text())["corner"]]
+
+
+CORNERS = crossing_corners()
 FIGURES = [
     ("tia_block", "zt_kohm", "tia Zt, kOhm"),
     ("tia_block", "bw_mhz", "tia bandwidth, MHz"),

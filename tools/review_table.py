@@ -12,7 +12,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from atalaia_ppg.records import printed_figures  # noqa: E402
+from crossings_table import crossing_corners  # noqa: E402
 
 CORNERS = ["tt", "slow", "fast", "slow_hot"]
 
@@ -216,8 +218,7 @@ def cell(text):
     return text.replace("\n", " ")
 
 
-CROSSINGS = ["ff_cold", "ff_lowv_hot", "ss_cold_lowrc", "ff_hot_highrc", "ff_lowv_hot_highrc", "ss_cold_highv",
-             "tt_cold_highv"]
+CROSSINGS = crossing_corners()
 
 
 def text_of(root, source, bench, corner, name):
